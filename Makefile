@@ -1,0 +1,46 @@
+# allstagesizer builds
+
+PYTHON ?= python3
+KLAYOUT ?= klayout
+DESIGNS := dickson2
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SOURCES := $(wildcard allstagesizer/*.py allstagesizer/templates/*)
+LAYOUT_SOURCES := $(SOURCES) $(wildcard allstagesizer/layout/*.py)
+
+.PHONY: all setup netlist gds lef test signoff characterise clean
+
+all: netlist gds
+
+netlist: $(DESIGNS:%=cells/%.spice)
+
+gds: $(DESIGNS:%=build/gds/%.gds)
+
+cells/%.spice: designs/%.toml $(SOURCES)
+	$(PYTHON) -m allstagesizer build $<
+
+# KLayout writes the GDS and the LEF together
+build/gds/%.gds build/lef/%.lef: designs/%.toml $(LAYOUT_SOURCES)
+	mkdir -p build/gds build/lef
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r allstagesizer/layout/build.py \
+		-rd design=$< -rd gds=build/gds/$*.gds -rd lef=build/lef/$*.lef
+
+# Refresh the committed LEF after a layout change
+lef: gds
+	cp $(DESIGNS:%=build/lef/%.lef) lef/
+
+setup:
+	$(PYTHON) -m pip install -q -e ".[test]"
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/dickson2.toml
+
+# Rewrite the diode table and its plot, which the analytic model reads
+characterise:
+	$(PYTHON) -m pip install -q -e ".[plot]"
+	$(PYTHON) characterisation/characterise.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,139 @@
+# Kit devices and their size rules
+
+from dataclasses import dataclass
+
+KITS = ("ihp-sg13g2",)
+
+# IHP SG13G2 figures used by the estimates
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_PERIMETER_F_PER_UM = 40e-18
+MIM_LARGEST_F = 8e-12
+RPPD_OHM_PER_SQUARE = 260.0
+RPPD_HEAD_OHM_UM = 35.0
+RPPD_KAPPA = 1.85
+RPPD_BEND_SPACE_UM = 0.18
+GRID_UM = 0.005
+
+
+class SizeError(ValueError):
+    """A size or kit that the generator refuses."""
+
+
+def check_kit(kit):
+    if kit not in KITS:
+        raise SizeError(f"unknown kit {kit!r}; known kits: {', '.join(KITS)}")
+
+
+def _on_grid(value, step):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def _positive(what, name, value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise SizeError(f"{what}: {name} must be a number, not {value!r}")
+    if not value > 0:
+        raise SizeError(f"{what}: {name} must be positive, not {value}")
+
+
+@dataclass(frozen=True)
+class Mosfet:
+    """A multi-finger sg13_lv_nmos. Width is per finger."""
+
+    finger_width_um: float
+    length_um: float
+    fingers: int
+    model: str = "sg13_lv_nmos"
+
+    def check(self, what):
+        _positive(what, "finger_width_um", self.finger_width_um)
+        _positive(what, "length_um", self.length_um)
+        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
+            raise SizeError(f"{what}: fingers must be a whole number of 1 or more, not {self.fingers!r}")
+
+        # The PCell draws no contacts on a finger under 0.3 um or off the 10 nm grid
+        if self.finger_width_um < 0.3 - 1e-9:
+            raise SizeError(f"{what}: finger width {self.finger_width_um} um is under 0.3 um")
+        if not _on_grid(self.finger_width_um, 0.01):
+            raise SizeError(f"{what}: finger width {self.finger_width_um} um is off the 10 nm grid")
+        if self.length_um < 0.13 - 1e-9:
+            raise SizeError(f"{what}: length {self.length_um} um is under 0.13 um")
+        if not _on_grid(self.length_um, GRID_UM):
+            raise SizeError(f"{what}: length {self.length_um} um is off the 5 nm grid")
+        if self.fingers > 100:
+            raise SizeError(f"{what}: {self.fingers} fingers is more than the PCell's 100")
+
+    @property
+    def width_um(self):
+        return round(self.finger_width_um * self.fingers, 6)
+
+    def spice(self):
+        return f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers}"
+
+
+@dataclass(frozen=True)
+class MimCapacitor:
+    """A cap_cmim, drawn as a number of equal units in parallel."""
+
+    width_um: float
+    length_um: float
+    units: int = 1
+    model: str = "cap_cmim"
+
+    def check(self, what):
+        _positive(what, "width_um", self.width_um)
+        _positive(what, "length_um", self.length_um)
+        if not isinstance(self.units, int) or isinstance(self.units, bool) or self.units < 1:
+            raise SizeError(f"{what}: units must be a whole number of 1 or more, not {self.units!r}")
+        for name, value in (("width", self.width_um), ("length", self.length_um)):
+            if value < 1.14 - 1e-9:
+                raise SizeError(f"{what}: {name} {value} um is under the MIM minimum of 1.14 um")
+            if not _on_grid(value, GRID_UM):
+                raise SizeError(f"{what}: {name} {value} um is off the 5 nm grid")
+        if self.unit_farad > MIM_LARGEST_F:
+            raise SizeError(f"{what}: one unit of {self.unit_farad * 1e12:.2f} pF is above the PCell's 8 pF; use more units")
+
+    @property
+    def unit_farad(self):
+        area = self.width_um * self.length_um
+        return area * MIM_AREA_F_PER_UM2 + 2 * (self.width_um + self.length_um) * MIM_PERIMETER_F_PER_UM
+
+    @property
+    def farad(self):
+        return self.units * self.unit_farad
+
+    def spice(self):
+        return f"w={self.width_um:g}u l={self.length_um:g}u"
+
+
+@dataclass(frozen=True)
+class RppdResistor:
+    """An rppd poly resistor folded into bends + 1 equal segments. Length is per segment, as the PCell's l."""
+
+    width_um: float
+    length_um: float
+    bends: int = 0
+    model: str = "rppd"
+
+    def check(self, what):
+        _positive(what, "width_um", self.width_um)
+        _positive(what, "length_um", self.length_um)
+        for name, value in (("width", self.width_um), ("length", self.length_um)):
+            if value < 0.5 - 1e-9:
+                raise SizeError(f"{what}: {name} {value} um is under the rppd minimum of 0.5 um")
+            if not _on_grid(value, GRID_UM):
+                raise SizeError(f"{what}: {name} {value} um is off the 5 nm grid")
+        if not isinstance(self.bends, int) or isinstance(self.bends, bool) or not 0 <= self.bends <= 100:
+            raise SizeError(f"{what}: bends must be a whole number from 0 to 100, not {self.bends!r}")
+
+    @property
+    def body_length_um(self):
+        """Effective length of the folded body, as the kit's model takes it."""
+        width = self.width_um + 0.006
+        return (self.bends + 1) * self.length_um + (2 / RPPD_KAPPA * width + RPPD_BEND_SPACE_UM) * self.bends
+
+    @property
+    def ohm(self):
+        return RPPD_OHM_PER_SQUARE * self.body_length_um / self.width_um + 2 * RPPD_HEAD_OHM_UM / self.width_um
+
+    def spice(self):
+        return f"w={self.width_um:g}u l={self.length_um:g}u b={self.bends}"

@@ -1,0 +1,1 @@
+# KLayout generator of the rectifier layout

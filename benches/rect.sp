@@ -1,0 +1,402 @@
+* dickson2 rectifier testbench
+
+* Condition
+.param pin_dbm=0 rload=10e3
+
+* Source and amplitude search
+.param f_rf=2.45e9 vp_cap=3 vp_floor=0.01 runs_max=10 pabs_tol=0.005 slope_start=4.5
+
+* Run length from Cout of designs/dickson2.toml and an Rout estimate
+.param cout=12.3p rout=3k lead_tau=4 window_tau=0.5 window_min=8
+
+* Settling estimate and harmonics
+.param settle_floor=1e-6 settle_vmin=0.01 settle_stuck=1000 harmonics=32
+
+* Kit models and cell for runs by hand
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/dickson2.spice
+
+* Stored start amplitude and pre-charge
+.include rect_start.sp
+.param vp={vp_start} ic_vout={vout_start} ic_n1={n1_start} ic_n2={n2_start} ic_n3={n3_start}
+
+XDUT rfin vout 0 dickson2
+VRF rfin 0 SIN(0 {vp} {f_rf})
+RLOAD vout 0 {rload}
+.ic v(vout)={ic_vout} v(xdut.n1)={ic_n1} v(xdut.n2)={ic_n2} v(xdut.n3)={ic_n3}
+
+.csparam pin_dbm={pin_dbm}
+.csparam rload={rload}
+.csparam f_rf={f_rf}
+.csparam vp_cap={vp_cap}
+.csparam vp_floor={vp_floor}
+.csparam runs_max={runs_max}
+.csparam pabs_tol={pabs_tol}
+.csparam slope_start={slope_start}
+.csparam cout={cout}
+.csparam rout={rout}
+.csparam lead_tau={lead_tau}
+.csparam window_tau={window_tau}
+.csparam window_min={window_min}
+.csparam settle_floor={settle_floor}
+.csparam settle_vmin={settle_vmin}
+.csparam settle_stuck={settle_stuck}
+.csparam harmonics={harmonics}
+.csparam vp_start={vp_start}
+
+.control
+set num_threads=1
+
+* Check the condition and settings
+let bad = 0
+if rload <= 0
+  echo Error: rload must be a positive resistance
+  let bad = 1
+end
+if (pin_dbm < -40) | (pin_dbm > 20)
+  echo Error: pin_dbm must lie between -40 and +20 dBm
+  let bad = 1
+end
+if (vp_floor <= 0) | (vp_cap <= vp_floor) | (vp_start < vp_floor) | (vp_start > vp_cap)
+  echo Error: the start amplitude must lie between vp_floor and vp_cap
+  let bad = 1
+end
+if (runs_max < 1) | (runs_max > 10)
+  echo Error: runs_max must lie between 1 and 10
+  let bad = 1
+end
+if (slope_start < 1) | (pabs_tol <= 0)
+  echo Error: slope_start must be at least 1 and pabs_tol above 0
+  let bad = 1
+end
+if (cout <= 0) | (rout <= 0) | (lead_tau < 0) | (window_tau <= 0) | (window_min < 1)
+  echo Error: the run length settings must be positive
+  let bad = 1
+end
+
+if bad = 0
+
+* Derive the run length
+let p_target = 1e-3*10^(pin_dbm/10)
+let t_rf = 1/f_rf
+let t_step = t_rf/64
+let tau = cout*rload*rout/(rload + rout)
+let n_window = ceil(window_tau*tau/t_rf)
+if n_window < window_min
+  let n_window = window_min
+end
+let n_lead = ceil(lead_tau*tau/t_rf)
+let t_end = (n_lead + 3*n_window)*t_rf
+let t_window = n_window*t_rf
+
+* Set up the search in log amplitude and log power
+let vp = vp_start
+let x_cap = ln(vp_cap)
+let x_floor = ln(vp_floor)
+let have_lo = 0
+let have_hi = 0
+let x_lo = 0
+let f_lo = 0
+let x_hi = 0
+let f_hi = 0
+let last_side = 0
+let x_prev = 0
+let f_prev = 0
+let runs = 0
+let searching = 1
+
+while searching = 1
+
+  * Start later runs from the last settled nodes
+  if runs > 0
+    destroy $run_plot
+    alterparam vp = $&vp
+    alterparam ic_vout = $&vout_end
+    alterparam ic_n1 = $&n1_end
+    alterparam ic_n2 = $&n2_end
+    alterparam ic_n3 = $&n3_end
+    reset
+  end
+  tran $&t_step $&t_end 0 $&t_step
+  set run_plot = $curplot
+
+  * Integrate over the three windows under scratch names
+  let s_last = length(time) - 1
+  let s_prf = -v(rfin)*i(vrf)
+  let s_int_v = integ(v(vout))
+  let s_int_p = integ(s_prf)
+  let s_at_v = vector(4)
+  let s_at_p = vector(4)
+  let s_at_k = vector(4)
+  let s_j = 0
+  while s_j < 3
+    let s_tb = time[s_last] - (3 - s_j)*t_window
+    let s_below = time lt s_tb
+    let s_k = mean(s_below)*length(s_below) - 1
+    let s_frac = (s_tb - time[s_k])/(time[s_k + 1] - time[s_k])
+    let s_at_v[s_j] = s_int_v[s_k] + (s_int_v[s_k + 1] - s_int_v[s_k])*s_frac
+    let s_at_p[s_j] = s_int_p[s_k] + (s_int_p[s_k + 1] - s_int_p[s_k])*s_frac
+    let s_at_k[s_j] = s_k + 1
+    let s_j = s_j + 1
+  end
+  let s_at_v[3] = s_int_v[s_last]
+  let s_at_p[3] = s_int_p[s_last]
+  let s_m1 = (s_at_v[1] - s_at_v[0])/t_window
+  let s_m2 = (s_at_v[2] - s_at_v[1])/t_window
+  let s_m3 = (s_at_v[3] - s_at_v[2])/t_window
+  let s_pabs = (s_at_p[3] - s_at_p[2])/t_window
+  let s_first = s_at_k[2]
+  let s_vout_end = v(vout)[s_last]
+  let s_n1_end = v(xdut.n1)[s_last]
+  let s_n2_end = v(xdut.n2)[s_last]
+  let s_n3_end = v(xdut.n3)[s_last]
+
+  * Keep the search state in the constants plot
+  setplot const
+  let runs = runs + 1
+  let pabs = {$run_plot}.s_pabs + 0
+  let vout_end = {$run_plot}.s_vout_end + 0
+  let n1_end = {$run_plot}.s_n1_end + 0
+  let n2_end = {$run_plot}.s_n2_end + 0
+  let n3_end = {$run_plot}.s_n3_end + 0
+  let x = ln(vp)
+  echo s_run $&runs vp = $&vp pabs = $&pabs vout = $&vout_end
+  let fx = -30
+  if pabs > 0
+    let fx = ln(pabs/p_target)
+  end
+
+  * Stop on target, at the run count, or at either amplitude bound
+  if abs(pabs/p_target - 1) < pabs_tol
+    let searching = 0
+  end
+  if runs >= runs_max
+    let searching = 0
+  end
+  if (fx < 0) & (x >= x_cap - 1e-9)
+    let searching = 0
+  end
+  if (fx > 0) & (x <= x_floor + 1e-9)
+    let searching = 0
+  end
+
+  if searching = 1
+
+    * Drop a bracket end that a later run contradicts. A run that starts far
+    * from its own settled state can misread its power, and a stale end would
+    * hold the search on it.
+    if (fx > 0) & (have_lo = 1) & (x <= x_lo)
+      let have_lo = 0
+    end
+    if (fx < 0) & (have_hi = 1) & (x >= x_hi)
+      let have_hi = 0
+    end
+
+    * Narrow the bracket, halving a twice kept end
+    if fx < 0
+      if (have_hi = 1) & (last_side = -1)
+        let f_hi = f_hi/2
+      end
+      let x_lo = x
+      let f_lo = fx
+      let lo_end = vector(4)
+      let lo_end[0] = vout_end
+      let lo_end[1] = n1_end
+      let lo_end[2] = n2_end
+      let lo_end[3] = n3_end
+      let have_lo = 1
+      let last_side = -1
+    else
+      if (have_lo = 1) & (last_side = 1)
+        let f_lo = f_lo/2
+      end
+      let x_hi = x
+      let f_hi = fx
+      let hi_end = vector(4)
+      let hi_end[0] = vout_end
+      let hi_end[1] = n1_end
+      let hi_end[2] = n2_end
+      let hi_end[3] = n3_end
+      let have_hi = 1
+      let last_side = 1
+    end
+
+    * Inside a bracket take the secant of the last two runs, else the bracket's
+    if (have_lo = 1) & (have_hi = 1)
+      let x_next = x_lo - f_lo*(x_hi - x_lo)/(f_hi - f_lo)
+      let margin = 0.01*(x_hi - x_lo)
+      if x_next < x_lo + margin
+        let x_next = x_lo + margin
+      end
+      if x_next > x_hi - margin
+        let x_next = x_hi - margin
+      end
+      if (runs > 1) & (abs(fx - f_prev) > 1e-12)
+        let x_secant = x - fx*(x - x_prev)/(fx - f_prev)
+        if (x_secant > x_lo) & (x_secant < x_hi)
+          let x_next = x_secant
+        end
+      end
+    else
+      * Outside a bracket step along the last slope seen
+      let slope = slope_start
+      if (runs > 1) & (abs(x - x_prev) > 1e-6)
+        let slope_seen = (fx - f_prev)/(x - x_prev)
+        if (slope_seen >= 1) & (slope_seen <= 30)
+          let slope = slope_seen
+        end
+      end
+      let x_step = -fx/slope
+      if x_step > 0.7
+        let x_step = 0.7
+      end
+      if x_step < -0.7
+        let x_step = -0.7
+      end
+      let x_next = x + x_step
+    end
+    let x_prev = x
+    let f_prev = fx
+
+    * Keep within the amplitude bounds
+    if x_next > x_cap
+      let x_next = x_cap
+    end
+    if x_next < x_floor
+      let x_next = x_floor
+    end
+    let vp = exp(x_next)
+
+    * Pre-charge from the bracket's settled nodes, else from the last run
+    if (have_lo = 1) & (have_hi = 1)
+      let weight = (x_next - x_lo)/(x_hi - x_lo)
+      let blend = lo_end + weight*(hi_end - lo_end)
+      let vout_end = blend[0] + 0
+      let n1_end = blend[1] + 0
+      let n2_end = blend[2] + 0
+      let n3_end = blend[3] + 0
+    end
+  end
+end
+
+* Measure the settled window of the last run
+setplot $run_plot
+let s_vout_win = v(vout)[s_first, s_last]
+let s_ripple = vecmax(s_vout_win) - vecmin(s_vout_win)
+
+* Find the peaks of every device
+let s_n1 = v(xdut.n1)[s_first, s_last]
+let s_n2 = v(xdut.n2)[s_first, s_last]
+let s_n3 = v(xdut.n3)[s_first, s_last]
+let s_lg = v(xdut.lg)[s_first, s_last]
+let s_d1_vds = vecmax(abs(0 - s_n1))
+let s_d1_vgs = vecmax(abs(0 - s_n1))
+let s_d2_vds = vecmax(abs(s_n1 - s_n2))
+let s_d2_vgs = vecmax(abs(s_n1 - s_n2))
+let s_d3_vds = vecmax(abs(s_n2 - s_n3))
+let s_d3_vgs = vecmax(abs(s_n2 - s_n3))
+let s_d4_vds = vecmax(abs(s_n3 - s_vout_win))
+let s_d4_vgs = vecmax(abs(s_n3 - s_vout_win))
+let s_ml1_vds = vecmax(abs(s_vout_win - 0))
+let s_ml1_vgs = vecmax(abs(s_lg - 0))
+
+* Sum the power in the harmonics of the last period
+set nfreqs = $&harmonics
+fourier $&f_rf v(rfin) i(vrf)
+let s_mag_v = fourier11[1]
+let s_mag_i = fourier12[1]
+let s_phase_v = fourier11[2]
+let s_phase_i = fourier12[2]
+let s_terms = -0.5*s_mag_v*s_mag_i*cos((s_phase_v - s_phase_i)*pi/180)
+let s_terms[0] = -s_mag_v[0]*s_mag_i[0]
+let s_pfour = mean(s_terms)*length(s_terms)
+
+* Extrapolate the remaining Vout error from the three window means.
+* An exponential gives a constant ratio of successive differences, so the rest
+* is a geometric sum. Differences within the noise floor count as settled to the
+* floor. A ratio outside 0 to 1 (steps that grow, stay equal or change sign) is
+* taken as still moving and reported at settle_stuck times both differences.
+let s_d1 = s_m2 - s_m1
+let s_d2 = s_m3 - s_m2
+let s_ref = abs(s_m3)
+if s_ref < settle_vmin
+  let s_ref = settle_vmin
+end
+let s_noise = settle_floor*s_ref
+if (abs(s_d1) <= s_noise) & (abs(s_d2) <= s_noise)
+  let s_rest = s_noise
+else
+  let s_ratio = 0
+  if s_d1 <> 0
+    let s_ratio = s_d2/s_d1
+  end
+  if (s_ratio > 0) & (s_ratio < 1)
+    let s_rest = abs(s_d2)*s_ratio/(1 - s_ratio)
+  else
+    let s_rest = settle_stuck*(abs(s_d1) + abs(s_d2))
+  end
+  if s_rest < s_noise
+    let s_rest = s_noise
+  end
+end
+
+* Guard the divisions
+let s_pabs_den = s_pabs
+if s_pabs_den < 1e-15
+  let s_pabs_den = 1e-15
+end
+let s_pfour_den = s_pfour
+if abs(s_pfour_den) < 1e-15
+  let s_pfour_den = 1e-15
+end
+
+* Print the figures once
+let pce_pct = 100*s_m3^2/rload/s_pabs_den
+let vout_v = s_m3 + 0
+let ripple_mv = 1e3*s_ripple
+let pabs_uw = 1e6*s_pabs
+let pabs_error_pct = 100*(s_pabs/p_target - 1)
+let pabs_ratio = s_pabs/s_pfour_den
+let settle_error_pct = 100*s_rest/s_ref
+let d1_vds = s_d1_vds + 0
+let d1_vgs = s_d1_vgs + 0
+let d2_vds = s_d2_vds + 0
+let d2_vgs = s_d2_vgs + 0
+let d3_vds = s_d3_vds + 0
+let d3_vgs = s_d3_vgs + 0
+let d4_vds = s_d4_vds + 0
+let d4_vgs = s_d4_vgs + 0
+let ml1_vds = s_ml1_vds + 0
+let ml1_vgs = s_ml1_vgs + 0
+let s_vp = const.vp + 0
+let s_runs = const.runs + 0
+let s_m3_out = s_m3 + 0
+let s_d1_out = s_d1 + 0
+let s_d2_out = s_d2 + 0
+echo s_search runs = $&s_runs vp = $&s_vp
+echo s_windows m3 = $&s_m3_out d1 = $&s_d1_out d2 = $&s_d2_out
+echo s_start vp = $&s_vp vout = $&s_vout_end n1 = $&s_n1_end n2 = $&s_n2_end n3 = $&s_n3_end
+echo pce_pct = $&pce_pct
+echo vout_v = $&vout_v
+echo ripple_mv = $&ripple_mv
+echo pabs_uw = $&pabs_uw
+echo pabs_error_pct = $&pabs_error_pct
+echo pabs_ratio = $&pabs_ratio
+echo settle_error_pct = $&settle_error_pct
+echo d1.vds_peak_v = $&d1_vds
+echo d2.vds_peak_v = $&d2_vds
+echo d3.vds_peak_v = $&d3_vds
+echo d4.vds_peak_v = $&d4_vds
+echo ml1.vds_peak_v = $&ml1_vds
+echo d1.vgs_peak_v = $&d1_vgs
+echo d2.vgs_peak_v = $&d2_vgs
+echo d3.vgs_peak_v = $&d3_vgs
+echo d4.vgs_peak_v = $&d4_vgs
+echo ml1.vgs_peak_v = $&ml1_vgs
+
+end
+.endc
+
+.end

@@ -1,0 +1,24 @@
+# Run times
+
+The cost of signing off `dickson2` is set by the bench runs on the extracted netlist. The specification has four conditions at five corners and 40 mismatch samples at tt, which is 60 runs of `benches/rect.sp`, and the fault entries add five runs for each PCE fault. Every figure below was measured on this machine, with ngspice on one thread per run, and the whole runs pinned to 2 cores (`taskset -c 0,1 signoff run signoff/dickson2.toml -j 2`) while other work ran on the remaining cores.
+
+## One bench run
+
+| Netlist | Condition | Transients | Time |
+|---|---|---|---|
+| Extracted, diodes in 20 fingers, 5 pF output | tt, 0 dBm, 10 kOhm | 1 | 62 s |
+| Extracted, diodes in 4 fingers, 5 pF output | tt, 0 dBm, 10 kOhm | 1 | 5.7 s |
+| Extracted, diodes in 4 fingers, 12.3 pF output (committed) | tt, 0 dBm, 10 kOhm | 1 | 18 s |
+
+Magic extracts every finger as its own device, so the 20-finger diodes gave 81 transistors and 915 resistors, and the 4-finger ones 17 transistors and about 260 resistors. The run length follows Cout times (RLoad parallel 3 kOhm), four time constants of lead and three windows of half a time constant, so the larger output capacitor lengthens every transient by 2.5 times.
+
+Most runs need one or two transients. The start table (`benches/rect_start.sp`) is taken on the extracted netlist at tt, so the tt runs usually meet the 0.5 % search tolerance at once, and the mismatch samples and the other corners need a second or third transient.
+
+## Whole sign-off
+
+| Run | Design | Spec (60 runs) | Faults | Whole run |
+|---|---|---|---|---|
+| `signoff run` on 2 cores | 4 fingers, 5 pF output | 668 s | 304 s | 16 min 13 s |
+| `signoff run` on 2 cores | 4 fingers, 12.3 pF output (committed) | 1155 s | FAULTS_TIME | WHOLE_TIME |
+
+DRC, LVS, extraction, the LEF and the lock take about 25 s together. The plan allows 30 minutes for the sign-off of `dickson2` and 60 minutes for the whole of `.ci/run` on a 2-core machine. The stage times of the CI run that landed this version are in the closing note of its issue and in the CI log.

@@ -1,0 +1,73 @@
+# dickson2 first sizes
+
+`dickson2` is a two-stage Dickson rectifier: four diode-connected `sg13_lv_nmos` devices in a chain VSS, n1, n2, n3, VOUT, stage capacitors from RFIN to n1 and n3, a storage capacitor on n2 and an output capacitor on VOUT. A shunt `sg13_lv_nmos` at VOUT, with its gate on the tap lg of an `rppd` divider from VOUT, limits the output. The sizes below are in `designs/dickson2.toml`. They come from the hand calculation in this document and were then checked by simulation. Every simulated figure names its run.
+
+| Element | Size | Value |
+|---|---|---|
+| D1 to D4 | 4 fingers of 25 um, L = 0.13 um | 100 um each |
+| C1, C3 (stage) | 36 um by 36 um | 1.95 pF |
+| C2 (storage) | 40 um by 40 um | 2.41 pF |
+| COUT (output) | two units of 64 um by 64 um | 12.3 pF |
+| ML1 (shunt) | 1 finger of 1 um, L = 0.13 um | 1 um |
+| RU (upper) | w = 0.5 um, l = 50 um, 2 bends | 78.9 kOhm |
+| RL (lower) | w = 0.5 um, l = 45 um, 4 bends | 118.7 kOhm |
+
+The MIM capacitance is 1.5 fF/um2 plus 0.04 fF/um of perimeter, and the `rppd` resistance follows the kit model's effective length (260 Ohm per square and 35 Ohm um per head). Both are the figures that `allstagesizer/devices.py` uses and the tests check.
+
+## Output and load
+
+The PCE row asks for 15 % at 1 mW absorbed into 10 kOhm. The output must therefore reach
+
+    Vout >= sqrt(0.15 * 1 mW * 10 kOhm) = 1.225 V,  Iload = 0.1225 mA
+
+at every corner. The lossless floor of the input resistance of an n-stage Dickson is RL/(8 n^2) = 312 Ohm for n = 2. The block settles well above it. At tt the bench finds 1 mW at an amplitude of 1.05 V, an input resistance of 1.05^2/(2 * 1 mW) = 550 Ohm (bench `rect`, extracted, tt, 0 dBm, 10 kOhm).
+
+## Diodes
+
+The chain carries the load current and the limiter's current, together about 0.25 mA at 0 dBm. Each diode conducts for roughly a quarter of the period, so its peak current is near 1 mA. The shortest length (0.13 um) gives the lowest threshold. At 100 um the forward drop at 1 mA is 0.43 V at ff and 0.54 V at ss, and the drop at 0.1 mA is 0.29 V (hot) to 0.42 V (ss). These figures come from `benches/limiter_dc.sp`, run with ngspice on the schematic at each corner:
+
+| Corner | Drop at 0.1 mA (V) | Drop at 1 mA (V) | Drop at 3 mA (V) |
+|---|---|---|---|
+| tt | 0.365 | 0.485 | 0.577 |
+| ff | 0.314 | 0.434 | 0.524 |
+| ss | 0.421 | 0.536 | 0.628 |
+| hot | 0.291 | 0.429 | 0.533 |
+| cold | 0.410 | 0.521 | 0.608 |
+
+A wider diode lowers the drop only slowly (about 60 mV a decade of current) and adds capacitance at the odd nodes. The upper three diodes sit on a body at VSS, so their threshold rises with the node voltage. This body effect is why the block needs about 1.05 V of amplitude for 1.39 V out, where an ideal two-stage chain would need about 0.35 V.
+
+Magic extracts every finger as a device of its own. The first layout used 20 fingers of 5 um, and one extracted transient then took 62 s. With 4 fingers of 25 um it takes 5.7 s (ngspice, one thread, tt, 0 dBm, 10 kOhm, 158 periods, 5 pF output). The long fingers cost no efficiency that the bench can see: extracted PCE at tt was 18.8 % with 20 fingers and 19.2 % with 4 (`signoff run`, the second also with the larger output capacitor).
+
+## Capacitors
+
+The two diodes on n1 (and on n3) present about 0.12 pF at 2.45 GHz (ngspice AC, tt, 100 um devices in 20 fingers). The stage capacitors are held at ten times that or more, so that the RF swing reaches the diodes and the RFIN amplitude stays low. At 1.95 pF they are 16 times the diode capacitance, and their reactance of 33 Ohm is small against the 550 Ohm input resistance. The storage capacitor (2.41 pF) only holds n2, and its size is not critical.
+
+The output ripple has two parts. The load draws 0.14 mA, which is a charge of 57 fC per period and 11 mV on 5 pF. The swing of n3, about 2.1 V peak to peak, also couples into VOUT through the capacitance of D4, roughly 60 fF, which adds a similar amount. With one 5 pF unit the extracted block showed 27 to 32 mV (`signoff run`, worst at ff), above the 20 mV row. Both parts fall as 1/Cout, so the output capacitor was raised to 12.3 pF in two units. The extracted ripple is now 11 to 13 mV (see the figures in doc/budget.md).
+
+## Limiter
+
+Every rectifier of the project has a limiter, because the stress rows cannot be met without one (the design review, finding 1). The committed form is a 1 um shunt at VOUT with its gate at 0.60 of VOUT. The divider draws 1.35 V / 197.6 kOhm = 6.8 uA at 0 dBm, 5 % of the load current. The table gives the block's DC load at VOUT with RFIN grounded (limiter, divider and leakage), from `benches/limiter_dc.sp` on the schematic:
+
+| Corner | At 1.225 V (mA) | At 1.35 V (mA) | At 1.5 V (mA) |
+|---|---|---|---|
+| tt | 0.076 | 0.117 | 0.179 |
+| ff | 0.109 | 0.161 | 0.235 |
+| ss | 0.052 | 0.084 | 0.134 |
+| hot | 0.090 | 0.129 | 0.184 |
+| cold | 0.063 | 0.103 | 0.166 |
+
+At 0 dBm the limiter already takes about as much current as the load, and PCE stays above 15 % only because the output then sits near 1.33 V (ff) to 1.43 V (ss). At +3 dBm it would have to sink about 0.5 mA at 1.5 V at ss and cold to hold the output, while staying below about 0.2 mA at 1.225 V at ff and hot. That is a current ratio of about 2.6 across corners over a window of 0.28 V. A gate that follows VOUT through a fixed ratio changes the shunt current by roughly a decade per 0.15 V of output, but the threshold moves by about 0.1 V between corners and 0.1 V between -40 C and 125 C. The window therefore closes before the stress rows are met.
+
+### Attempts
+
+| Attempt | Form | Worst PCE at 0 dBm, 10 kOhm | Worst stress at +3 dBm | Run |
+|---|---|---|---|---|
+| 1 | Shunt at VOUT, 1 um, gate at 0.60 of VOUT (committed) | 17.9 % (ff) | 2.10 V on ML1 (ss, 100 kOhm) | `signoff run`, extracted |
+| 2 | Stack of two diode-connected devices at VOUT, 4 um, with 60 um diodes | 15.5 % | 1.83 V | schematic sweep by a scratch script that was not kept |
+| 3 | Shunt at n1, 16 um, gate at 0.41 of VOUT | 14.8 % (ff) | 1.500 V on D3 (ss, 100 kOhm) | schematic, studies/limiter_n1/results.md |
+
+Attempt 3 comes within 0.2 % of PCE and a few millivolts of stress at the same point, so the stress rows are not shown out of reach. The clamp at n1 takes the excess power before it reaches the chain, so the diodes no longer carry the limiter's current, and D1 no longer follows Vout + 0.1 V as it does with the clamp at VOUT. What still binds is the spread of the clamp level between corners (Vout at 0 dBm is 1.217 V at ff and 1.327 V at ss for that point). Sizing the diodes, the stage capacitors and the shunt at n1 together is left to the sizer, and the stress rows stay open in `signoff/pending` with the figures of attempt 1.
+
+## Area
+
+The capacitors take 12400 um2 of MIM. With the diode column, the guard rings, the divider and the routing channels, the block is 139.9 um by 188.7 um, 26400 um2 (`make gds`), within the 40000 um2 row.
