@@ -1,0 +1,112 @@
+Design review findings
+======================
+
+The plan of allstagesizer went through two design reviews before design work. The first hunted three kinds of failure (ordinary operation, limits and errors, budgets), and the second read the plan and the specification again. This table is the project's own record of every finding. It gives the case that failed, its severity, the fix or the reason for none, and the test or run that now covers it. Where the covering part is not built yet, the step of the plan's order of work that builds it is named, and a row of ``signoff/pending`` holds the item open.
+
+Findings 1 to 11 come from the first review, as written up in its report. Findings 12 to 16 come from the second review. Each of those was checked against the design as it now stands, with the shortest run that shows it where a run was possible.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Without a limiter, D1 reaches 1.5 V in reverse at 0.55 mW (tt), so +3 dBm cannot be absorbed within the stress rows.
+     - high
+     - Every rectifier has a limiter. ``dickson2`` has a 1 um shunt at VOUT with its gate at 0.60 of VOUT. It does not close the window yet (see 15).
+     - The vds_peak and vgs_peak rows of ``signoff run`` at every corner and both loads. Both fail and are open in ``signoff/pending``. The sizer's window test comes with the search (plan step 3, ``sizer:search``).
+   * - 2
+     - Stress judged at 10 kOhm only. D1 sees 2.97 V already at -5.5 dBm into 100 kOhm.
+     - high
+     - The stress rows are locked at +3 dBm into both 10 and 100 kOhm.
+     - Those rows in ``signoff run``. The worst figures occur at 100 kOhm (ss).
+   * - 3
+     - The sizer judged stress at the least stressed corners (ff), while ss and cold are worst.
+     - medium
+     - The sizer is to judge PCE and stress at ss and cold and leakage at ff and hot, and every row at all five corners.
+     - ``signoff run`` judges every row at all five corners. The sizer test that picks the worst corner from unequal figures in both orders comes with the search (plan step 3, ``sizer:search``).
+   * - 4
+     - Stage capacitors at a tenth of their size cannot fail the PCE row, because the bench holds the absorbed power.
+     - high
+     - Planted anyway as the fault ``coupling_tenth``. The design is not weakened to catch it.
+     - The fault entry. It escapes on ``dickson2`` (worst PCE 17.9 % with and without it, at a source amplitude of 1.9 V in place of 1.0 V) and is listed in ``signoff/pending``.
+   * - 5
+     - D2 with its gate on its source leaves a working doubler, and D4 on its source starves the block into a void run.
+     - high
+     - Four fault entries (D2 and D4, each for lvs and for the PCE row). The bench caps the amplitude and prints its figures at the last amplitude.
+     - The fault entries: lvs catches both, the PCE row catches D4 (3e-5 %), and D2 escapes the PCE row (19.6 % against 17.9 %), listed in ``signoff/pending``. The bench test ``test_starved_block_prints_at_cap``.
+   * - 6
+     - The amplitude search printed figures under names that sign-off judges.
+     - medium
+     - Every value inside the search has a scratch name, and the figures are printed once after it.
+     - ``test_each_figure_printed_once`` and the on_target rows.
+   * - 7
+     - A window-to-window settling test passed outputs that were still moving.
+     - high
+     - The remaining error is extrapolated from three equal windows, the period count follows Cout times (RLoad parallel Rout), and the settled rows hold every condition.
+     - ``test_settling_of_rc_charge`` against a hand-calculated RC charge, ``test_ramp_is_not_settled``, ``test_swing_is_not_settled``, ``test_slow_block_is_settled_or_flagged`` and the settled rows.
+   * - 8
+     - Load sweeps at a fixed absorbed power cannot reach open circuit.
+     - high
+     - ``benches/sweep.sp`` is to drive RFIN from a 50 Ohm port at a fixed available power and print the absorbed power.
+     - Not built. It comes with the variants and the trends (plan step 5, the ``trend:`` rows).
+   * - 9
+     - The models do not break down, so a sweep can report a device past its limit as good.
+     - medium
+     - Every sweep point is to print the peak Vds of every device and flag any above 1.5 V.
+     - The rect bench prints the peaks of every device (``test_peaks_per_device``). The sweep and its flag come with plan step 5 (the ``trend:`` rows).
+   * - 10
+     - The CI budget did not close (60 bench runs of up to six transients on an R and C netlist).
+     - high
+     - The search starts from a stored amplitude taken on the extracted netlist, the run length follows the time constant, and the diodes are drawn in 4 fingers because Magic extracts every finger as a device.
+     - The stage times that ``.ci/run`` prints and the measured times in doc/budget.md.
+   * - 11
+     - Nothing keeps the stage capacitors from shrinking to their floor, which raises the RFIN amplitude.
+     - medium
+     - The stage capacitors of ``dickson2`` are 16 times the capacitance of the diodes on their node (doc/hand_calculation.md). The sizer is to bound them at ten times.
+     - The bound test comes with the search (plan step 3, ``sizer:search``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The antenna switch isolates the rectifier when the tag has no supply. A series ``sg13_lv_nmos`` with its gate at 0 V passes only what leaks through its off capacitance, so an empty tag never builds a supply.
+     - high
+     - The path from the antenna to RFIN must conduct with the supply and every control at 0 V, for example with no series device on that side.
+     - Not built. The switch comes in plan step 6, with a start-up transient of antenna, ``spdt`` and ``dickson2`` from 0 V (``spdt:startup``).
+   * - 13
+     - Judged by ``.ac`` alone, the switch looks good, but at 1.2 V of amplitude its junctions and its off device conduct and clamp the antenna.
+     - high
+     - The switch is to be designed for that amplitude (isolated devices, biased bodies, stacked off devices) and judged by transient with ``dickson2`` connected at 0 and +3 dBm.
+     - Not built (plan step 6, ``spdt:large_signal``).
+   * - 14
+     - A signed settling error passes an output that is far from settled but falling.
+     - high
+     - The bench prints the magnitude of the extrapolated error, and a large failing value where the window differences do not shrink. This was so from the first version of the bench.
+     - ``test_falling_output_reports_its_error_as_a_magnitude`` (a falling RC output against a hand calculation), ``test_ramp_is_not_settled`` and ``test_swing_is_not_settled``.
+   * - 15
+     - A limiter gated from VOUT clamps at a multiple of a threshold, which spreads between corners by more than the window that the PCE and stress rows leave.
+     - high
+     - Still open. A schematic study moved the shunt to n1: at 16 um with its gate at 0.41 of VOUT it reached 14.8 % PCE at ff with the worst Vds at 1.500 V, against 17.9 % and 2.10 V for the committed form after extraction. The form at n1 is not in the generator's element table yet.
+     - studies/limiter_n1/results.md, and the vds_peak and vgs_peak rows, open in ``signoff/pending``. Adding the form and searching it with the diodes and capacitors belongs to plan step 3 (``sizer:search``).
+   * - 16
+     - The Verilog-A model fitted at fixed available power from a 50 Ohm port is at least 6 dB off the specification's absorbed-power scale.
+     - medium
+     - The model is to take the absorbed power that the sweep prints, up to +3 dBm, and name its input so, with one point compared against the rect bench at 0 dBm, 10 kOhm.
+     - Not built (plan step 7, ``view:veriloga``).
