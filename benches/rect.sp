@@ -7,7 +7,7 @@
 .param f_rf=2.45e9 vp_cap=3 vp_floor=0.01 runs_max=10 pabs_tol=0.005 slope_start=4.5
 
 * Run length from Cout of designs/dickson2.toml and an Rout estimate
-.param cout=12.3p rout=3k lead_tau=4 window_tau=0.5 window_min=8
+.param cout=12.3p rout=3k lead_tau=3 window_tau=0.5 window_min=8
 
 * Settling estimate and harmonics
 .param settle_floor=1e-6 settle_vmin=0.01 settle_stuck=1000 harmonics=32

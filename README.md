@@ -50,4 +50,5 @@ Commit the design file, the generated netlist, the LEF and the start table toget
 | `doc/hand_calculation.md` | The first sizes of `dickson2` and the figures behind them |
 | `doc/budget.md` | Measured run times of the bench and of sign-off |
 | `doc/model.md` | The analytic model, the diode characterisation that it reads and its agreement with ngspice |
+| `doc/design_review.rst` | The findings of both design reviews, each with its fix and the test or run that covers it |
 | `studies/limiter_n1/results.md` | Schematic study of a limiter at n1 in place of VOUT |

@@ -10,7 +10,7 @@ The cost of signing off `dickson2` is set by the bench runs on the extracted net
 | Extracted, diodes in 4 fingers, 5 pF output | tt, 0 dBm, 10 kOhm | 1 | 5.7 s |
 | Extracted, diodes in 4 fingers, 12.3 pF output (committed) | tt, 0 dBm, 10 kOhm | 1 | 18 s |
 
-Magic extracts every finger as its own device, so the 20-finger diodes gave 81 transistors and 915 resistors, and the 4-finger ones 17 transistors and about 260 resistors. The run length follows Cout times (RLoad parallel 3 kOhm), four time constants of lead and three windows of half a time constant, so the larger output capacitor lengthens every transient by 2.5 times.
+Magic extracts every finger as its own device, so the 20-finger diodes gave 81 transistors and 915 resistors, and the 4-finger ones 17 transistors and about 260 resistors. The run length follows Cout times (RLoad parallel 3 kOhm), a lead of a few time constants and three windows of half a time constant, so the larger output capacitor lengthens every transient by 2.5 times.
 
 Most runs need one or two transients. The start table (`benches/rect_start.sp`) is taken on the extracted netlist at tt, so the tt runs usually meet the 0.5 % search tolerance at once, and the mismatch samples and the other corners need a second or third transient.
 
@@ -19,6 +19,9 @@ Most runs need one or two transients. The start table (`benches/rect_start.sp`) 
 | Run | Design | Spec (60 runs) | Faults | Whole run |
 |---|---|---|---|---|
 | `signoff run` on 2 cores | 4 fingers, 5 pF output | 668 s | 304 s | 16 min 13 s |
-| `signoff run` on 2 cores | 4 fingers, 12.3 pF output (committed) | 1155 s | FAULTS_TIME | WHOLE_TIME |
+| `signoff run` on 2 cores | 4 fingers, 12.3 pF output (committed) | 1155 s | not run whole | 19 min 39 s without faults |
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 4 fingers, 12.3 pF output (committed) | 1216 s | 627 s | 30 min 44 s |
 
-DRC, LVS, extraction, the LEF and the lock take about 25 s together. The plan allows 30 minutes for the sign-off of `dickson2` and 60 minutes for the whole of `.ci/run` on a 2-core machine. The stage times of the CI run that landed this version are in the closing note of its issue and in the CI log.
+DRC, LVS, extraction, the LEF and the lock take about 35 s together. In the second run the faults stopped early on a malformed row of the pending list, so only its spec time counts.
+
+The whole of `.ci/run` took 31 min 37 s on 2 cores: 11 s to install, 5 s to build, 37 s of tests and 30 min 44 s of sign-off. That is within the 60 minutes that CI allows, but the sign-off alone is 44 s over the 30 minutes that the plan gives it. The faults take a third of it, because the starved D4 fault searches up to six transients at every corner and the two escaping faults four. The settled rows of that run stayed at or below 0.0012 %, against 0.2 %, with a lead of four time constants. The lead was therefore cut to three, which leaves the remaining error about 2.7 times larger and shortens every transient by about 18 %.
