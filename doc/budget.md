@@ -16,12 +16,13 @@ Most runs need one or two transients. The start table (`benches/rect_start.sp`) 
 
 ## Whole sign-off
 
-| Run | Design | Spec (60 runs) | Faults | Whole run |
+| Run | Design | Spec (60 runs) | Faults | Whole sign-off |
 |---|---|---|---|---|
 | `signoff run` on 2 cores | 4 fingers, 5 pF output | 668 s | 304 s | 16 min 13 s |
-| `signoff run` on 2 cores | 4 fingers, 12.3 pF output (committed) | 1155 s | not run whole | 19 min 39 s without faults |
-| `.ci/run` on a clean clone, empty HOME, 2 cores | 4 fingers, 12.3 pF output (committed) | 1216 s | 627 s | 30 min 44 s |
+| `signoff run` on 2 cores | 4 fingers, 12.3 pF output, lead of 4 time constants | 1155 s | not run whole | 19 min 39 s without faults |
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 4 fingers, 12.3 pF output, lead of 4 time constants | 1216 s | 627 s | 30 min 44 s |
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 4 fingers, 12.3 pF output, lead of 3 time constants (committed) | 860 s | 526 s | 23 min 7 s |
 
 DRC, LVS, extraction, the LEF and the lock take about 35 s together. In the second run the faults stopped early on a malformed row of the pending list, so only its spec time counts.
 
-The whole of `.ci/run` took 31 min 37 s on 2 cores: 11 s to install, 5 s to build, 37 s of tests and 30 min 44 s of sign-off. That is within the 60 minutes that CI allows, but the sign-off alone is 44 s over the 30 minutes that the plan gives it. The faults take a third of it, because the starved D4 fault searches up to six transients at every corner and the two escaping faults four. The settled rows of that run stayed at or below 0.0012 %, against 0.2 %, with a lead of four time constants. The lead was therefore cut to three, which leaves the remaining error about 2.7 times larger and shortens every transient by about 18 %.
+With a lead of four time constants the whole of `.ci/run` took 31 min 37 s on 2 cores (11 s to install, 5 s to build, 37 s of tests and 30 min 44 s of sign-off), and the sign-off alone was 44 s over the 30 minutes that the plan gives it. The faults take a third of it, because the starved D4 fault searches up to six transients at every corner and the two escaping faults four. The settled rows of that run stayed at or below 0.0012 %, against 0.2 %, with a lead of four time constants. The lead was therefore cut to three, which leaves the remaining error about 2.7 times larger and shortens every transient by about 18 %. The next CI run then took 23 min 39 s in all (7 s to install, 4 s to build, 21 s of tests and 23 min 7 s of sign-off), and its largest settling figure was 0.0062 % (cold, -10 dBm, 100 kOhm). The plan allows 60 minutes for the whole of `.ci/run` and 30 minutes for the sign-off of `dickson2`.

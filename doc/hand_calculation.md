@@ -46,7 +46,7 @@ The output ripple has two parts. The load draws 0.14 mA, which is a charge of 57
 
 ## Limiter
 
-Every rectifier of the project has a limiter, because the stress rows cannot be met without one (the design review, finding 1). The committed form is a 1 um shunt at VOUT with its gate at 0.60 of VOUT. The divider draws 1.35 V / 197.6 kOhm = 6.8 uA at 0 dBm, 5 % of the load current. The table gives the block's DC load at VOUT with RFIN grounded (limiter, divider and leakage), from `benches/limiter_dc.sp` on the schematic:
+Every rectifier of the project has a limiter, because the stress rows cannot be met without one (Design review of the first plan, finding 1). The committed form is a 1 um shunt at VOUT with its gate at 0.60 of VOUT. The divider draws 1.35 V / 197.6 kOhm = 6.8 uA at 0 dBm, 5 % of the load current. The table gives the block's DC load at VOUT with RFIN grounded (limiter, divider and leakage), from `benches/limiter_dc.sp` on the schematic:
 
 | Corner | At 1.225 V (mA) | At 1.35 V (mA) | At 1.5 V (mA) |
 |---|---|---|---|
