@@ -11,11 +11,12 @@ LAYOUT_SOURCES := $(SOURCES) $(wildcard allstagesizer/layout/*.py)
 
 all: netlist gds
 
-netlist: $(DESIGNS:%=cells/%.spice)
+netlist: $(DESIGNS:%=cells/%.spice) $(DESIGNS:%=benches/%/rect.sp)
 
 gds: $(DESIGNS:%=build/gds/%.gds)
 
-cells/%.spice: designs/%.toml $(SOURCES)
+# One writer gives the netlist and the bench lines together
+cells/%.spice benches/%/rect.sp: designs/%.toml $(SOURCES)
 	$(PYTHON) -m allstagesizer build $<
 
 # KLayout writes the GDS and the LEF together
@@ -31,8 +32,9 @@ lef: gds
 setup:
 	$(PYTHON) -m pip install -q -e ".[test]"
 
+# Name each test as it runs and show what it prints
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -v -s
 
 signoff: all
 	signoff run signoff/dickson2.toml

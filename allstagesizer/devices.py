@@ -1,6 +1,9 @@
 # Kit devices and their size rules
 
+import math
 from dataclasses import dataclass
+
+from .layout.tech import KitError, kit_rule
 
 KITS = ("ihp-sg13g2",)
 
@@ -13,6 +16,25 @@ RPPD_HEAD_OHM_UM = 35.0
 RPPD_KAPPA = 1.85
 RPPD_BEND_SPACE_UM = 0.18
 GRID_UM = 0.005
+
+# Activ of the nmos PCell along its fingers
+MOS_END_UM = 0.34
+MOS_BETWEEN_UM = 0.38
+
+# The layout's MOS block from the PCell's Activ to the outer Activ edge of its guard ring.
+# The layout refuses a block that outgrows these.
+BLOCK_SIDE_UM = 1.65
+BLOCK_BELOW_UM = 2.85
+BLOCK_ABOVE_UM = 2.30
+
+# The isolbox PCell's n-well ring width (its wellwidth), which the kit's isolbox model also assumes,
+# and how far the PCell's nBuLay reaches from the opening into that ring
+ISOLBOX_RING_UM = 1.05
+ISOLBOX_BURIED_UM = 0.65
+
+# Rules that keep the guard ring's Activ off the n-well ring, and the nBuLay enclosure of that Activ
+ISOLBOX_SPACE_RULES = ("NW.f", "nmosi.c")
+ISOLBOX_ENCLOSURE_RULE = "nmosi.b"
 
 
 class SizeError(ValueError):
@@ -66,8 +88,14 @@ class Mosfet:
     def width_um(self):
         return round(self.finger_width_um * self.fingers, 6)
 
+    @property
+    def activ_length_um(self):
+        """Length of the PCell's Activ across the fingers: end diffusions of 0.34 um and 0.38 um between fingers."""
+        return round(self.fingers * self.length_um + 2 * MOS_END_UM + (self.fingers - 1) * MOS_BETWEEN_UM, 6)
+
     def spice(self):
-        return f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers}"
+        # The kit's RF model adds the gate resistance and the non-quasi-static network, which matter at 2.45 GHz
+        return f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers} rfmode=1"
 
 
 @dataclass(frozen=True)
@@ -137,3 +165,44 @@ class RppdResistor:
 
     def spice(self):
         return f"w={self.width_um:g}u l={self.length_um:g}u b={self.bends}"
+
+
+@dataclass(frozen=True)
+class IsolatedWell:
+    """An isolbox: an n-well ring over nBuLay around an isolated p-well. Sizes are the outer edges of the n-well.
+
+    The PCell's l runs along x, across the fingers, and its w along y.
+    """
+
+    width_um: float
+    length_um: float
+    model: str = "isolbox"
+
+    @classmethod
+    def around(cls, mosfet):
+        """The smallest well that holds the layout's block of a MOS, guard ring included."""
+        margin = ISOLBOX_RING_UM + isolbox_space()
+        length = mosfet.activ_length_um + 2 * BLOCK_SIDE_UM + 2 * margin
+        width = mosfet.finger_width_um + BLOCK_BELOW_UM + BLOCK_ABOVE_UM + 2 * margin
+        return cls(_up(width), _up(length))
+
+    def check(self, what):
+        _positive(what, "width_um", self.width_um)
+        _positive(what, "length_um", self.length_um)
+
+    def spice(self):
+        return f"w={self.width_um:g}u l={self.length_um:g}u"
+
+
+def isolbox_space(buried_um=ISOLBOX_BURIED_UM):
+    """Space from the Activ of a guard ring in an isolbox to the inner edge of its n-well ring."""
+    try:
+        spaces = [kit_rule(rule) for rule in ISOLBOX_SPACE_RULES]
+        enclosure = kit_rule(ISOLBOX_ENCLOSURE_RULE)
+    except KitError as error:
+        raise SizeError(f"isolbox: {error}") from None
+    return max(*spaces, enclosure - buried_um)
+
+
+def _up(value, step=GRID_UM * 2):
+    return round(math.ceil(value / step - 1e-6) * step, 6)

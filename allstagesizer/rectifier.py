@@ -1,14 +1,30 @@
 # Dickson rectifier and its views
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .devices import MimCapacitor, Mosfet, RppdResistor, SizeError, check_kit
+from .devices import IsolatedWell, MimCapacitor, Mosfet, RppdResistor, SizeError, check_kit
 
-FORMS = ("divider", "stack")
+FORMS = ("shunt_vout", "shunt_n1", "stack")
+FORM_KEYS = {
+    "shunt_vout": {"form", "device", "upper", "lower"},
+    "shunt_n1": {"form", "device", "upper", "lower"},
+    "stack": {"form", "device", "count"},
+}
+BODIES = ("VSS", "anode")
 PORTS = ("RFIN", "VOUT", "VSS")
 TEMPLATES = Path(__file__).parent / "templates"
+
+# Frequency and diode resistance behind the output resistance estimate of the bench's run length
+RF_HZ = 2.45e9
+DIODE_OHM_UM = 64.5e3
+
+# Why each isolating n-well sits on its diode's cathode
+WELL_REASON = ("each isolating n-well sits on its diode's cathode, so its junction to the p-well lies across "
+               "the diode in the diode's own direction and its junction to the substrate is reversed "
+               "wherever the cathode lies above VSS")
 
 
 @dataclass(frozen=True)
@@ -27,7 +43,8 @@ class Element:
 
 @dataclass(frozen=True)
 class Limiter:
-    """A shunt at VOUT: one NMOS whose gate sits on an rppd divider, or a stack of diode-connected NMOS."""
+    """A shunt NMOS at VOUT or at n1 whose gate sits on an rppd divider from VOUT, or a stack of
+    diode-connected NMOS from VOUT to VSS."""
 
     form: str
     device: Mosfet
@@ -39,17 +56,21 @@ class Limiter:
         if self.form not in FORMS:
             raise SizeError(f"limiter: form must be one of {', '.join(FORMS)}, not {self.form!r}")
         self.device.check("limiter device")
-        if self.form == "divider":
+        if self.form in ("shunt_vout", "shunt_n1"):
             if self.upper is None or self.lower is None:
-                raise SizeError("limiter: the divider form needs [limiter.upper] and [limiter.lower]")
+                raise SizeError(f"limiter: the {self.form} form needs [limiter.upper] and [limiter.lower]")
             self.upper.check("limiter upper resistor")
             self.lower.check("limiter lower resistor")
         elif not isinstance(self.count, int) or isinstance(self.count, bool) or not 1 <= self.count <= 4:
             raise SizeError(f"limiter: the stack form needs a count of 1 to 4, not {self.count!r}")
 
     @property
+    def shunt(self):
+        return self.form in ("shunt_vout", "shunt_n1")
+
+    @property
     def ratio(self):
-        """Gate voltage over VOUT for the divider form."""
+        """Gate voltage over VOUT for the shunt forms."""
         return self.lower.ohm / (self.upper.ohm + self.lower.ohm)
 
 
@@ -63,15 +84,25 @@ class Rectifier:
     storage_capacitor: MimCapacitor
     output_capacitor: MimCapacitor
     limiter: Limiter
+    bodies: tuple = None
     source: str = field(default="", compare=False)
+
+    def __post_init__(self):
+        if self.bodies is None and isinstance(self.stages, int):
+            object.__setattr__(self, "bodies", ("VSS",) * (2 * self.stages))
 
     def check(self):
         check_kit(self.kit)
-        if not self.name.isidentifier():
+        if not isinstance(self.name, str) or not self.name.isidentifier():
             raise SizeError(f"the name {self.name!r} is not a plain cell name")
         if not isinstance(self.stages, int) or isinstance(self.stages, bool) or not 1 <= self.stages <= 6:
             raise SizeError(f"stages must be a whole number from 1 to 6, not {self.stages!r}")
         self.diode.check("diode")
+        if not isinstance(self.bodies, tuple) or len(self.bodies) != 2 * self.stages:
+            raise SizeError(f"diode: bodies must list {2 * self.stages} entries, one a diode, not {self.bodies!r}")
+        for index, body in enumerate(self.bodies, start=1):
+            if body not in BODIES:
+                raise SizeError(f"diode: the body of D{index} must be one of {', '.join(BODIES)}, not {body!r}")
         self.stage_capacitor.check("stage capacitor")
         self.storage_capacitor.check("storage capacitor")
         self.output_capacitor.check("output capacitor")
@@ -84,18 +115,35 @@ class Rectifier:
         return ["VSS", *(f"n{index}" for index in range(1, 2 * self.stages)), "VOUT"]
 
     @property
+    def limiter_nodes(self):
+        if self.limiter.shunt:
+            return ["lg"]
+        return [f"ls{index}" for index in range(1, self.limiter.count)]
+
+    @property
     def inner_nodes(self):
-        nodes = self.chain[1:-1]
-        if self.limiter.form == "divider":
-            return nodes + ["lg"]
-        return nodes + [f"ls{index}" for index in range(1, self.limiter.count)]
+        """Every node of the block that is not a port, each labelled in the layout and probed by the bench."""
+        return self.chain[1:-1] + self.limiter_nodes
+
+    @property
+    def isolated(self):
+        """Names of the diodes in isolated p-wells."""
+        return [f"D{index}" for index, body in enumerate(self.bodies, start=1) if body == "anode"]
 
     def elements(self):
         chain, found = self.chain, []
 
-        # diodes, gate on drain
+        # diodes, gate on drain, body on VSS or on the anode
         for index, (anode, cathode) in enumerate(zip(chain, chain[1:]), start=1):
-            found.append(Element(f"D{index}", self.diode, (anode, anode, cathode, "VSS"), "diode"))
+            body = anode if self.bodies[index - 1] == "anode" else "VSS"
+            found.append(Element(f"D{index}", self.diode, (anode, anode, cathode, body), "diode"))
+
+        # isolated p-wells, in the isolbox order isosub, NWell, substrate
+        if self.isolated:
+            well = IsolatedWell.around(self.diode)
+            for index, (anode, cathode) in enumerate(zip(chain, chain[1:]), start=1):
+                if self.bodies[index - 1] == "anode":
+                    found.append(Element(f"ISO{index}", well, (anode, cathode, "VSS"), "well"))
 
         # capacitors, top plate first
         for node in chain[1:-1]:
@@ -107,12 +155,13 @@ class Rectifier:
 
         # limiter
         limiter = self.limiter
-        if limiter.form == "divider":
+        if limiter.shunt:
+            drain = "VOUT" if limiter.form == "shunt_vout" else "n1"
             found.append(Element("RU", limiter.upper, ("VOUT", "lg", "VSS"), "limiter"))
             found.append(Element("RL", limiter.lower, ("lg", "VSS", "VSS"), "limiter"))
-            found.append(Element("ML1", limiter.device, ("VOUT", "lg", "VSS", "VSS"), "limiter"))
+            found.append(Element("ML1", limiter.device, (drain, "lg", "VSS", "VSS"), "limiter"))
         else:
-            nodes = ["VOUT", *(f"ls{index}" for index in range(1, limiter.count)), "VSS"]
+            nodes = ["VOUT", *self.limiter_nodes, "VSS"]
             for index, (upper, lower) in enumerate(zip(nodes, nodes[1:]), start=1):
                 found.append(Element(f"ML{index}", limiter.device, (upper, upper, lower, "VSS"), "limiter"))
         return found
@@ -126,15 +175,101 @@ class Rectifier:
     def mosfets(self):
         return [element for element in self.elements() if element.kind == "sg13_lv_nmos"]
 
-    def write_schematic(self, path):
+    @property
+    def output_resistance_ohm(self):
+        """Estimate of the output resistance that sets the bench's run length.
+
+        Each stage adds the charge-pump resistance 1/(f C) of its stage capacitor and two diodes.
+        The diode term gives the 3 kOhm that the first landing used for dickson2.
+        """
+        pump = 1 / (RF_HZ * self.stage_capacitor.farad)
+        return self.stages * (pump + 2 * DIODE_OHM_UM / self.diode.width_um)
+
+    def _render(self, template, **values):
         import jinja2
 
         environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), keep_trailing_newline=True,
-                                         undefined=jinja2.StrictUndefined)
-        text = environment.get_template("rectifier.spice.j2").render(rectifier=self, ports=PORTS, design_file=Path(self.source).name or "(none)")
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(text)
-        return path
+                                         undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
+        return environment.get_template(template).render(rectifier=self, **values)
+
+    @property
+    def design_file(self):
+        """The design file as its folder and name, which reads the same from any working folder."""
+        if not self.source:
+            return "(none)"
+        path = Path(self.source)
+        return f"{path.parent.name}/{path.name}" if path.parent.name else path.name
+
+    def schematic_text(self):
+        return self._render("rectifier.spice.j2", ports=PORTS, well_reason=WELL_REASON)
+
+    def bench_text(self, body="../rect.sp", cell=None, start="start.sp"):
+        """The rect bench of this block: its own lines around the shared body of benches/rect.sp."""
+        cell = cell or f"../../cells/{self.name}.spice"
+        windows, peaks = self.peaks()
+        return self._render("rect.sp.j2", body=body, cell=cell, start=start, windows=windows, peaks=peaks,
+                            farad=f"{self.output_capacitor.farad * 1e12:.4g}p",
+                            ohm=f"{self.output_resistance_ohm:.4g}")
+
+    def peaks(self):
+        """The bench's window vectors by net, and for each MOS the expression of each peak.
+
+        VSS is the bench's ground and needs no window.
+        """
+        mosfets = self.mosfets()
+        nets = list(dict.fromkeys(net for element in mosfets for net in element.nets if net != "VSS"))
+        windows = [(net.lower(), f"v({net.lower()})" if net in PORTS else f"v(xdut.{net})") for net in nets]
+
+        def peak(first, second):
+            if first == second:
+                return "0"
+            terms = [f"p_{net.lower()}" for net in (first, second) if net != "VSS"]
+            return f"vecmax(abs({' - '.join(terms)}))"
+
+        found = []
+        for element in mosfets:
+            drain, gate, source, body = element.nets
+            found.append((element.name.lower(), {
+                "vds": peak(drain, source), "vgs": peak(gate, source), "vgd": peak(gate, drain),
+                "vsb": peak(source, body), "vdb": peak(drain, body), "vgb": peak(gate, body)}))
+        return windows, found
+
+    def write_schematic(self, path):
+        return _write(path, self.schematic_text())
+
+    def write_bench(self, path, **where):
+        return _write(path, self.bench_text(**where))
+
+    def start_rows(self):
+        """A rough start for the bench's search at each condition, from a lossy chain, as [vp, vout, nodes...].
+
+        A start table measured by benches/refresh_start.py replaces it.
+        """
+        from .starts import CONDITIONS
+
+        rows, count = [], 2 * self.stages
+        for pin_dbm, rload in CONDITIONS:
+            power = 1e-3 * 10 ** (pin_dbm / 10)
+            vout = min(math.sqrt(0.2 * power * rload), 0.8 * count)
+            vp = vout / count + 0.5
+            nodes = [vout * index / count for index in range(1, count)]
+            if self.limiter.shunt:
+                nodes.append(self.limiter.ratio * vout)
+            else:
+                nodes += [vout * (self.limiter.count - index) / self.limiter.count
+                          for index in range(1, self.limiter.count)]
+            rows.append([vp, vout, *nodes])
+        return rows
+
+    def start_names(self):
+        return ["vp", "vout", *self.inner_nodes]
+
+
+def _write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
 
 
 def _section(table, key, what):
@@ -154,6 +289,28 @@ def _build(kind, table, what, optional=()):
     return kind(**table)
 
 
+def _limiter(table, what):
+    limiter = _section(table, "limiter", what)
+    form = limiter.get("form")
+    if form not in FORMS:
+        raise SizeError(f"{what}: [limiter] form must be one of {', '.join(FORMS)}, not {form!r}")
+    if foreign := set(limiter) - FORM_KEYS[form]:
+        others = {key for keys in FORM_KEYS.values() for key in keys}
+        words = [f"{key} (not a key of the {form} form)" if key in others else f"{key} (unknown)"
+                 for key in sorted(foreign)]
+        raise SizeError(f"{what}: [limiter] holds {', '.join(words)}")
+    shunt = form != "stack"
+    return Limiter(
+        form=form,
+        device=_build(Mosfet, _section(limiter, "device", f"{what} [limiter]"), "limiter device"),
+        upper=_build(RppdResistor, _section(limiter, "upper", f"{what} [limiter]"), "limiter upper", ("bends",))
+        if shunt else None,
+        lower=_build(RppdResistor, _section(limiter, "lower", f"{what} [limiter]"), "limiter lower", ("bends",))
+        if shunt else None,
+        count=limiter.get("count", 1),
+    )
+
+
 def from_table(table, source=""):
     what = source or "design"
     known = {"name", "kit", "stages", "diode", "stage_capacitor", "storage_capacitor", "output_capacitor", "limiter"}
@@ -163,26 +320,20 @@ def from_table(table, source=""):
         if key not in table:
             raise SizeError(f"{what}: {key} is missing")
     check_kit(table["kit"])
-    limiter_table = dict(_section(table, "limiter", what))
-    limiter = Limiter(
-        form=limiter_table.pop("form", None),
-        device=_build(Mosfet, _section(limiter_table, "device", what), "limiter device"),
-        upper=_build(RppdResistor, limiter_table.pop("upper"), "limiter upper", ("bends",)) if "upper" in limiter_table else None,
-        lower=_build(RppdResistor, limiter_table.pop("lower"), "limiter lower", ("bends",)) if "lower" in limiter_table else None,
-        count=limiter_table.pop("count", 1),
-    )
-    limiter_table.pop("device")
-    if limiter_table:
-        raise SizeError(f"{what}: unknown key in [limiter]: {', '.join(sorted(limiter_table))}")
+    diode = dict(_section(table, "diode", what))
+    bodies = diode.pop("bodies", None)
+    if bodies is not None and not isinstance(bodies, list):
+        raise SizeError(f"{what}: [diode] bodies must be a list, not {bodies!r}")
     return Rectifier(
         name=table["name"],
         kit=table["kit"],
         stages=table["stages"],
-        diode=_build(Mosfet, _section(table, "diode", what), "diode"),
+        diode=_build(Mosfet, diode, "diode"),
         stage_capacitor=_build(MimCapacitor, _section(table, "stage_capacitor", what), "stage capacitor", ("units",)),
         storage_capacitor=_build(MimCapacitor, _section(table, "storage_capacitor", what), "storage capacitor", ("units",)),
         output_capacitor=_build(MimCapacitor, _section(table, "output_capacitor", what), "output capacitor", ("units",)),
-        limiter=limiter,
+        limiter=_limiter(table, what),
+        bodies=tuple(bodies) if bodies is not None else None,
         source=source,
     ).check()
 

@@ -1,20 +1,22 @@
-# Start table of benches/rect.sp
+# Start tables of the rect bench
 
 # Conditions of the specification, as (pin_dbm, rload)
 CONDITIONS = ((0, 10e3), (-10, 100e3), (3, 10e3), (3, 100e3))
-NAMES = ("vp_start", "vout_start", "n1_start", "n2_start", "n3_start")
 
 
-def start_text(rows, header):
+def start_text(names, rows, header):
     """The start table for the four conditions, with a fallback scaled from the first row.
 
-    Each row holds Vp, Vout, n1, n2 and n3 in the order of CONDITIONS, and header is a
-    list of comment lines that say where the rows came from.
+    names are the start values, vp and vout first and then the block's inner nodes. Each row
+    holds one value per name, in the order of CONDITIONS, and header is a list of comment
+    lines that say where the rows came from.
     """
-    if len(rows) != len(CONDITIONS) or any(len(row) != len(NAMES) for row in rows):
-        raise ValueError(f"a start table needs {len(CONDITIONS)} rows of {len(NAMES)} values")
+    if len(names) < 2 or names[:2] != ["vp", "vout"]:
+        raise ValueError("a start table begins with vp and vout")
+    if len(rows) != len(CONDITIONS) or any(len(row) != len(names) for row in rows):
+        raise ValueError(f"a start table needs {len(CONDITIONS)} rows of {len(names)} values")
     keys = [f"start_{index}" for index in range(len(CONDITIONS))]
-    lines = ["* rect.sp start values"] + [f"* {line}" for line in header]
+    lines = ["* rect bench start values"] + [f"* {line}" for line in header]
     lines += ["", "* Conditions of the specification"]
     for key, (pin_dbm, rload) in zip(keys, CONDITIONS):
         lines.append(f".param {key}={{abs(pin_dbm - ({pin_dbm:g})) < 0.01 && abs(rload/{rload:g} - 1) < 0.001}}")
@@ -30,9 +32,9 @@ def start_text(rows, header):
     fallbacks += [f"{value:.6g}*start_scale" for value in base[1:]]
 
     lines += ["", "* Start amplitude and pre-charge"]
-    for column, name in enumerate(NAMES):
+    for column, name in enumerate(names):
         choice = fallbacks[column]
         for key, row in reversed(list(zip(keys, rows))):
             choice = f"{key} ? {row[column]:.6g} : {choice}"
-        lines.append(f".param {name}={{{choice}}}")
+        lines.append(f".param {name}_start={{{choice}}}")
     return "\n".join(lines) + "\n"

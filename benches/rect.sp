@@ -1,4 +1,4 @@
-* dickson2 rectifier testbench
+* rect bench body, included by the generated lines of each block
 
 * Condition
 .param pin_dbm=0 rload=10e3
@@ -6,26 +6,36 @@
 * Source and amplitude search
 .param f_rf=2.45e9 vp_cap=3 vp_floor=0.01 runs_max=10 pabs_tol=0.005 slope_start=4.5
 
-* Run length from Cout of designs/dickson2.toml and an Rout estimate
-.param cout=12.3p rout=3k lead_tau=3 window_tau=0.5 window_min=8
+* Run length in time constants of Cout and (RLoad parallel Rout). A lead of one time
+* constant is enough because every run starts from a stored or settled state, and a
+* run left unsettled is extended.
+.param lead_tau=1 window_tau=0.5 window_min=8
+
+* Extension of an unsettled run
+.param settle_limit=0.2 extend_periods=1000
 
 * Settling estimate and harmonics
-.param settle_floor=1e-6 settle_vmin=0.01 settle_stuck=1000 harmonics=32
+.param settle_floor=1e-6 settle_noise=2e-5 settle_vmin=0.01 settle_stuck=1000 harmonics=32
 
-* Kit models and cell for runs by hand
+* Kit models for runs by hand
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include ../cells/dickson2.spice
+.lib cornerDIO.lib dio_tt
 
-* Stored start amplitude and pre-charge
-.include rect_start.sp
-.param vp={vp_start} ic_vout={vout_start} ic_n1={n1_start} ic_n2={n2_start} ic_n3={n3_start}
-
-XDUT rfin vout 0 dickson2
+* Source and load
+.param vp={vp_start}
 VRF rfin 0 SIN(0 {vp} {f_rf})
 RLOAD vout 0 {rload}
-.ic v(vout)={ic_vout} v(xdut.n1)={ic_n1} v(xdut.n2)={ic_n2} v(xdut.n3)={ic_n3}
+
+* Transient of 64 points a period. The search sets run_periods rather than a stop
+* time, because a time passed through $& keeps six digits and would end the run
+* off a whole period of the source.
+* The print step sets ngspice's first time step, so it is kept far below the largest
+* step. With a first step of 1/64 period, an RF-mode MOS of an extracted netlist
+* (pre_layout=0) that conducts hard at the start collapses the time step.
+.param run_periods=1
+.tran {1/(4096*f_rf)} {run_periods/f_rf} 0 {1/(64*f_rf)}
 
 .csparam pin_dbm={pin_dbm}
 .csparam rload={rload}
@@ -40,7 +50,10 @@ RLOAD vout 0 {rload}
 .csparam lead_tau={lead_tau}
 .csparam window_tau={window_tau}
 .csparam window_min={window_min}
+.csparam settle_limit={settle_limit}
+.csparam extend_periods={extend_periods}
 .csparam settle_floor={settle_floor}
+.csparam settle_noise={settle_noise}
 .csparam settle_vmin={settle_vmin}
 .csparam settle_stuck={settle_stuck}
 .csparam harmonics={harmonics}
@@ -48,6 +61,7 @@ RLOAD vout 0 {rload}
 
 .control
 set num_threads=1
+let bench_ok = 0
 
 * Check the condition and settings
 let bad = 0
@@ -75,21 +89,52 @@ if (cout <= 0) | (rout <= 0) | (lead_tau < 0) | (window_tau <= 0) | (window_min 
   echo Error: the run length settings must be positive
   let bad = 1
 end
+if (settle_limit <= 0) | (extend_periods < 0)
+  echo Error: settle_limit must be above 0 and extend_periods at least 0
+  let bad = 1
+end
+if (settle_floor <= 0) | (settle_noise < settle_floor) | (settle_vmin <= 0) | (settle_stuck < 1)
+  echo Error: the settling estimate needs 0 < settle_floor <= settle_noise, settle_vmin above 0 and settle_stuck of 1 or more
+  let bad = 1
+end
+
+* Count the restart nodes of the block
+let restart_count = 0
+let param_count = 0
+if $?restart_nodes & $?restart_params
+  foreach node $restart_nodes
+    let restart_count = restart_count + 1
+  end
+  foreach name $restart_params
+    let param_count = param_count + 1
+  end
+end
+if (restart_count < 1) | (restart_count <> param_count)
+  echo Error: the generated lines must set restart_nodes and restart_params, one entry for each node
+  let bad = 1
+end
 
 if bad = 0
 
 * Derive the run length
 let p_target = 1e-3*10^(pin_dbm/10)
 let t_rf = 1/f_rf
-let t_step = t_rf/64
 let tau = cout*rload*rout/(rload + rout)
 let n_window = ceil(window_tau*tau/t_rf)
 if n_window < window_min
   let n_window = window_min
 end
 let n_lead = ceil(lead_tau*tau/t_rf)
-let t_end = (n_lead + 3*n_window)*t_rf
 let t_window = n_window*t_rf
+let n_run = n_lead + 3*n_window
+let n_extend = extend_periods + 3*n_window
+if (n_run > 999999) | (n_extend > 999999)
+  echo Error: a run of more than 999999 periods is out of reach
+  let bad = 1
+end
+end
+
+if bad = 0
 
 * Set up the search in log amplitude and log power
 let vp = vp_start
@@ -105,6 +150,10 @@ let last_side = 0
 let x_prev = 0
 let f_prev = 0
 let runs = 0
+let extended = 0
+let extending = 0
+let settle_pct = 0
+let periods = n_run
 let searching = 1
 
 while searching = 1
@@ -113,13 +162,16 @@ while searching = 1
   if runs > 0
     destroy $run_plot
     alterparam vp = $&vp
-    alterparam ic_vout = $&vout_end
-    alterparam ic_n1 = $&n1_end
-    alterparam ic_n2 = $&n2_end
-    alterparam ic_n3 = $&n3_end
-    reset
+    let index = 0
+    foreach name $restart_params
+      let value = ends[index]
+      alterparam $name = $&value
+      let index = index + 1
+    end
   end
-  tran $&t_step $&t_end 0 $&t_step
+  alterparam run_periods = $&periods
+  reset
+  run
   set run_plot = $curplot
 
   * Integrate over the three windows under scratch names
@@ -148,28 +200,76 @@ while searching = 1
   let s_m3 = (s_at_v[3] - s_at_v[2])/t_window
   let s_pabs = (s_at_p[3] - s_at_p[2])/t_window
   let s_first = s_at_k[2]
-  let s_vout_end = v(vout)[s_last]
-  let s_n1_end = v(xdut.n1)[s_last]
-  let s_n2_end = v(xdut.n2)[s_last]
-  let s_n3_end = v(xdut.n3)[s_last]
+
+  * Extrapolate the remaining Vout error from the three window means.
+  * An exponential gives a constant ratio of successive differences, so the rest
+  * is a geometric sum. Differences within the noise floor count as settled to the
+  * floor. A ratio outside 0 to 1 (steps that grow, stay equal or change sign) is
+  * taken as still moving and reported at settle_stuck times both differences,
+  * unless both lie within settle_noise. The window means of a settled block with
+  * its limiter on wander by a few uV from window to window, which would otherwise
+  * read as a stuck output.
+  let s_d1 = s_m2 - s_m1
+  let s_d2 = s_m3 - s_m2
+  let s_ref = abs(s_m3)
+  if s_ref < settle_vmin
+    let s_ref = settle_vmin
+  end
+  let s_noise = settle_floor*s_ref
+  if (abs(s_d1) <= s_noise) & (abs(s_d2) <= s_noise)
+    let s_rest = s_noise
+  else
+    let s_ratio = 0
+    if s_d1 <> 0
+      let s_ratio = s_d2/s_d1
+    end
+    let s_wander = settle_noise*s_ref
+    if (s_ratio > 0) & (s_ratio < 1)
+      let s_rest = abs(s_d2)*s_ratio/(1 - s_ratio)
+    else
+      if (abs(s_d1) <= s_wander) & (abs(s_d2) <= s_wander)
+        let s_rest = s_wander
+      else
+        let s_rest = settle_stuck*(abs(s_d1) + abs(s_d2))
+      end
+    end
+    if s_rest < s_noise
+      let s_rest = s_noise
+    end
+  end
+  let s_settle_pct = 100*s_rest/s_ref
+
+  * Read the end value of every restart node
+  let s_ends = vector(restart_count)
+  let s_index = 0
+  foreach node $restart_nodes
+    let s_ends[s_index] = v($node)[s_last]
+    let s_index = s_index + 1
+  end
 
   * Keep the search state in the constants plot
   setplot const
   let runs = runs + 1
   let pabs = {$run_plot}.s_pabs + 0
-  let vout_end = {$run_plot}.s_vout_end + 0
-  let n1_end = {$run_plot}.s_n1_end + 0
-  let n2_end = {$run_plot}.s_n2_end + 0
-  let n3_end = {$run_plot}.s_n3_end + 0
+  let settle_pct = {$run_plot}.s_settle_pct + 0
+  let ends = {$run_plot}.s_ends
+  let vout_end = ends[0]
   let x = ln(vp)
-  echo s_run $&runs vp = $&vp pabs = $&pabs vout = $&vout_end
+  echo s_run $&runs vp = $&vp periods = $&periods pabs = $&pabs vout = $&vout_end settle = $&settle_pct
   let fx = -30
   if pabs > 0
     let fx = ln(pabs/p_target)
   end
+  let periods = n_run
+  if extending = 1
+    let extending = 0
+    let extended = 1
+  end
 
   * Stop on target, at the run count, or at either amplitude bound
+  let on_target = 0
   if abs(pabs/p_target - 1) < pabs_tol
+    let on_target = 1
     let searching = 0
   end
   if runs >= runs_max
@@ -182,45 +282,54 @@ while searching = 1
     let searching = 0
   end
 
-  if searching = 1
+  * Extend an on-target run that has not settled, once. The extension is a fresh
+  * transient from the run's own end nodes with a lead of extend_periods, and it
+  * counts against runs_max. If it lands off target the search goes on from there.
+  if (on_target = 1) & (settle_pct > settle_limit) & (extended = 0) & (runs < runs_max) & (extend_periods > 0)
+    echo s_extend $&extend_periods periods from run $&runs
+    let extending = 1
+    let periods = n_extend
+    let searching = 1
+  end
 
-    * Drop a bracket end that a later run contradicts. A run that starts far
-    * from its own settled state can misread its power, and a stale end would
-    * hold the search on it.
-    if (fx > 0) & (have_lo = 1) & (x <= x_lo)
-      let have_lo = 0
-    end
-    if (fx < 0) & (have_hi = 1) & (x >= x_hi)
-      let have_hi = 0
-    end
+  if (searching = 1) & (extending = 0)
 
-    * Narrow the bracket, halving a twice kept end
-    if fx < 0
-      if (have_hi = 1) & (last_side = -1)
-        let f_hi = f_hi/2
+    * Bracket with settled runs only. An unsettled run misreads its power, and a
+    * bracket end taken from it would hold the search there.
+    let settled_run = 0
+    if settle_pct <= settle_limit
+      let settled_run = 1
+    end
+    if settled_run = 1
+
+      * Drop a bracket end that a later run contradicts
+      if (fx > 0) & (have_lo = 1) & (x <= x_lo)
+        let have_lo = 0
       end
-      let x_lo = x
-      let f_lo = fx
-      let lo_end = vector(4)
-      let lo_end[0] = vout_end
-      let lo_end[1] = n1_end
-      let lo_end[2] = n2_end
-      let lo_end[3] = n3_end
-      let have_lo = 1
-      let last_side = -1
-    else
-      if (have_lo = 1) & (last_side = 1)
-        let f_lo = f_lo/2
+      if (fx < 0) & (have_hi = 1) & (x >= x_hi)
+        let have_hi = 0
       end
-      let x_hi = x
-      let f_hi = fx
-      let hi_end = vector(4)
-      let hi_end[0] = vout_end
-      let hi_end[1] = n1_end
-      let hi_end[2] = n2_end
-      let hi_end[3] = n3_end
-      let have_hi = 1
-      let last_side = 1
+
+      * Narrow the bracket, halving a twice kept end
+      if fx < 0
+        if (have_hi = 1) & (last_side = -1)
+          let f_hi = f_hi/2
+        end
+        let x_lo = x
+        let f_lo = fx
+        let lo_end = ends
+        let have_lo = 1
+        let last_side = -1
+      else
+        if (have_lo = 1) & (last_side = 1)
+          let f_lo = f_lo/2
+        end
+        let x_hi = x
+        let f_hi = fx
+        let hi_end = ends
+        let have_hi = 1
+        let last_side = 1
+      end
     end
 
     * Inside a bracket take the secant of the last two runs, else the bracket's
@@ -270,13 +379,9 @@ while searching = 1
     let vp = exp(x_next)
 
     * Pre-charge from the bracket's settled nodes, else from the last run
-    if (have_lo = 1) & (have_hi = 1)
+    if (settled_run = 1) & (have_lo = 1) & (have_hi = 1)
       let weight = (x_next - x_lo)/(x_hi - x_lo)
-      let blend = lo_end + weight*(hi_end - lo_end)
-      let vout_end = blend[0] + 0
-      let n1_end = blend[1] + 0
-      let n2_end = blend[2] + 0
-      let n3_end = blend[3] + 0
+      let ends = lo_end + weight*(hi_end - lo_end)
     end
   end
 end
@@ -285,22 +390,6 @@ end
 setplot $run_plot
 let s_vout_win = v(vout)[s_first, s_last]
 let s_ripple = vecmax(s_vout_win) - vecmin(s_vout_win)
-
-* Find the peaks of every device
-let s_n1 = v(xdut.n1)[s_first, s_last]
-let s_n2 = v(xdut.n2)[s_first, s_last]
-let s_n3 = v(xdut.n3)[s_first, s_last]
-let s_lg = v(xdut.lg)[s_first, s_last]
-let s_d1_vds = vecmax(abs(0 - s_n1))
-let s_d1_vgs = vecmax(abs(0 - s_n1))
-let s_d2_vds = vecmax(abs(s_n1 - s_n2))
-let s_d2_vgs = vecmax(abs(s_n1 - s_n2))
-let s_d3_vds = vecmax(abs(s_n2 - s_n3))
-let s_d3_vgs = vecmax(abs(s_n2 - s_n3))
-let s_d4_vds = vecmax(abs(s_n3 - s_vout_win))
-let s_d4_vgs = vecmax(abs(s_n3 - s_vout_win))
-let s_ml1_vds = vecmax(abs(s_vout_win - 0))
-let s_ml1_vgs = vecmax(abs(s_lg - 0))
 
 * Sum the power in the harmonics of the last period
 set nfreqs = $&harmonics
@@ -313,35 +402,6 @@ let s_terms = -0.5*s_mag_v*s_mag_i*cos((s_phase_v - s_phase_i)*pi/180)
 let s_terms[0] = -s_mag_v[0]*s_mag_i[0]
 let s_pfour = mean(s_terms)*length(s_terms)
 
-* Extrapolate the remaining Vout error from the three window means.
-* An exponential gives a constant ratio of successive differences, so the rest
-* is a geometric sum. Differences within the noise floor count as settled to the
-* floor. A ratio outside 0 to 1 (steps that grow, stay equal or change sign) is
-* taken as still moving and reported at settle_stuck times both differences.
-let s_d1 = s_m2 - s_m1
-let s_d2 = s_m3 - s_m2
-let s_ref = abs(s_m3)
-if s_ref < settle_vmin
-  let s_ref = settle_vmin
-end
-let s_noise = settle_floor*s_ref
-if (abs(s_d1) <= s_noise) & (abs(s_d2) <= s_noise)
-  let s_rest = s_noise
-else
-  let s_ratio = 0
-  if s_d1 <> 0
-    let s_ratio = s_d2/s_d1
-  end
-  if (s_ratio > 0) & (s_ratio < 1)
-    let s_rest = abs(s_d2)*s_ratio/(1 - s_ratio)
-  else
-    let s_rest = settle_stuck*(abs(s_d1) + abs(s_d2))
-  end
-  if s_rest < s_noise
-    let s_rest = s_noise
-  end
-end
-
 * Guard the divisions
 let s_pabs_den = s_pabs
 if s_pabs_den < 1e-15
@@ -352,6 +412,24 @@ if abs(s_pfour_den) < 1e-15
   let s_pfour_den = 1e-15
 end
 
+* Report the search and the start values of every restart node
+let s_vp = const.vp + 0
+let s_runs = const.runs + 0
+let s_extended = const.extended + 0
+let s_m3_out = s_m3 + 0
+let s_d1_out = s_d1 + 0
+let s_d2_out = s_d2 + 0
+echo s_search runs = $&s_runs vp = $&s_vp extended = $&s_extended
+echo s_windows m3 = $&s_m3_out d1 = $&s_d1_out d2 = $&s_d2_out
+echo -n s_start vp = $&s_vp
+let s_index = 0
+foreach node $restart_nodes
+  let s_value = s_ends[s_index]
+  echo -n "" $node = $&s_value
+  let s_index = s_index + 1
+end
+echo
+
 * Print the figures once
 let pce_pct = 100*s_m3^2/rload/s_pabs_den
 let vout_v = s_m3 + 0
@@ -359,25 +437,10 @@ let ripple_mv = 1e3*s_ripple
 let pabs_uw = 1e6*s_pabs
 let pabs_error_pct = 100*(s_pabs/p_target - 1)
 let pabs_ratio = s_pabs/s_pfour_den
-let settle_error_pct = 100*s_rest/s_ref
-let d1_vds = s_d1_vds + 0
-let d1_vgs = s_d1_vgs + 0
-let d2_vds = s_d2_vds + 0
-let d2_vgs = s_d2_vgs + 0
-let d3_vds = s_d3_vds + 0
-let d3_vgs = s_d3_vgs + 0
-let d4_vds = s_d4_vds + 0
-let d4_vgs = s_d4_vgs + 0
-let ml1_vds = s_ml1_vds + 0
-let ml1_vgs = s_ml1_vgs + 0
-let s_vp = const.vp + 0
-let s_runs = const.runs + 0
-let s_m3_out = s_m3 + 0
-let s_d1_out = s_d1 + 0
-let s_d2_out = s_d2 + 0
-echo s_search runs = $&s_runs vp = $&s_vp
-echo s_windows m3 = $&s_m3_out d1 = $&s_d1_out d2 = $&s_d2_out
-echo s_start vp = $&s_vp vout = $&s_vout_end n1 = $&s_n1_end n2 = $&s_n2_end n3 = $&s_n3_end
+let settle_error_pct = s_settle_pct + 0
+setplot const
+let bench_ok = 1
+setplot $run_plot
 echo pce_pct = $&pce_pct
 echo vout_v = $&vout_v
 echo ripple_mv = $&ripple_mv
@@ -385,18 +448,6 @@ echo pabs_uw = $&pabs_uw
 echo pabs_error_pct = $&pabs_error_pct
 echo pabs_ratio = $&pabs_ratio
 echo settle_error_pct = $&settle_error_pct
-echo d1.vds_peak_v = $&d1_vds
-echo d2.vds_peak_v = $&d2_vds
-echo d3.vds_peak_v = $&d3_vds
-echo d4.vds_peak_v = $&d4_vds
-echo ml1.vds_peak_v = $&ml1_vds
-echo d1.vgs_peak_v = $&d1_vgs
-echo d2.vgs_peak_v = $&d2_vgs
-echo d3.vgs_peak_v = $&d3_vgs
-echo d4.vgs_peak_v = $&d4_vgs
-echo ml1.vgs_peak_v = $&ml1_vgs
 
 end
 .endc
-
-.end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Rewrite benches/rect_start.sp from runs of benches/rect.sp at tt."""
+"""Rewrite a block's rect bench start table from runs of its bench at tt."""
 
 import argparse
 import concurrent.futures
@@ -11,96 +11,134 @@ import sys
 import tempfile
 from pathlib import Path
 
+from allstagesizer import SizeError, load
 from allstagesizer.starts import CONDITIONS, start_text
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "rect.sp"
-TABLE = ROOT / "benches" / "rect_start.sp"
-SCHEMATIC = ROOT / "cells" / "dickson2.spice"
+BODY = ROOT / "benches" / "rect.sp"
 
 NUMBER = r"[-+0-9.eE]+"
-START_LINE = re.compile(
-    rf"^s_start vp = ({NUMBER}) vout = ({NUMBER}) n1 = ({NUMBER}) "
-    rf"n2 = ({NUMBER}) n3 = ({NUMBER})\s*$", re.MULTILINE)
+START_LINE = re.compile(r"^s_start (.*)$", re.MULTILINE)
+START_PAIR = re.compile(rf"(\S+) = ({NUMBER})(?=\s|$)")
 FIGURE_LINE = re.compile(rf"^(pabs_error_pct|settle_error_pct) = ({NUMBER})\s*$", re.MULTILINE)
 RUNS_LINE = re.compile(rf"^s_search runs = ({NUMBER})", re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*error\b", re.MULTILINE | re.IGNORECASE)
 
 
-def deck_text(cell, pin_dbm, rload):
-    """The deck with absolute includes and the condition set at its end."""
-    text = DECK.read_text()
-    text = text.replace(".include ../cells/dickson2.spice", f".include {cell}")
-    text = text.replace(".include rect_start.sp", f".include {TABLE}")
-    head, tail = text.rsplit("\n.end", 1)
-    return f"{head}\n.param pin_dbm={pin_dbm} rload={rload:g}\n.end{tail}"
+def start_values(log, names, label):
+    """The start values of one run, in the order of names, from its s_start line."""
+    lines = START_LINE.findall(log)
+    if len(lines) != 1:
+        raise RuntimeError(f"{label}: the run printed {len(lines)} start lines, not one")
+    found = {}
+    for node, value in START_PAIR.findall(lines[0]):
+        name = node.removeprefix("xdut.")
+        if name in found:
+            raise RuntimeError(f"{label}: the start line names {name} twice")
+        found[name] = float(value)
+    if list(found) != names:
+        raise RuntimeError(f"{label}: the start line names {', '.join(found) or 'nothing'}, "
+                           f"not {', '.join(names)}")
+    return [found[name] for name in names]
 
 
-def run_condition(cell, pin_dbm, rload):
-    """Run the deck once at tt and return the settled start values."""
-    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    with tempfile.TemporaryDirectory(prefix="rect_start_") as work:
-        work = Path(work)
-        shutil.copy(kit_init, work / ".spiceinit")
-        (work / "rect.sp").write_text(deck_text(cell, pin_dbm, rload))
-        env = dict(os.environ, PDK="ihp-sg13g2")
-        result = subprocess.run(["ngspice", "-b", "rect.sp"], cwd=work, env=env,
-                                capture_output=True, text=True, check=False)
-    log = result.stdout + result.stderr
-    label = f"{pin_dbm:+g} dBm, {rload:g} Ohm"
-    if ERROR_LINE.search(log) or result.returncode != 0:
-        errors = [line for line in log.splitlines() if ERROR_LINE.match(line)]
-        raise RuntimeError(f"{label}: ngspice failed: {errors[:3]}")
-    start = START_LINE.search(log)
+def check_figures(log, label):
+    """Refuse a start from a run that failed, missed its power or did not settle."""
     figures = dict(FIGURE_LINE.findall(log))
     runs = RUNS_LINE.search(log)
-    if not start or len(figures) != 2 or not runs:
-        raise RuntimeError(f"{label}: the run printed no complete start line")
-
-    # Refuse a start from a run that missed its power or did not settle
+    if len(figures) != 2 or not runs:
+        raise RuntimeError(f"{label}: the run printed no complete figures")
     pabs_error = float(figures["pabs_error_pct"])
     settle_error = float(figures["settle_error_pct"])
     if abs(pabs_error) > 1 or settle_error > 0.2:
         raise RuntimeError(f"{label}: off target ({pabs_error} %) or unsettled ({settle_error} %)")
-    values = [float(value) for value in start.groups()]
-    print(f"{label}: vp {values[0]:.6g} V, vout {values[1]:.6g} V, "
-          f"{int(float(runs.group(1)))} transients", flush=True)
+    return int(float(runs.group(1)))
+
+
+def run_condition(rectifier, cell, start, pin_dbm, rload):
+    """Run the block's bench once at tt and return its settled start values."""
+    label = f"{pin_dbm:+g} dBm, {rload:g} Ohm"
+    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    with tempfile.TemporaryDirectory(prefix="rect_start_") as work:
+        work = Path(work)
+        shutil.copy(kit_init, work / ".spiceinit")
+
+        # Set the condition after every other line
+        text = rectifier.bench_text(body=str(BODY), cell=str(cell), start=str(start))
+        head, tail = text.rsplit("\n.end", 1)
+        (work / "rect.sp").write_text(f"{head}\n.param pin_dbm={pin_dbm:g} rload={rload:g}\n.end{tail}")
+
+        result = subprocess.run(["ngspice", "-b", "rect.sp"], cwd=work, env=dict(os.environ, PDK="ihp-sg13g2"),
+                                capture_output=True, text=True, check=False)
+    log = result.stdout + result.stderr
+    if ERROR_LINE.search(log) or result.returncode != 0:
+        errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
+        raise RuntimeError(f"{label}: ngspice failed (exit {result.returncode}): {errors[:3]}")
+    runs = check_figures(log, label)
+    values = start_values(log, rectifier.start_names(), label)
+    print(f"{label}: vp {values[0]:.6g} V, vout {values[1]:.6g} V, {runs} transients", flush=True)
     return values
 
 
-def table_text(starts, source="cells/dickson2.spice"):
+def table_text(rectifier, starts, source):
     """The start table from the runs, in the order of CONDITIONS."""
-    return start_text(starts, ["Generated by benches/refresh_start.py from runs of benches/rect.sp on",
-                               f"{source} at tt; do not edit. Rerun the script after a change of sizes."])
+    return start_text(rectifier.start_names(), starts,
+                      ["Generated by benches/refresh_start.py from runs of the rect bench on",
+                       f"{source} at tt; do not edit. Rerun the script after a change of sizes."])
 
 
-def main():
+def first_start(rectifier, table, work):
+    """The table that the runs start from: the block's own if it holds every name, else a rough one."""
+    if table.is_file():
+        text = table.read_text()
+        if all(re.search(rf"^\.param {name}_start=", text, re.MULTILINE) for name in rectifier.start_names()):
+            return table
+        print(f"{table} lacks a name of the block; starting from a rough table", flush=True)
+    rough = work / "rough_start.sp"
+    rough.write_text(start_text(rectifier.start_names(), rectifier.start_rows(), ["Rough start for refresh_start."]))
+    return rough
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cell", type=Path, default=SCHEMATIC,
-                        help="netlist to run, such as build/extracted/dickson2.spice from signoff extract")
-    parser.add_argument("--check", action="store_true",
-                        help="run and print, but leave the table as it is")
-    args = parser.parse_args()
+    parser.add_argument("design", type=Path, help="the design file, such as designs/dickson2.toml")
+    parser.add_argument("--cell", type=Path,
+                        help="netlist to run, such as build/extracted/dickson2.spice (default: the schematic)")
+    parser.add_argument("--table", type=Path, help="start table to write (default: benches/NAME/start.sp)")
+    parser.add_argument("--check", action="store_true", help="run and print, but leave the table as it is")
+    arguments = parser.parse_args(argv)
 
-    # Name the netlist as it lies in the project
-    cell = args.cell.resolve()
+    try:
+        rectifier = load(arguments.design)
+    except SizeError as error:
+        print(f"refresh_start: {error}", file=sys.stderr)
+        return 2
+    cell = (arguments.cell or ROOT / "cells" / f"{rectifier.name}.spice").resolve()
+    table = (arguments.table or ROOT / "benches" / rectifier.name / "start.sp").resolve()
     if not cell.is_file():
-        print(f"refresh_start: no netlist at {args.cell}", file=sys.stderr)
+        print(f"refresh_start: no netlist at {cell}", file=sys.stderr)
+        return 1
+    if "PDK_ROOT" not in os.environ:
+        print("refresh_start: PDK_ROOT is not set", file=sys.stderr)
         return 1
     source = cell.relative_to(ROOT) if cell.is_relative_to(ROOT) else cell
 
-    print(f"running {DECK.name} at tt on {source}", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = [pool.submit(run_condition, cell, *condition) for condition in CONDITIONS]
-        try:
-            starts = [job.result() for job in jobs]
-        except RuntimeError as error:
-            print(f"refresh_start: {error}", file=sys.stderr)
-            return 1
-    if args.check:
+    # Run the four conditions, two at a time
+    print(f"running the rect bench of {rectifier.name} at tt on {source}", flush=True)
+    with tempfile.TemporaryDirectory(prefix="rect_start_") as work:
+        start = first_start(rectifier, table, Path(work))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(run_condition, rectifier, cell, start, *condition) for condition in CONDITIONS]
+            try:
+                starts = [job.result() for job in jobs]
+            except RuntimeError as error:
+                print(f"refresh_start: {error}", file=sys.stderr)
+                return 1
+    if arguments.check:
         return 0
-    TABLE.write_text(table_text(starts, source))
-    print(f"wrote {TABLE.relative_to(ROOT)}", flush=True)
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text(table_text(rectifier, starts, source))
+    print(f"wrote {table.relative_to(ROOT) if table.is_relative_to(ROOT) else table}", flush=True)
     return 0
 
 

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan of allstagesizer went through two design reviews before design work. The first hunted three kinds of failure (ordinary operation, limits and errors, budgets), and the second read the plan and the specification again. This table is the project's own record of every finding. It gives the case that failed, its severity, the fix or the reason for none, and the test or run that now covers it. Where the covering part is not built yet, the step of the plan's order of work that builds it is named, and a row of ``signoff/pending`` holds the item open.
+The plan of allstagesizer went through two design reviews before design work, and the first landing was read again after it. The first hunted three kinds of failure (ordinary operation, limits and errors, budgets), and the second read the plan and the specification again. This table is the project's own record of every finding. It gives the case that failed, its severity, the fix or the reason for none, and the test or run that now covers it. Where the covering part is not built yet, the step of the plan's order of work that builds it is named, and a row of ``signoff/pending`` holds the item open.
 
-Findings 1 to 11 come from the first review, as written up in its report. Findings 12 to 16 come from the second review. Each of those was checked against the design as it now stands, with the shortest run that shows it where a run was possible.
+Findings 1 to 11 come from the first review, as written up in its report. Findings 12 to 16 come from the second review, and findings 17 to 21 from the review of the first landing. Each of those was checked against the design as it now stands, with the shortest run that shows it where a run was possible.
 
 First review
 ------------
@@ -110,3 +110,41 @@ Second review
      - medium
      - The model is to take the absorbed power that the sweep prints, up to +3 dBm, and name its input so, with one point compared against the rect bench at 0 dBm, 10 kOhm.
      - Not built (plan step 7, ``view:veriloga``).
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The bench named n1 to n3, D1 to D4 and ML1 by hand. A three-stage block gave no peak for D5 and D6, the shunt at n1 had VOUT read as its Vds, and the stack form had no node to probe.
+     - high
+     - ``benches/rect.sp`` is now a body that every block shares, and the generator types out each block's own lines (``benches/NAME/rect.sp``) from its element table: the ``.ic`` of every inner node, the nodes each transient restarts from, Cout and Rout, and the peaks of every MOS. The Vgs peak is the larger of peak abs(Vgs) and abs(Vgd).
+     - ``test_kit_block_prints_every_peak`` (one stage, three stages and the shunt at n1 on the kit's models, each printing every peak of every MOS), ``test_three_stages_on_target_and_settled``, ``test_d1_peak_against_its_cathode`` (D1's peak against the peak of n1 from the same run's vector), ``test_peaks_of_shunt_at_n1`` (abs(Vgd) wins where n1 falls below VSS), and ``test_build_matches_committed_views``.
+   * - 18
+     - Every MOS ran with ``rfmode=0``, without the gate resistance and non-quasi-static network of the kit's RF model.
+     - medium
+     - The generator writes ``rfmode=1`` on every MOS, and signoff carries it into the extracted netlist. The finger-count comparison was repeated under it (doc/hand_calculation.md, "Diodes").
+     - ``test_schematic_has_every_device_once`` and the committed netlist. The sign-off run of ``.ci/run`` judges every row with it.
+   * - 19
+     - The bodies of D2 to D4 sit on VSS, so their body-referenced voltages pass the 1.6 V of the lv model card (2.06 V on D3 at tt, 0 dBm, 10 kOhm) and no figure showed it.
+     - medium
+     - The bench prints ``vsb_peak_v``, ``vdb_peak_v`` and ``vgb_peak_v`` of every MOS as the project's own figures. A diode can sit in an isolated p-well on its anode (``[diode] bodies``), drawn with the kit's ``isolbox`` and written with its model, with the n-well on the diode's cathode.
+     - ``test_peaks_per_device`` and ``test_kit_block_prints_every_peak`` for the figures. ``test_isolated_wells``, ``test_isolated_diodes_sit_in_their_own_isolbox`` and the own check of the well ties (``tests/test_wells.py``) for the wells. signoff's LVS cannot judge an isolbox yet, which is open in ``signoff/pending`` (``isolbox:lvs``).
+   * - 20
+     - ``cout`` and ``rout`` were fixed in the deck, so a block with another output could run too short, and 23 study runs at 100 kOhm with the shunt at n1 ended void.
+     - high
+     - Cout and Rout come from the generated lines. A run that is on target but not settled runs once more from its own end state for a fixed count of periods before the figures are printed, and one that is still unsettled prints its figures and fails the settled rows.
+     - ``test_slow_block_is_not_settled_without_extension``, ``test_slow_block_settles_within_the_extension``, ``test_slower_block_prints_its_figures_unsettled``, ``test_extension_starts_just_past_the_settle_limit``, ``test_run_length_of_a_generated_block`` and ``test_shunt_at_n1_on_target_and_settled``.
+   * - 21
+     - Bad inputs end in a traceback, limiter keys of another form were dropped, and some tests could not fail.
+     - medium
+     - Limiter keys of another form and unknown keys are refused with a message that names the key. The bench test that held with a 24.6 % power error now asserts what it means. The other repairs are open.
+     - ``test_bad_size_is_refused``, ``test_stack_refuses_divider_keys`` and ``test_slow_block_settles_over_the_search``. The bad-input repairs and the tests at every limit edge are not made yet.

@@ -1,37 +1,50 @@
-"""Arithmetic of benches/rect.sp on stand-ins for dickson2."""
+# rect bench on stand-ins and on generated blocks
 
+import dataclasses
 import importlib.util
 import math
+import os
 import re
+import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from allstagesizer import load
+from allstagesizer.starts import CONDITIONS, start_text
+
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "rect.sp"
-TABLE = ROOT / "benches" / "rect_start.sp"
+BODY = ROOT / "benches" / "rect.sp"
+DESIGN = ROOT / "designs" / "dickson2.toml"
+LINES = ROOT / "benches" / "dickson2" / "rect.sp"
+TABLE = ROOT / "benches" / "dickson2" / "start.sp"
 CASES = Path(__file__).resolve().parent / "cases"
 
 F_RF = 2.45e9
 PERIOD = 1 / F_RF
 FIGURES = ["pce_pct", "vout_v", "ripple_mv", "pabs_uw", "pabs_error_pct", "pabs_ratio",
            "settle_error_pct"]
-PEAKS = ["vds_peak_v", "vgs_peak_v"]
+PEAKS = ["vds_peak_v", "vgs_peak_v", "vsb_peak_v", "vdb_peak_v", "vgb_peak_v"]
 DEVICES = ["d1", "d2", "d3", "d4", "ml1"]
 
 # Run length and search settings pinned for the hand calculations
 RUN_LENGTH = {"cout": "5p", "rout": "3k", "lead_tau": 4, "window_tau": 0.5, "window_min": 8,
               "settle_floor": 1e-6, "settle_stuck": 1000, "pabs_tol": 0.003, "slope_start": 4}
 
+# The settling estimate of a single run, which an extension would replace
+ONE_RUN = dict(RUN_LENGTH, extend_periods=0)
+
 FIGURE_LINE = re.compile(r"^(?:([a-z]+[0-9]+)\.)?([a-z_]+) = (\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
-SEARCH_LINE = re.compile(r"^s_search runs = (\S+) vp = (\S+)", re.MULTILINE)
+SEARCH_LINE = re.compile(r"^s_search runs = (\S+) vp = (\S+) extended = (\S+)", re.MULTILINE)
 FIRST_RUN_LINE = re.compile(r"^s_run 1 vp = (\S+)", re.MULTILINE)
+START_LINE = re.compile(r"^s_start (.*)$", re.MULTILINE)
 
 
 class Run:
-    """One ngspice run of the deck: its log and its figures."""
+    """One ngspice run of a generated deck: its log and its figures."""
 
     def __init__(self, log):
         self.log = log
@@ -48,8 +61,8 @@ class Run:
         return float(value)
 
     def peak(self, name, device):
-        values = [float(value) for prefix, value in self.lines[name] if prefix == device]
-        assert len(values) == 1
+        values = [float(value) for prefix, value in self.lines.get(name, []) if prefix == device]
+        assert len(values) == 1, f"{device}.{name} printed {len(values)} times"
         return values[0]
 
     def search(self):
@@ -57,34 +70,80 @@ class Run:
         assert match, "no search line"
         return int(float(match.group(1))), float(match.group(2))
 
+    def extended(self):
+        match = SEARCH_LINE.search(self.log)
+        assert match, "no search line"
+        return int(float(match.group(3)))
+
     def first_amplitude(self):
         match = FIRST_RUN_LINE.search(self.log)
         assert match, "no first run line"
         return float(match.group(1))
 
+    def report(self, label):
+        runs, vp = self.search()
+        print(f"{label}: {runs} transients, extended {self.extended()}, vp {vp:.5g} V, "
+              f"pabs error {self.figure('pabs_error_pct'):.3g} %, "
+              f"settle error {self.figure('settle_error_pct'):.3g} %", flush=True)
 
-def start_table(path, vp, vout=0, n1=0, n2=0, n3=0):
-    path.write_text("* rect.sp start values for a stand-in\n"
-                    f".param vp_start={vp} vout_start={vout} n1_start={n1} "
-                    f"n2_start={n2} n3_start={n3}\n")
+
+DICKSON2 = load(DESIGN)
+
+
+def variant(form=None, stages=None, bodies=None):
+    """dickson2 with another limiter form, stage count or diode bodies."""
+    rectifier = DICKSON2
+    if form:
+        rectifier = dataclasses.replace(rectifier, limiter=dataclasses.replace(rectifier.limiter, form=form))
+    if stages:
+        rectifier = dataclasses.replace(rectifier, stages=stages, bodies=None)
+    if bodies:
+        rectifier = dataclasses.replace(rectifier, bodies=tuple(bodies))
+    return rectifier.check()
+
+
+def start_table(path, vp, vout=0, rectifier=DICKSON2, **nodes):
+    """One start row for every condition; inner nodes not given start at 0 V."""
+    values = {"vp": vp, "vout": vout, **nodes}
+    assert set(values) <= set(rectifier.start_names())
+    path.write_text("* rect bench start values for a stand-in\n.param "
+                    + " ".join(f"{name}_start={values.get(name, 0)}" for name in rectifier.start_names()) + "\n")
     return path
 
 
-def run_deck(tmp_path, cell, start, params=None, deck=None):
-    """Run a copy of the deck as signoff does: kit lines dropped, cell and table given."""
-    text = (deck or DECK.read_text())
-    assert ".include ../cells/dickson2.spice" in text and ".include rect_start.sp" in text
-    lines = [line for line in text.splitlines() if not line.lower().startswith(".lib ")]
-    text = "\n".join(lines) + "\n"
-    text = text.replace(".include ../cells/dickson2.spice", f".include {cell}")
-    text = text.replace(".include rect_start.sp", f".include {start}")
-    head, tail = text.rsplit("\n.end", 1)
+def drop_kit_lines(text):
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".lib ")) + "\n"
+
+
+def deck_text(folder, cell, start, params=None, body=None, rectifier=DICKSON2, kit=False, after=""):
+    """The generated lines around a copy of the body, with the settings after every other line.
+
+    Stand-in runs drop the kit lines of the body, as signoff does.
+    """
+    text = body if body is not None else BODY.read_text()
+    body_path = folder / "body.sp"
+    body_path.write_text(text if kit else drop_kit_lines(text))
+    deck = rectifier.bench_text(body=str(body_path), cell=str(cell), start=str(start))
+    head, tail = deck.rsplit("\n.end", 1)
     settings = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
-    (tmp_path / "rect.sp").write_text(f"{head}\n{settings}.end{tail}")
-    result = subprocess.run(["ngspice", "-b", "rect.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, check=False)
-    (tmp_path / "run.log").write_text(result.stdout + result.stderr)
-    return Run(result.stdout + result.stderr)
+    return f"{head}\n{after}{settings}.end{tail}"
+
+
+def ngspice(folder, deck, kit=False):
+    (folder / "rect.sp").write_text(deck)
+    environment = dict(os.environ)
+    if kit:
+        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+        environment["PDK"] = "ihp-sg13g2"
+    result = subprocess.run(["ngspice", "-b", "rect.sp"], cwd=folder, capture_output=True, text=True,
+                            check=False, env=environment)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    return Run(log)
+
+
+def run_deck(folder, cell, start, params=None, **where):
+    return ngspice(folder, deck_text(folder, cell, start, params, **where))
 
 
 def window_times(rload, cout=5e-12, rout=3e3, lead_tau=4, window_tau=0.5, window_min=8):
@@ -105,7 +164,7 @@ def window_means(mean_over, t_end, window):
 @pytest.fixture(scope="module")
 def sources_run(tmp_path_factory):
     work = tmp_path_factory.mktemp("sources")
-    start = start_table(work / "start.sp", vp=0.8, vout=1.0, n1=0.3, n2=0.9, n3=1.2)
+    start = start_table(work / "start.sp", vp=0.8, vout=1.0, n1=0.3, n2=0.9, n3=1.2, lg=0.55)
     return run_deck(work, CASES / "rect_sources.spice", start, RUN_LENGTH)
 
 
@@ -129,16 +188,25 @@ def test_pce_ripple_and_flat_output(sources_run):
     assert run.figure("settle_error_pct") == pytest.approx(1e-4, rel=1e-3)
 
 
-def test_peaks_per_device(sources_run):
-    run = sources_run
+# n1 = 0.3 + 0.5 sin, n2 = 0.9, n3 = 1.2 + 0.45 sin, Vout = 1 + 5m sin, lg = 0.55
+SOURCE_PEAKS = {
+    "vds_peak_v": {"d1": 0.8, "d2": 1.1, "d3": 0.75, "d4": 0.645, "ml1": 1.005},
+    "vgs_peak_v": {"d1": 0.8, "d2": 1.1, "d3": 0.75, "d4": 0.645, "ml1": 0.55},
+    "vsb_peak_v": {"d1": 0.8, "d2": 0.9, "d3": 1.65, "d4": 1.005, "ml1": 0.0},
+    "vdb_peak_v": {"d1": 0.0, "d2": 0.8, "d3": 0.9, "d4": 1.65, "ml1": 1.005},
+    "vgb_peak_v": {"d1": 0.0, "d2": 0.8, "d3": 0.9, "d4": 1.65, "ml1": 0.55},
+}
 
-    # n1 = 0.3 + 0.5 sin, n2 = 0.9, n3 = 1.2 + 0.45 sin, Vout = 1 + 5m sin, lg = 0.55
-    expected = {"d1": 0.8, "d2": 1.1, "d3": 0.75, "d4": 0.645, "ml1": 1.005}
-    for device, value in expected.items():
-        assert run.peak("vds_peak_v", device) == pytest.approx(value, rel=3e-3), device
-    expected["ml1"] = 0.55
-    for device, value in expected.items():
-        assert run.peak("vgs_peak_v", device) == pytest.approx(value, rel=3e-3), device
+
+def check_peaks(run, expected):
+    for name, devices in expected.items():
+        for device, value in devices.items():
+            assert run.peak(name, device) == pytest.approx(value, rel=3e-3, abs=1e-9), f"{device}.{name}"
+
+
+def test_peaks_per_device(sources_run):
+    # ML1's |Vgs| of 0.55 V is above its |Vgd| of 0.455 V, so Vgs wins
+    check_peaks(sources_run, SOURCE_PEAKS)
 
 
 def test_each_figure_printed_once(sources_run):
@@ -151,6 +219,41 @@ def test_each_figure_printed_once(sources_run):
         assert sorted(devices) == sorted(DEVICES), name
     for values in run.lines.values():
         assert all(math.isfinite(float(value)) for _, value in values)
+
+
+def test_start_line_names_every_restart_node(sources_run):
+    lines = START_LINE.findall(sources_run.log)
+    assert len(lines) == 1
+    pairs = re.findall(r"(\S+) = (\S+)", lines[0])
+    print(f"start line: {lines[0]}")
+    assert [name for name, _ in pairs] == ["vp", "vout", "xdut.n1", "xdut.n2", "xdut.n3", "xdut.lg"]
+
+    # Each run ends on a whole period, where every sine source is back at its offset
+    values = dict(pairs)
+    for name, volts in (("vout", 1.0), ("xdut.n1", 0.3), ("xdut.n2", 0.9), ("xdut.n3", 1.2), ("xdut.lg", 0.55)):
+        assert float(values[name]) == pytest.approx(volts, abs=1e-5), name
+
+
+# Shunt at n1, and diodes in isolated wells
+
+def test_peaks_of_shunt_at_n1(tmp_path):
+    rectifier = variant(form="shunt_n1", bodies=["VSS", "anode", "anode", "anode"])
+    start = start_table(tmp_path / "start.sp", vp=0.8, vout=1.0, n1=0.3, n2=0.9, n3=1.2, lg=0.55)
+    run = run_deck(tmp_path, CASES / "rect_sources.spice", start, RUN_LENGTH, rectifier=rectifier)
+    assert not run.errors
+
+    # ML1 sits from n1 to VSS. n1 falls to -0.2 V, so its |Vgd| of 0.75 V wins over its |Vgs| of 0.55 V.
+    # D2 to D4 have their bodies on their anodes, D1 on VSS, which is its anode too.
+    expected = {
+        "vds_peak_v": {"d1": 0.8, "d2": 1.1, "d3": 0.75, "d4": 0.645, "ml1": 0.8},
+        "vgs_peak_v": {"d1": 0.8, "d2": 1.1, "d3": 0.75, "d4": 0.645, "ml1": 0.75},
+        "vsb_peak_v": {"d1": 0.8, "d2": 1.1, "d3": 0.75, "d4": 0.645, "ml1": 0.0},
+        "vdb_peak_v": {"d1": 0.0, "d2": 0.0, "d3": 0.0, "d4": 0.0, "ml1": 0.8},
+        "vgb_peak_v": {"d1": 0.0, "d2": 0.0, "d3": 0.0, "d4": 0.0, "ml1": 0.55},
+    }
+    check_peaks(run, expected)
+    for name in PEAKS:
+        assert sorted(prefix for prefix, _ in run.lines[name]) == sorted(DEVICES), name
 
 
 # Absorbed power with a known phase
@@ -179,11 +282,10 @@ MUTATIONS = [
 
 @pytest.mark.parametrize("old, new", MUTATIONS)
 def test_power_check_catches_mutation(tmp_path, old, new):
-    text = DECK.read_text()
+    text = BODY.read_text()
     assert text.count(old) == 1
     start = start_table(tmp_path / "start.sp", vp=1.0)
-    run = run_deck(tmp_path, CASES / "rect_rc_input.spice", start, RUN_LENGTH,
-                   deck=text.replace(old, new))
+    run = run_deck(tmp_path, CASES / "rect_rc_input.spice", start, RUN_LENGTH, body=text.replace(old, new))
     with pytest.raises(AssertionError):
         check_rc_input(run)
 
@@ -195,7 +297,7 @@ def test_power_check_catches_mutation(tmp_path, old, new):
 def test_settling_of_rc_charge(tmp_path, cout, within_limit):
     start = start_table(tmp_path / "start.sp", vp=1.0)
     run = run_deck(tmp_path, CASES / "rect_rc_charge.spice", start,
-                   dict(RUN_LENGTH, case_cout=f"{cout:g}"))
+                   dict(ONE_RUN, case_cout=f"{cout:g}"))
     assert not run.errors
     assert run.search()[0] == 1
 
@@ -218,7 +320,7 @@ def test_settling_of_rc_charge(tmp_path, cout, within_limit):
 
 def test_ramp_is_not_settled(tmp_path):
     start = start_table(tmp_path / "start.sp", vp=1.0)
-    run = run_deck(tmp_path, CASES / "rect_ramp.spice", start, RUN_LENGTH)
+    run = run_deck(tmp_path, CASES / "rect_ramp.spice", start, ONE_RUN)
     assert not run.errors
 
     # Equal steps give a ratio at 1, which either extrapolates without bound
@@ -232,26 +334,57 @@ def test_ramp_is_not_settled(tmp_path):
     assert run.figure("settle_error_pct") >= 0.99 * least
 
 
-def test_swing_is_not_settled(tmp_path):
-    t_end, window = window_times(10e3)
-    swing_hz = 1 / (2 * window)
-    start = start_table(tmp_path / "start.sp", vp=1.0, vout=1.0)
-    run = run_deck(tmp_path, CASES / "rect_swing.spice", start,
-                   dict(RUN_LENGTH, case_swing_hz=f"{swing_hz:.9g}"))
-    assert not run.errors
+SETTLE_NOISE = float(re.search(r"settle_noise=(\S+)", BODY.read_text()).group(1))
 
-    # Steps that change sign are reported as 1000 times both steps
-    omega = 2 * math.pi * swing_hz
+
+def swing_steps(volts):
+    """Steps of the window means of a swing whose windows each span half of it, and the last mean."""
+    t_end, window = window_times(10e3)
+    omega = math.pi / window
 
     def mean_over(start_time, end_time):
-        return 1 + 0.02 * (math.cos(omega * start_time) - math.cos(omega * end_time)) / (
+        return 1 + volts * (math.cos(omega * start_time) - math.cos(omega * end_time)) / (
             omega * (end_time - start_time))
 
     means = window_means(mean_over, t_end, window)
-    steps = [means[1] - means[0], means[2] - means[1]]
+    return [means[1] - means[0], means[2] - means[1]], means[2]
+
+
+def run_swing(folder, volts):
+    _, window = window_times(10e3)
+    start = start_table(folder / "start.sp", vp=1.0, vout=1.0)
+    run = run_deck(folder, CASES / "rect_swing.spice", start,
+                   dict(ONE_RUN, case_swing_hz=f"{1 / (2 * window):.9g}", case_swing_v=f"{volts:.9g}"))
+    assert not run.errors
+    steps, last = swing_steps(volts)
     assert steps[0] * steps[1] < 0
-    expected = 100 * 1000 * (abs(steps[0]) + abs(steps[1])) / means[2]
+    return run, steps, last
+
+
+def test_swing_is_not_settled(tmp_path):
+    # Steps that change sign are reported as 1000 times both steps
+    run, steps, last = run_swing(tmp_path, 0.02)
+    expected = 100 * 1000 * (abs(steps[0]) + abs(steps[1])) / last
     assert run.figure("settle_error_pct") == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("share", [0.9, 1.1])
+def test_wander_at_the_noise_band(tmp_path, share):
+    # Size the swing so that its larger step is a share of the noise band
+    volts = 1e-3
+    for _ in range(5):
+        steps, last = swing_steps(volts)
+        volts *= share * SETTLE_NOISE * last / max(abs(step) for step in steps)
+    run, steps, last = run_swing(tmp_path, volts)
+    largest = max(abs(step) for step in steps) / (SETTLE_NOISE * last)
+    print(f"swing {1e6 * volts:.4g} uV: larger step {largest:.4f} of the band, "
+          f"bench {run.figure('settle_error_pct'):.6g} %")
+    assert largest == pytest.approx(share, rel=1e-6)
+    if share < 1:
+        assert run.figure("settle_error_pct") == pytest.approx(100 * SETTLE_NOISE, rel=1e-3)
+    else:
+        expected = 100 * 1000 * (abs(steps[0]) + abs(steps[1])) / last
+        assert run.figure("settle_error_pct") == pytest.approx(expected, rel=0.01)
 
 
 # Amplitude search
@@ -291,92 +424,317 @@ def test_starved_block_prints_at_cap(tmp_path):
         assert len(run.lines[name]) == 1, name
 
 
-@pytest.mark.parametrize("case_cout", [1e-12, 20e-12])
-def test_slow_block_is_settled_or_flagged(tmp_path, case_cout):
-    start = start_table(tmp_path / "start.sp", vp=1.5)
-    run = run_deck(tmp_path, CASES / "rect_memory.spice", start,
-                   dict(RUN_LENGTH, case_cout=f"{case_cout:g}"))
+# Slow blocks and the extension of an unsettled run
+
+EXTEND_PERIODS = int(re.search(r"extend_periods=(\d+)", BODY.read_text()).group(1))
+
+# Settled, the memory stand-in absorbs Vp^3/(2000 pi), so 1 mW needs Vp = (2 pi)^(1/3)
+SETTLED_VP = (2 * math.pi) ** (1 / 3)
+
+
+def run_memory(folder, case_cout, **settings):
+    start = start_table(folder / "start.sp", vp=1.5)
+    run = run_deck(folder, CASES / "rect_memory.spice", start,
+                   dict(RUN_LENGTH, case_cout=f"{case_cout:g}", **settings))
     assert not run.errors
-    runs, vp = run.search()
-
-    # Settled, the block absorbs Vp^3/(2000 pi), so 1 mW needs Vp = (2 pi)^(1/3)
-    settled_vp = (2 * math.pi) ** (1 / 3)
-    on_target = abs(run.figure("pabs_error_pct")) <= 1
-    settled = run.figure("settle_error_pct") <= 0.2
-    print(f"Cout {case_cout:g}: {runs} transients, vp {vp:.5g} V against {settled_vp:.5g} V, "
-          f"pabs error {run.figure('pabs_error_pct'):.3g} %, settle error {run.figure('settle_error_pct'):.3g} %")
-    if on_target and settled:
-        assert vp == pytest.approx(settled_vp, rel=0.005)
-    assert on_target and settled or case_cout > 1e-12
+    run.report(f"memory, Cout {case_cout:g}")
+    for name in FIGURES:
+        assert len(run.lines[name]) == 1, name
+    return run
 
 
-def test_falling_output_reports_its_error_as_a_magnitude(tmp_path):
-    start = start_table(tmp_path / "start.sp", vp=1.0, vout=2.0)
-    cout = 2.4e-12
-    run = run_deck(tmp_path, CASES / "rect_rc_charge.spice", start,
-                   dict(RUN_LENGTH, case_cout=f"{cout:g}"))
-    assert not run.errors
+def on_target(run):
+    return abs(run.figure("pabs_error_pct")) <= 1
 
-    # Vout = 1 + exp(-t/tau) from a pre-charge of 2 V, so the rest is below the window mean
-    tau = cout * 5e3
-    t_end, window = window_times(10e3)
+
+def settled(run):
+    return run.figure("settle_error_pct") <= 0.2
+
+
+def test_fast_block_needs_no_extension(tmp_path):
+    run = run_memory(tmp_path, 1e-12)
+    assert run.extended() == 0
+    assert on_target(run) and settled(run)
+    assert run.search()[1] == pytest.approx(SETTLED_VP, rel=0.005)
+
+
+def test_slow_block_settles_over_the_search(tmp_path):
+    # A time constant of 100 ns against the 11.5 ns of the bench's cout and rout. Each run
+    # restarts from the last one's nodes and no bracket is taken from an unsettled run.
+    run = run_memory(tmp_path, 20e-12)
+    assert run.search()[0] <= 10
+    assert on_target(run)
+    assert settled(run)
+    assert run.search()[1] == pytest.approx(SETTLED_VP, rel=0.005)
+
+
+def test_slower_block_fails_both_rows_at_the_cap(tmp_path):
+    # A time constant of 5 us leaves the output so low that the search reaches the cap
+    run = run_memory(tmp_path, 1e-9)
+    assert run.search()[1] == pytest.approx(3.0, rel=1e-6)
+    assert not on_target(run)
+    assert not settled(run)
+
+
+def charge_rest_pct(tau, starts_at, periods):
+    """Remaining error of the last window of a run of an RC charge towards 1 V."""
+    _, window = window_times(10e3)
+    t_end = periods * PERIOD
 
     def mean_over(start_time, end_time):
-        return 1 + tau / (end_time - start_time) * (
+        return 1 - (1 - starts_at) * tau / (end_time - start_time) * (
             math.exp(-start_time / tau) - math.exp(-end_time / tau))
 
     last = window_means(mean_over, t_end, window)[2]
-    remaining_pct = 100 * (last - 1) / last
-    print(f"falling: hand {remaining_pct:.6g} %, bench {run.figure('settle_error_pct'):.6g} %")
+    return last, 100 * (1 - last) / last
+
+
+def run_charge(folder, case_cout, **settings):
+    start = start_table(folder / "start.sp", vp=1.0)
+    run = run_deck(folder, CASES / "rect_rc_charge.spice", start,
+                   dict(RUN_LENGTH, case_cout=f"{case_cout:g}", **settings))
+    assert not run.errors
+    run.report(f"charge, Cout {case_cout:g} {settings or ''}".strip())
+    for name in FIGURES:
+        assert len(run.lines[name]) == 1, name
+    return run
+
+
+def run_periods(run):
+    return [int(float(value)) for value in re.findall(r"^s_run \d+ vp = \S+ periods = (\S+)", run.log, re.MULTILINE)]
+
+
+def check_charge(run, case_cout, extended):
+    """The figures of the charge stand-in, by hand: Vout = 1 - exp(-t/tau) from 0 V, tau = Cout (10k || 10k)."""
+    tau = case_cout * 5e3
+    t_end, window = window_times(10e3)
+    first = round(t_end / PERIOD)
+    periods = run_periods(run)
+    assert periods == ([first, EXTEND_PERIODS + 3 * round(window / PERIOD)] if extended else [first])
+    last, rest_pct = charge_rest_pct(tau, 0, first)
+    if extended:
+        last, rest_pct = charge_rest_pct(tau, 1 - math.exp(-t_end / tau), periods[1])
+
+    # The bench reports no less than its floor
+    rest_pct = max(rest_pct, 100 * RUN_LENGTH["settle_floor"])
+    print(f"Cout {case_cout:g}: {periods} periods, hand {rest_pct:.6g} %, bench {run.figure('settle_error_pct'):.6g} %")
+    assert run.extended() == int(extended)
+    assert on_target(run)
     assert run.figure("vout_v") == pytest.approx(last, rel=1e-4)
-    assert run.figure("settle_error_pct") == pytest.approx(remaining_pct, rel=0.02)
-    assert run.figure("settle_error_pct") > 0.2
+    assert run.figure("settle_error_pct") == pytest.approx(rest_pct, rel=0.02)
 
 
-# Run length of the committed design
+@pytest.fixture(scope="module")
+def charge_runs(tmp_path_factory):
+    """The slow charge with and without the extension, two runs at a time."""
+    cases = {"extended": {}, "not extended": {"extend_periods": 0}}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_charge, tmp_path_factory.mktemp(name.replace(" ", "_")), 10e-12, **settings)
+                for name, settings in cases.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def test_slow_block_is_not_settled_without_extension(charge_runs):
+    # 65 ns of a 50 ns time constant: on target at once, and 29 % short of the final Vout
+    run = charge_runs["not extended"]
+    check_charge(run, 10e-12, extended=False)
+    assert not settled(run)
+
+
+def test_slow_block_settles_within_the_extension(charge_runs):
+    run = charge_runs["extended"]
+    check_charge(run, 10e-12, extended=True)
+    assert settled(run)
+
+
+def test_slower_block_prints_its_figures_unsettled(tmp_path):
+    # A time constant of 1 us outlasts the extension too
+    run = run_charge(tmp_path, 200e-12)
+    check_charge(run, 200e-12, extended=True)
+    assert not settled(run)
+
+
+def test_extension_stays_within_the_run_count(tmp_path):
+    run = run_charge(tmp_path, 10e-12, runs_max=1)
+    check_charge(run, 10e-12, extended=False)
+    assert not settled(run)
+
+
+@pytest.mark.parametrize("share, extended", [(0.99, True), (1.01, False)])
+def test_extension_starts_just_past_the_settle_limit(tmp_path, share, extended):
+    # One run of the 2.4 pF charge leaves 0.588 %; put the limit just under or just over it
+    tau = 2.4e-12 * 5e3
+    t_end, _ = window_times(10e3)
+    _, rest_pct = charge_rest_pct(tau, 0, round(t_end / PERIOD))
+    run = run_charge(tmp_path, 2.4e-12, settle_limit=f"{share * rest_pct:.6g}")
+    check_charge(run, 2.4e-12, extended=extended)
+
+
+# Generated lines of the committed design
+
+def test_committed_lines_are_generated():
+    assert LINES.read_text() == DICKSON2.bench_text(), "benches/dickson2/rect.sp differs from its generator"
+
 
 def test_run_length_follows_output_capacitor():
-    from allstagesizer import load
+    found = re.search(r"^\.param cout=(\S+)p rout=(\S+)$", LINES.read_text(), re.MULTILINE)
+    assert found, "no cout and rout in the generated lines"
+    farad = DICKSON2.output_capacitor.farad
+    print(f"lines {found.group(1)} pF and {found.group(2)} Ohm, design {farad * 1e12:.3f} pF")
+    assert float(found.group(1)) * 1e-12 == pytest.approx(farad, rel=1e-3)
+    assert float(found.group(2)) == pytest.approx(DICKSON2.output_resistance_ohm, rel=1e-3)
 
-    deck = re.search(r"^\.param cout=(\S+)p ", DECK.read_text(), re.MULTILINE)
-    assert deck, "no cout setting in the deck"
-    farad = load(ROOT / "designs" / "dickson2.toml").output_capacitor.farad
-    print(f"deck {deck.group(1)} pF, design {farad * 1e12:.3f} pF")
-    assert float(deck.group(1)) * 1e-12 == pytest.approx(farad, rel=0.05)
+
+@pytest.mark.parametrize("stages, ohm", [(1, 1499), (2, 2999), (3, 4498)])
+def test_output_resistance_follows_stages(stages, ohm):
+    assert variant(stages=stages).output_resistance_ohm == pytest.approx(ohm, rel=1e-3)
+
+
+def test_run_length_of_a_generated_block(tmp_path):
+    # Four output units double the time constant of the committed block
+    rectifier = dataclasses.replace(DICKSON2, output_capacitor=dataclasses.replace(DICKSON2.output_capacitor, units=4))
+    start = start_table(tmp_path / "start.sp", vp=1.0)
+    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", start, {"runs_max": 1}, rectifier=rectifier)
+    farad, ohm = re.search(r"^\.param cout=(\S+)p rout=(\S+)$", deck, re.MULTILINE).groups()
+    assert float(farad) * 1e-12 == pytest.approx(2 * DICKSON2.output_capacitor.farad, rel=1e-3)
+    run = ngspice(tmp_path, deck)
+    assert not run.errors
+
+    # The body's lead and three windows of half a time constant
+    lead_tau = float(re.search(r"^\.param lead_tau=(\S+) ", BODY.read_text(), re.MULTILINE).group(1))
+    tau = float(farad) * 1e-12 * 10e3 * float(ohm) / (10e3 + float(ohm))
+    window = max(8, math.ceil(0.5 * tau / PERIOD))
+    periods = math.ceil(lead_tau * tau / PERIOD) + 3 * window
+    found = re.search(r"^s_run 1 vp = \S+ periods = (\S+)", run.log, re.MULTILINE)
+    assert found, "no period count in the first run line"
+    print(f"{farad} pF, {ohm} Ohm: {found.group(1)} periods, expected {periods}")
+    assert int(float(found.group(1))) == periods
 
 
 # Start table
 
 def load_refresh():
-    spec = importlib.util.spec_from_file_location("refresh_start",
-                                                  ROOT / "benches" / "refresh_start.py")
+    spec = importlib.util.spec_from_file_location("refresh_start", ROOT / "benches" / "refresh_start.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+STARTS = [[1.1, 1.4, 0.5, 0.7, 1.1, 0.84], [0.8, 1.0, 0.3, 0.5, 0.8, 0.6],
+          [1.2, 1.7, 0.6, 0.9, 1.4, 1.02], [1.3, 1.9, 0.7, 1.0, 1.6, 1.14]]
 
 
 @pytest.mark.parametrize("pin_dbm, rload, row", [(0, 10e3, 0), (-10, 100e3, 1), (3, 10e3, 2),
                                                  (3, 100e3, 3), (1, 30e3, None)])
 def test_start_table_selects_condition(tmp_path, pin_dbm, rload, row):
     refresh = load_refresh()
-    starts = [[1.1, 1.4, 0.5, 0.7, 1.1], [0.8, 1.0, 0.3, 0.5, 0.8],
-              [1.2, 1.7, 0.6, 0.9, 1.4], [1.3, 1.9, 0.7, 1.0, 1.6]]
     table = tmp_path / "start.sp"
-    table.write_text(refresh.table_text(starts))
+    table.write_text(refresh.table_text(DICKSON2, STARTS, "cells/dickson2.spice"))
     run = run_deck(tmp_path, CASES / "rect_rc_input.spice", table,
                    dict(RUN_LENGTH, pin_dbm=pin_dbm, rload=f"{rload:g}", runs_max=1))
     assert not run.errors
-    expected = starts[row][0] if row is not None else 1.1 * 10**(pin_dbm / 20)
+    expected = STARTS[row][0] if row is not None else 1.1 * 10**(pin_dbm / 20)
     assert run.first_amplitude() == pytest.approx(expected, rel=1e-5)
 
 
 def test_committed_start_table(tmp_path):
-    run = run_deck(tmp_path, CASES / "rect_rc_input.spice", TABLE,
-                   dict(RUN_LENGTH, runs_max=1))
+    run = run_deck(tmp_path, CASES / "rect_rc_input.spice", TABLE, dict(RUN_LENGTH, runs_max=1))
     assert not run.errors
     stored = re.search(r"^\.param vp_start=\{start_0 \? (\S+) :", TABLE.read_text(), re.MULTILINE)
     assert stored
     assert run.first_amplitude() == pytest.approx(float(stored.group(1)), rel=1e-5)
+    for name in DICKSON2.start_names():
+        assert re.search(rf"^\.param {name}_start=", TABLE.read_text(), re.MULTILINE), name
+
+
+@pytest.mark.parametrize("names, rows, words", [
+    (["vout", "vp", "n1"], [[1, 1, 1]] * 4, "begins with vp and vout"),
+    (["vp", "vout", "n1"], [[1, 1, 1]] * 3, "4 rows of 3 values"),
+    (["vp", "vout", "n1"], [[1, 1, 1]] * 3 + [[1, 1]], "4 rows of 3 values"),
+])
+def test_bad_start_rows_fail(names, rows, words):
+    with pytest.raises(ValueError, match=words):
+        start_text(names, rows, [])
+
+
+def stored_rows(text):
+    """The four rows of a start table, by name."""
+    rows = [{} for _ in CONDITIONS]
+    for name, choices in re.findall(r"^\.param (\w+)_start=\{(.*)\}$", text, re.MULTILINE):
+        for index, value in re.findall(r"start_(\d) \? (\S+) :", choices):
+            rows[int(index)][name] = float(value)
+    return rows
+
+
+def test_refresh_writes_every_node(tmp_path):
+    # The sources stand-in absorbs the target at Vp = sqrt(P 1000 Ohm) and its nodes end at their offsets
+    refresh = load_refresh()
+    table = tmp_path / "start.sp"
+    code = refresh.main([str(DESIGN), "--cell", str(CASES / "rect_sources.spice"), "--table", str(table)])
+    assert code == 0
+    rows = stored_rows(table.read_text())
+    for (pin_dbm, _), row in zip(CONDITIONS, rows):
+        print(f"{pin_dbm:+g} dBm: {row}")
+        assert list(row) == DICKSON2.start_names()
+        assert row["vp"] == pytest.approx(math.sqrt(1e-3 * 10 ** (pin_dbm / 10) * 1e3), rel=3e-3)
+        for name, volts in (("vout", 1.0), ("n1", 0.3), ("n2", 0.9), ("n3", 1.2), ("lg", 0.55)):
+            assert row[name] == pytest.approx(volts, abs=1e-5), (pin_dbm, name)
+
+
+@pytest.mark.parametrize("case", ["rect_starved", "rect_ramp"])
+def test_refresh_refuses_a_run_off_target_or_unsettled(tmp_path, case):
+    refresh = load_refresh()
+    table = tmp_path / "start.sp"
+    code = refresh.main([str(DESIGN), "--cell", str(CASES / f"{case}.spice"), "--table", str(table)])
+    assert code == 1
+    assert not table.exists()
+
+
+@pytest.mark.parametrize("pabs_error, settle_error, taken", [
+    (1.0, 0.2, True), (-1.0, 0.2, True), (1.001, 0.1, False), (-1.001, 0.1, False), (0.5, 0.2001, False),
+    (None, 0.1, False), (0.5, None, False)])
+def test_refresh_limits(pabs_error, settle_error, taken):
+    refresh = load_refresh()
+    log = "s_search runs = 2 vp = 1\n"
+    if pabs_error is not None:
+        log += f"pabs_error_pct = {pabs_error}\n"
+    if settle_error is not None:
+        log += f"settle_error_pct = {settle_error}\n"
+    if taken:
+        assert refresh.check_figures(log, "case") == 2
+    else:
+        with pytest.raises(RuntimeError, match="off target|no complete figures"):
+            refresh.check_figures(log, "case")
+
+
+@pytest.mark.parametrize("line, words", [
+    ("s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = 0.9 xdut.n3 = 1.2", "not vp, vout, n1, n2, n3, lg"),
+    ("s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = 0.9 xdut.lg = 0.5 xdut.n3 = 1.2", "not vp, vout"),
+    ("s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n1 = 0.9 xdut.n3 = 1.2 xdut.lg = 0.5", "n1 twice"),
+    ("s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = nan xdut.n3 = 1.2 xdut.lg = 0.5", "not vp"),
+    ("", "0 start lines"),
+])
+def test_refresh_refuses_a_garbled_start_line(line, words):
+    refresh = load_refresh()
+    with pytest.raises(RuntimeError, match=words):
+        refresh.start_values(f"{line}\npce_pct = 1\n", DICKSON2.start_names(), "case")
+
+
+@pytest.mark.parametrize("case", ["foreign key", "missing design", "missing netlist"])
+def test_refresh_refuses_bad_input(tmp_path, case):
+    refresh = load_refresh()
+    design, extra = tmp_path / "design.toml", []
+    design.write_text(DESIGN.read_text())
+    if case == "foreign key":
+        design.write_text(DESIGN.read_text().replace('form = "shunt_vout"', 'form = "shunt_vout"\ncount = 2'))
+    elif case == "missing design":
+        design = tmp_path / "missing.toml"
+    else:
+        extra = ["--cell", str(tmp_path / "missing.spice")]
+    code = refresh.main([str(design), "--table", str(tmp_path / "start.sp"), *extra])
+    print(f"{case}: exit {code}")
+    assert code == (1 if case == "missing netlist" else 2)
+    assert not (tmp_path / "start.sp").exists()
 
 
 # Missing or garbled input
@@ -389,29 +747,196 @@ def truncate(text):
     return text[: text.index(".param vp_start")]
 
 
-@pytest.mark.parametrize("case", ["missing cell", "garbled table", "truncated table",
-                                  "negative load", "power out of range", "too many runs",
-                                  "unknown load"])
+def drop_node(text):
+    return re.sub(r"^\.param lg_start=.*$", "", text, flags=re.MULTILINE)
+
+
+# The committed start amplitude at 0 dBm, 10 kOhm, which the cap cases straddle
+STORED_VP = float(re.search(r"^\.param vp_start=\{start_0 \? (\S+) :", TABLE.read_text(), re.MULTILINE).group(1))
+
+BAD_INPUTS = {
+    "missing cell": {},
+    "garbled table": {},
+    "truncated table": {},
+    "table without lg": {},
+    "lines without restart nodes": {},
+    "zero load": {"rload": 0},
+    "negative load": {"rload": "-10e3"},
+    "power just below range": {"pin_dbm": -40.01},
+    "power just above range": {"pin_dbm": 20.01},
+    "no runs": {"runs_max": 0},
+    "too many runs": {"runs_max": 11},
+    "unknown load": {"rload": "ten_k"},
+    "start above cap": {"vp_cap": round(STORED_VP * 0.999, 6)},
+    "zero settle limit": {"settle_limit": 0},
+    "negative extension": {"extend_periods": -1},
+    "zero output capacitor": {"cout": 0},
+}
+
+
+@pytest.mark.parametrize("case", BAD_INPUTS)
 def test_bad_input_fails(tmp_path, case):
     cell = CASES / "rect_rc_input.spice"
     table = tmp_path / "start.sp"
     table.write_text(TABLE.read_text())
-    params = dict(RUN_LENGTH)
+    params = dict(RUN_LENGTH, **BAD_INPUTS[case])
     if case == "missing cell":
         cell = tmp_path / "missing.spice"
     elif case == "garbled table":
         table.write_text(garble(TABLE.read_text()))
     elif case == "truncated table":
         table.write_text(truncate(TABLE.read_text()))
-    elif case == "negative load":
-        params["rload"] = "-10e3"
-    elif case == "power out of range":
-        params["pin_dbm"] = 99
-    elif case == "too many runs":
-        params["runs_max"] = 11
-    elif case == "unknown load":
-        params["rload"] = "ten_k"
-    run = run_deck(tmp_path, cell, table, params)
+    elif case == "table without lg":
+        table.write_text(drop_node(TABLE.read_text()))
+    deck = deck_text(tmp_path, cell, table, params)
+    if case == "lines without restart nodes":
+        deck = re.sub(r"^set restart_nodes = .*$", "", deck, flags=re.MULTILINE)
+    run = ngspice(tmp_path, deck)
     print(f"{case}: {run.errors[:2]}")
     assert run.errors
     assert not run.lines
+
+
+@pytest.mark.parametrize("setting", [{"pin_dbm": -40}, {"pin_dbm": 20}, {"runs_max": 10}, {"vp_cap": round(STORED_VP * 1.0001, 6)},
+                                     {"extend_periods": 0}, {"settle_limit": 1e-9}])
+def test_input_at_a_limit_is_taken(tmp_path, setting):
+    run = run_deck(tmp_path, CASES / "rect_rc_input.spice", TABLE, {**RUN_LENGTH, "runs_max": 1, **setting})
+    assert not run.errors
+    for name in FIGURES:
+        assert len(run.lines[name]) == 1, name
+
+
+# Generated blocks on the kit's models
+
+KIT_BLOCKS = {
+    "one stage": (lambda: variant(stages=1), 0, 10e3),
+    "three stages": (lambda: variant(stages=3), 0, 10e3),
+    "shunt at n1": (lambda: variant(form="shunt_n1"), 3, 100e3),
+}
+
+# Test-only lines that write n1 and lg over the last run and the bounds of its settled window
+N1_WINDOW = """.control
+if const.bench_ok = 1
+wrdata n1_run.txt v(xdut.n1) v(xdut.lg)
+echo n1_window $&s_first $&s_last
+end
+.endc
+"""
+
+
+def run_kit_block(folder, name):
+    make, pin_dbm, rload = KIT_BLOCKS[name]
+    rectifier = make()
+    folder.mkdir()
+    cell = rectifier.write_schematic(folder / f"{rectifier.name}.spice")
+    start = folder / "start.sp"
+    start.write_text(start_text(rectifier.start_names(), rectifier.start_rows(), ["Rough start."]))
+    deck = deck_text(folder, cell, start, {"pin_dbm": pin_dbm, "rload": f"{rload:g}"}, rectifier=rectifier,
+                     kit=True, after=N1_WINDOW)
+    print(f"running {name} at tt, {pin_dbm:+g} dBm, {rload:g} Ohm in {folder}", flush=True)
+    run = ngspice(folder, deck, kit=True)
+    if not run.errors and "settle_error_pct" in run.lines:
+        run.report(name)
+    return rectifier, run
+
+
+@pytest.fixture(scope="module")
+def kit_runs(tmp_path_factory):
+    work = tmp_path_factory.mktemp("kit_blocks")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_kit_block, work / name.replace(" ", "_"), name) for name in KIT_BLOCKS}
+        return {name: (*job.result(), work / name.replace(" ", "_")) for name, job in jobs.items()}
+
+
+@pytest.mark.parametrize("name", KIT_BLOCKS)
+def test_kit_block_prints_every_peak(kit_runs, name):
+    rectifier, run, _ = kit_runs[name]
+    assert not run.errors, run.errors[:3]
+    devices = [element.name.lower() for element in rectifier.mosfets()]
+    print(f"{name}: {', '.join(devices)}")
+    assert len(devices) == 2 * rectifier.stages + 1
+    for peak in PEAKS:
+        printed = sorted(prefix for prefix, _ in run.lines.get(peak, []))
+        assert printed == sorted(devices), f"{peak}: printed for {printed}"
+        for device in devices:
+            value = run.peak(peak, device)
+            assert math.isfinite(value) and value >= 0, f"{device}.{peak} = {value}"
+    for figure in FIGURES:
+        assert len(run.lines[figure]) == 1, figure
+
+
+def test_three_stages_on_target_and_settled(kit_runs):
+    _, run, _ = kit_runs["three stages"]
+    assert not run.errors
+    print(f"three stages: PCE {run.figure('pce_pct'):.4g} %, Vout {run.figure('vout_v'):.4g} V")
+    assert run.figure("pce_pct") > 0
+    assert run.figure("vout_v") > 0
+    assert abs(run.figure("pabs_error_pct")) <= 1
+    assert run.figure("settle_error_pct") <= 0.2
+
+
+def test_shunt_at_n1_on_target_and_settled(kit_runs):
+    _, run, _ = kit_runs["shunt at n1"]
+    assert not run.errors
+    print(f"shunt at n1: PCE {run.figure('pce_pct'):.4g} %, Vout {run.figure('vout_v'):.4g} V, "
+          f"ML1 |Vds| {run.peak('vds_peak_v', 'ml1'):.4g} V, |Vgs| {run.peak('vgs_peak_v', 'ml1'):.4g} V")
+    assert abs(run.figure("pabs_error_pct")) <= 1
+    assert run.figure("settle_error_pct") <= 0.2
+
+
+@pytest.mark.parametrize("name", ["three stages", "shunt at n1"])
+def test_d1_peak_against_its_cathode(kit_runs, name):
+    # D1 runs from VSS to n1, so its |Vds| peak is the largest |V(n1)| over the settled window
+    rectifier, run, folder = kit_runs[name]
+    assert not run.errors
+    bounds = re.search(r"^n1_window (\S+) (\S+)\s*$", run.log, re.MULTILINE)
+    assert bounds, "no window bounds in the log"
+    first, last = (int(float(value)) for value in bounds.groups())
+    rows = [line.split() for line in (folder / "n1_run.txt").read_text().splitlines() if line.strip()]
+    n1 = [float(row[1]) for row in rows[first:last + 1]]
+    lg = [float(row[3]) for row in rows[first:last + 1]]
+    hand = max(abs(volts) for volts in n1)
+    print(f"{name}: {len(n1)} points, n1 from {min(n1):.4f} V to {max(n1):.4f} V, "
+          f"hand {hand:.6g} V, bench {run.peak('vds_peak_v', 'd1'):.6g} V")
+    assert len(n1) > 64
+    assert min(n1) < 0 < max(n1)
+    assert run.peak("vds_peak_v", "d1") == pytest.approx(hand, rel=1e-4)
+    assert run.peak("vsb_peak_v", "d1") == pytest.approx(hand, rel=1e-4)
+
+    # ML1 of the n1 form sees the same drain, and its gate-drain voltage wins while n1 is below VSS
+    if rectifier.limiter.form == "shunt_n1":
+        gate_source = max(abs(volts) for volts in lg)
+        gate_drain = max(abs(gate - drain) for gate, drain in zip(lg, n1))
+        print(f"ML1: |Vgs| {gate_source:.6g} V, |Vgd| {gate_drain:.6g} V, bench {run.peak('vgs_peak_v', 'ml1'):.6g} V")
+        assert run.peak("vds_peak_v", "ml1") == pytest.approx(hand, rel=1e-4)
+        assert gate_drain > gate_source
+        assert run.peak("vgs_peak_v", "ml1") == pytest.approx(gate_drain, rel=1e-4)
+
+
+# First time step
+
+FIRST_STEP = "{1/(4096*f_rf)} {run_periods/f_rf}"
+
+
+def run_rf_shunt(folder, body):
+    folder.mkdir()
+    start = start_table(folder / "start.sp", vp=1.26, vout=2.018, lg=1.211)
+    deck = deck_text(folder, CASES / "rect_rf_shunt.spice", start,
+                     {"pin_dbm": 3, "rload": "100e3", "runs_max": 1}, body=body, kit=True)
+    return ngspice(folder, deck, kit=True)
+
+
+def test_rf_shunt_starts_from_a_biased_state(tmp_path):
+    run = run_rf_shunt(tmp_path / "small_step", BODY.read_text())
+    print(f"RF shunt: errors {run.errors[:2]}", flush=True)
+    assert "Timestep too small" not in run.log
+    assert not run.errors
+    assert len(run.lines["vout_v"]) == 1
+
+
+def test_rf_shunt_collapses_with_a_long_first_step(tmp_path):
+    # The case catches the hazard: a first step of 1/64 period fails where the bench's passes
+    text = BODY.read_text()
+    assert text.count(FIRST_STEP) == 1
+    run = run_rf_shunt(tmp_path / "long_step", text.replace(FIRST_STEP, "{1/(64*f_rf)} {run_periods/f_rf}"))
+    assert "Timestep too small" in run.log

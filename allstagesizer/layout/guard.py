@@ -15,9 +15,10 @@ RING_MARGIN = 0.50
 
 
 class Ring:
-    def __init__(self, inner):
+    def __init__(self, inner, width=RING_WIDTH):
         self.inner = inner
-        self.outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+        self.width = width
+        self.outer = inner.enlarged(width, width)
         outer = self.outer
         self.bottom = box(outer.left, outer.bottom, outer.right, inner.bottom)
         self.top = box(outer.left, inner.top, outer.right, outer.top)
@@ -34,7 +35,7 @@ class Ring:
         return self.outer.enlarged(PSD_OVERLAP, PSD_OVERLAP)
 
     def moved(self, dx, dy):
-        return Ring(self.inner.moved(dx, dy))
+        return Ring(self.inner.moved(dx, dy), self.width)
 
 
 def contact_row(canvas, area):

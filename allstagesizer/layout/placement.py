@@ -4,11 +4,15 @@ from dataclasses import dataclass
 
 from . import tech
 from .canvas import LayoutError, box
-from .devices import CapacitorUnit, MosBlock, Resistor
+from .devices import CapacitorUnit, MosBlock, Resistor, kit_space
 from .guard import PSD_OVERLAP, RING_WIDTH
 
 # Space between the pSD of two neighbouring guard rings, above pSD.b
 BLOCK_GAP = 0.56
+
+# Space from the spine to an isolbox, whose Metal1 lies further in by the n-well's enclosure of its tie
+WELL_SPINE_SPACE = 0.50
+
 RESISTOR_GAP = 1.50
 RESISTOR_SPACE = 1.50
 HEAD_PAD = 0.50
@@ -31,29 +35,70 @@ class Exit:
 
 
 class DiodeColumn:
-    """The diodes in chain order, then the limiter's devices, each in its own ring, with the limiter's resistors on top."""
+    """The diodes in chain order, then the limiter's devices, each in its own ring, with the limiter's resistors on top.
+
+    A block whose drain is the source of the block below shares one Metal2 plate with it. Any other
+    block starts a new run with its own end plates, and every end plate has a track.
+    """
 
     def __init__(self, layout, rectifier):
         elements = rectifier.elements()
         mosfets = [element for element in elements if element.kind == "sg13_lv_nmos"]
-        self.blocks = [MosBlock(layout, element) for element in mosfets]
-        for lower, upper in zip(self.blocks, self.blocks[1:]):
-            if lower.source_net != upper.drain_net:
-                raise LayoutError(f"{lower.name} and {upper.name} do not share a node, so they cannot be stacked")
-
+        wells = {mosfet.name: [] for mosfet in mosfets}
+        for well in (element for element in elements if element.kind == "isolbox"):
+            isolated, cathode, _ = well.nets
+            owners = [mosfet.name for mosfet in mosfets if (mosfet.nets[3], mosfet.nets[2]) == (isolated, cathode)]
+            if len(owners) != 1:
+                raise LayoutError(f"{well.name} on {isolated} and {cathode} fits {len(owners)} MOS devices, not one")
+            wells[owners[0]].append(well)
+        for name, found in wells.items():
+            if len(found) > 1:
+                raise LayoutError(f"{name} has {len(found)} isolboxes: {', '.join(well.name for well in found)}")
+        self.blocks = [MosBlock(layout, element, (wells[element.name] or [None])[0]) for element in mosfets]
         self.resistors = [Resistor(layout, element) for element in elements if element.kind == "rppd"]
+        self.chain = rectifier.chain
         self.arrange(0.0, 0.0)
+
+    @staticmethod
+    def joined(lower, upper):
+        return lower.source_net == upper.drain_net
+
+    @staticmethod
+    def gap(lower, upper):
+        """Space between the footprints of two neighbouring blocks.
+
+        Two isolboxes keep their n-wells and their nBuLay apart by the rules for different nets.
+        An isolbox keeps its n-well and nBuLay off the substrate ties of a guard ring beside it.
+        """
+        wells = [block.well_cell for block in (lower, upper) if block.well is not None]
+        if not wells:
+            return BLOCK_GAP
+        inset = min(well.buried_inset for well in wells)
+        if len(wells) == 2:
+            rules = (kit_space("NW.b1"), kit_space("NBL.c") - 2 * inset, kit_space("NBL.d") - inset)
+        else:
+            rules = (kit_space("NW.f") - PSD_OVERLAP, kit_space("NBL.f") - inset - PSD_OVERLAP)
+        return max(BLOCK_GAP, *rules)
 
     def arrange(self, x, y):
         self.x, self.y = x, y
-        level = y
-        for block in self.blocks:
-            block.arrange(x, level)
-            level = block.footprint.top + BLOCK_GAP
-        top = self.blocks[-1].footprint.top
+
+        # Stack the blocks, each isolbox clear of the spine
         ring_left = x + PSD_OVERLAP
-        self.spine = box(ring_left, self.blocks[0].ring.outer.bottom, ring_left + RING_WIDTH, self.blocks[-1].ring.outer.top)
+        level = y
+        for index, block in enumerate(self.blocks):
+            if index:
+                level = self.blocks[index - 1].footprint.top + self.gap(self.blocks[index - 1], block)
+            block.arrange(x if block.well is None else ring_left + RING_WIDTH + WELL_SPINE_SPACE, level)
+        top = self.blocks[-1].footprint.top
         right = max(block.footprint.right for block in self.blocks)
+
+        # Join the guard rings on the substrate with a Metal1 spine down their left sides
+        grounded = [block for block in self.blocks if block.well is None]
+        self.spine = None
+        if grounded:
+            self.spine = box(ring_left, grounded[0].ring.outer.bottom, ring_left + RING_WIDTH,
+                             grounded[-1].ring.outer.top)
 
         self.head_pads = []
         if self.resistors:
@@ -62,19 +107,31 @@ class DiodeColumn:
             right = max(right, self.resistors[-1].area.right)
         self.area = box(x, y, right, top)
 
-        # Junction plates in Metal2, each over the source bus below and the drain bus above
-        # The chain starts and ends on VSS, so the end plates also cover the end rings
-        first, last = self.blocks[0], self.blocks[-1]
-        bottom_plate = box(first.drain_bus.left, first.ring.outer.bottom, first.drain_bus.right, first.drain_bus.top)
-        top_plate = box(last.source_bus.left, last.source_bus.bottom, last.source_bus.right, last.ring.outer.top)
-        self.plates = [(first.drain_net, bottom_plate, [first])]
+        # Metal2 plates over the buses, each with the block ends that it covers
+        self.plates = []
+        first = self.blocks[0]
+        self.plates.append((first.drain_net, self._end_plate(first, "bottom"), [(first, "bottom")]))
         for lower, upper in zip(self.blocks, self.blocks[1:]):
-            plate = box(min(lower.source_bus.left, upper.drain_bus.left), lower.source_bus.bottom,
-                        max(lower.source_bus.right, upper.drain_bus.right), upper.drain_bus.top)
-            self.plates.append((lower.source_net, plate, [lower, upper]))
-        self.plates.append((last.source_net, top_plate, [last]))
-        if first.drain_net != "VSS" or last.source_net != "VSS":
-            raise LayoutError("the diode column must start and end on VSS")
+            if self.joined(lower, upper):
+                plate = box(min(lower.source_bus.left, upper.drain_bus.left), lower.source_bus.bottom,
+                            max(lower.source_bus.right, upper.drain_bus.right), upper.drain_bus.top)
+                self.plates.append((lower.source_net, plate, [(lower, "top"), (upper, "bottom")]))
+            else:
+                self.plates.append((lower.source_net, self._end_plate(lower, "top"), [(lower, "top")]))
+                self.plates.append((upper.drain_net, self._end_plate(upper, "bottom"), [(upper, "bottom")]))
+        last = self.blocks[-1]
+        self.plates.append((last.source_net, self._end_plate(last, "top"), [(last, "top")]))
+
+    @staticmethod
+    def _end_plate(block, side):
+        """A plate over one bus that also covers the block's rings on that side."""
+        if side == "bottom":
+            return box(block.drain_bus.left, block.edge.bottom, block.drain_bus.right, block.drain_bus.top)
+        return box(block.source_bus.left, block.source_bus.bottom, block.source_bus.right, block.edge.top)
+
+    def ends(self):
+        """Nets of the plates that end a run, which need a track."""
+        return [net for net, _, ends in self.plates if len(ends) == 1]
 
     def _arrange_resistors(self, top):
         """Stand the resistors side by side above the devices, with a Metal1 pad off each head.
@@ -84,7 +141,7 @@ class DiodeColumn:
         """
         count = 2 * len(self.resistors)
         bottom = top + RESISTOR_GAP + HEAD_PAD + count * HEAD_STEP
-        left = self.spine.right + RESISTOR_SPACE
+        left = self.x + PSD_OVERLAP + RING_WIDTH + RESISTOR_SPACE
         for resistor in self.resistors:
             resistor.arrange(left, bottom)
             left = resistor.area.right + RESISTOR_SPACE
@@ -106,13 +163,19 @@ class DiodeColumn:
             self.head_pads.append((net, box(head.left, end - HEAD_PAD, head.right, end),
                                    box(head.left, head.bottom, head.right, end)))
 
+    @staticmethod
+    def milliamps(block, chain):
+        """Diodes, and a limiter device that shunts a chain node, carry the diode peak."""
+        if block.element.role == "diode" or block.drain_net in chain[1:-1]:
+            return tech.DIODE_PEAK_MA
+        return tech.LIMITER_MA
+
     def exits(self, routed):
         """Metal2 that leaves the column for each net that has a track."""
         found = []
-        for net, plate, blocks in self.plates:
+        for net, plate, ends in self.plates:
             if net in routed:
-                diode = any(block.element.role == "diode" for block in blocks)
-                found.append(Exit(net, plate, tech.DIODE_PEAK_MA if diode else tech.LIMITER_MA))
+                found.append(Exit(net, plate, max(self.milliamps(block, self.chain) for block, _ in ends)))
         for block in self.blocks:
             if block.gate_net not in (block.drain_net, block.source_net):
                 found.append(Exit(block.gate_net, block.pads[1]))
@@ -123,7 +186,8 @@ class DiodeColumn:
     def draw(self, canvas):
         for block in self.blocks:
             block.draw(canvas)
-        canvas.rect("Metal1", self.spine)
+        if self.spine is not None:
+            canvas.rect("Metal1", self.spine)
 
         # Tie each diode-connected gate to its drain
         for block in self.blocks:
@@ -132,17 +196,15 @@ class DiodeColumn:
             elif block.gate_net != block.source_net:
                 block.gate_exit(canvas)
 
-        # Cover the buses with their Metal2 plates and tie the guard rings to VSS
-        for net, plate, blocks in self.plates:
+        # Cover the buses with their Metal2 plates
+        for _, plate, _ in self.plates:
             canvas.rect("Metal2", plate)
-            if net == "VSS":
-                for block in blocks:
-                    reach = box(plate.left, plate.bottom, max(plate.right, block.ring.outer.right), plate.top)
-                    canvas.rect("Metal2", reach)
-                    # Cut onto one side only, as arrays on two sides could meet at a corner
-                    overlaps = [side & reach for side in (block.ring.bottom, block.ring.top, block.ring.right)]
-                    overlap = next(area for area in overlaps if min(area.width(), area.height()) >= RING_WIDTH)
-                    canvas.cuts(tech.CUTS[("Metal1", "Metal2")], overlap)
+
+        # Tie each guard ring and n-well ring to the plate on its own net
+        for net, plate, ends in self.plates:
+            for block, side in ends:
+                for ring_side in block.ties(net, side):
+                    canvas.cuts(tech.CUTS[("Metal1", "Metal2")], ring_side & plate)
 
         if self.resistors:
             self._draw_resistors(canvas)

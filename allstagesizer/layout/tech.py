@@ -1,6 +1,10 @@
 # SG13G2 layers, rules and current limits
 
+import functools
+import json
 import math
+import os
+from pathlib import Path
 
 GRID_UM = 0.005
 DBU_UM = 0.001
@@ -8,6 +12,8 @@ DBU_UM = 0.001
 # GDS layer and datatype
 LAYERS = {
     "Activ": (1, 0),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
     "pSD": (14, 0),
@@ -78,6 +84,39 @@ LIMITER_MA = 1.0
 # A capacitor unit carries at most the diode peak, and a small one no more than omega C V
 RF_HZ = 2.45e9
 RF_SWING_V = 2.0
+
+
+# The rule values that the kit's PCells read, under the rule names with "_" for "."
+KIT_RULES = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+
+
+class KitError(RuntimeError):
+    """A kit file or rule that cannot be read."""
+
+
+@functools.cache
+def _kit_rules():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's layout rules cannot be read")
+    path = Path(root) / KIT_RULES
+    try:
+        rules = json.loads(path.read_text())["techParams"]
+    except FileNotFoundError:
+        raise KitError(f"the kit's rule file {path} is missing") from None
+    except (ValueError, KeyError, TypeError):
+        raise KitError(f"the kit's rule file {path} holds no techParams table") from None
+    if not isinstance(rules, dict):
+        raise KitError(f"the kit's rule file {path} holds no techParams table")
+    return rules
+
+
+def kit_rule(name):
+    """A layout rule of the kit in um, by its name in the layout rules (NW.f, NBL.c)."""
+    value = _kit_rules().get(name.replace(".", "_"))
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"the kit gives no value in um for the rule {name}")
+    return float(value)
 
 
 def snap(value_um):

@@ -45,6 +45,9 @@ class Floorplan:
         right_nets = list(dict.fromkeys(gates + [net for net in right_nets if net != "VOUT"] + ["VOUT", "VSS"]))
         self.left_channel, self.right_channel = Channel(left_nets), Channel(right_nets)
         self.routed = set(left_nets) | set(right_nets)
+        for net in self.column.ends():
+            if net not in self.routed:
+                raise LayoutError(f"the diode column ends a run of devices on {net}, which has no track")
 
         self._place()
 

@@ -1,4 +1,4 @@
-* rect.sp stand-in: absorbed power that depends on a slowly settling VOUT
+* rect bench stand-in: absorbed power that depends on a slowly settling VOUT
 * VOUT follows the mean of |V(RFIN)| through an RC of case_cout times 5 kOhm
 * and settles at Vp/pi. RFIN conducts V(RFIN) V(VOUT)/1 kOhm, so the absorbed
 * power is Vp^3/(2000 pi) once settled and lower while VOUT is still low.

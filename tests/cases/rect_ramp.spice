@@ -1,4 +1,4 @@
-* rect.sp stand-in: VOUT ramps at 1 V/us and never settles
+* rect bench stand-in: VOUT ramps at 1 V/us and never settles
 
 .subckt dickson2 RFIN VOUT VSS
 RIN RFIN VSS 500

@@ -1,4 +1,4 @@
-* rect.sp stand-in: VOUT charged from 2 V through 10 kOhm into case_cout
+* rect bench stand-in: VOUT charged from 2 V through 10 kOhm into case_cout
 * With the bench's load of 10 kOhm, Vout settles at 1 V with a time constant of
 * case_cout times 5 kOhm. The test sets case_cout.
 

@@ -1,4 +1,4 @@
-* rect.sp stand-in: 1 kOhm in parallel with 64.96 fF at RFIN
+* rect bench stand-in: 1 kOhm in parallel with 64.96 fF at RFIN
 * The capacitor's reactance equals the resistance at 2.45 GHz, so the current
 * leads the voltage by 45 degrees and only the resistor absorbs power.
 

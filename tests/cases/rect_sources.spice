@@ -1,4 +1,4 @@
-* rect.sp stand-in: resistive input, inner nodes and output driven by sources
+* rect bench stand-in: resistive input, inner nodes and output driven by sources
 * RIN absorbs Vp^2/(2*500 Ohm). The waveforms below set every device peak.
 
 .subckt dickson2 RFIN VOUT VSS

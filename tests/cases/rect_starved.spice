@@ -1,4 +1,4 @@
-* rect.sp stand-in: 100 kOhm at RFIN, which absorbs only 45 uW at 3 V
+* rect bench stand-in: 100 kOhm at RFIN, which absorbs only 45 uW at 3 V
 
 .subckt dickson2 RFIN VOUT VSS
 RIN RFIN VSS 100k

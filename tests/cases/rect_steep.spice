@@ -1,4 +1,4 @@
-* rect.sp stand-in: 2 kOhm and a seventh-power shunt at RFIN
+* rect bench stand-in: 2 kOhm and a seventh-power shunt at RFIN
 * The shunt draws 0.7 mA/V^7 times V^7, so the absorbed power rises about as
 * steeply with amplitude as it does once a limiter conducts.
 

@@ -32,16 +32,39 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | Command | What it writes |
 |---|---|
-| `python3 -m allstagesizer build designs/dickson2.toml` | `cells/dickson2.spice`, the schematic netlist (`make netlist`) |
+| `python3 -m allstagesizer build designs/dickson2.toml` | `cells/dickson2.spice`, the schematic netlist, and `benches/dickson2/rect.sp`, the block's bench lines (`make netlist`) |
 | `make gds` | `build/gds/dickson2.gds` and `build/lef/dickson2.lef`, drawn by KLayout from the kit's SG13_dev PCells |
 | `make lef` | copies the built LEF to `lef/dickson2.lef`, which is committed |
 | `signoff run signoff/dickson2.toml` | the sign-off report in `build/signoff/dickson2/` |
 | `signoff sim signoff/dickson2.toml rect --schematic --corner tt` | the bench on the schematic, while you design |
-| `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py --cell build/extracted/dickson2.spice` | `benches/rect_start.sp`, the bench's start amplitude and pre-charge for each condition, from runs at tt |
+| `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each condition, from runs at tt |
 
-The design file is checked before anything is written. A size that is zero or negative, a finger width under 0.3 um or off the 10 nm grid, a length under 0.13 um, a MIM unit above 8 pF or an unknown kit is refused with a message, and no file is written.
+One `Rectifier` object, read from the design file, writes every view: the netlist, the bench lines and, through the KLayout run of `make gds`, the layout and the LEF. CI builds them all from the design files and fails when one differs from its committed copy.
 
-Commit the design file, the generated netlist, the LEF and the start table together. The start table only sets where the bench's amplitude search begins, but a stale one costs extra transients at every corner and sample. When the output capacitor changes, set `cout` in `benches/rect.sp` to match, because the bench's run length follows it (a test compares the two). GDS, waveforms and extraction output stay in `build/` and are never committed.
+### The design file
+
+| Key | Unit | Meaning |
+|---|---|---|
+| `name` | | Cell name of the block |
+| `kit` | | `ihp-sg13g2` |
+| `stages` | | Stage count n, 1 to 6. The chain holds 2n diodes from VSS through n1 to n(2n-1) to VOUT |
+| `[diode]` `finger_width_um`, `length_um`, `fingers` | um, um, count | Size of every diode (`sg13_lv_nmos`, gate on drain). Total width is the finger width times the count |
+| `[diode]` `bodies` | | Body of each diode from D1 up: `"VSS"` (the substrate) or `"anode"` (an isolated p-well on its anode, drawn with the kit's `isolbox`). All `"VSS"` when left out |
+| `[stage_capacitor]`, `[storage_capacitor]`, `[output_capacitor]` `width_um`, `length_um`, `units` | um, um, count | `cap_cmim` units from RFIN to each odd node, from each even node to VSS, and from VOUT to VSS. `units` repeats the unit in parallel and defaults to 1 |
+| `[limiter]` `form` | | `"shunt_vout"` (a shunt NMOS from VOUT to VSS), `"shunt_n1"` (a shunt NMOS from n1 to VSS) or `"stack"` (diode-connected NMOS in series from VOUT to VSS) |
+| `[limiter.device]` `finger_width_um`, `length_um`, `fingers` | um, um, count | Size of the shunt, or of each device of the stack |
+| `[limiter.upper]`, `[limiter.lower]` `width_um`, `length_um`, `bends` | um, um, count | The `rppd` divider from VOUT that biases the shunt's gate (node lg). Length is per segment, as the PCell's `l`. Shunt forms only |
+| `[limiter]` `count` | count | Devices in the stack, 1 to 4 (nodes ls1 and up). Stack form only |
+
+The design file is checked before anything is written. A size that is zero or negative, a finger width under 0.3 um or off the 10 nm grid, a length under 0.13 um, a MIM unit above 8 pF, an unknown kit, an unknown key, or a limiter key that belongs to another form is refused with a message that names it, and no file is written.
+
+Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diode's cathode. Its junction to the p-well then lies across the diode in the diode's own direction, and its junction to the substrate is reversed wherever the cathode lies above VSS. The generator writes that reason into the netlist.
+
+### The bench
+
+`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. `benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist.
+
+Commit the design file, the generated netlist, the bench lines, the LEF and the start table together. The start table only sets where the search begins, but a stale one costs extra transients at every corner and sample. GDS, waveforms and extraction output stay in `build/` and are never committed.
 
 ## Documents
 
