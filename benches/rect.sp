@@ -28,14 +28,16 @@
 VRF rfin 0 SIN(0 {vp} {f_rf})
 RLOAD vout 0 {rload}
 
-* Transient of 64 points a period. The search sets run_periods rather than a stop
-* time, because a time passed through $& keeps six digits and would end the run
-* off a whole period of the source.
-* The print step sets ngspice's first time step, so it is kept far below the largest
-* step. With a first step of 1/64 period, an RF-mode MOS of an extracted netlist
-* (pre_layout=0) that conducts hard at the start collapses the time step.
+* Transient of at least 128 points a period. The search sets run_periods rather than
+* a stop time, because a time passed through $& keeps six digits and would end the
+* run off a whole period of the source.
+* The kit's RF model (rfmode=1) collapses ngspice's time step at 64 points a period
+* where a MOS conducts hard in reverse, as D4 does with its gate on its source, and
+* at the start of a run where an extracted one (pre_layout=0) conducts hard. The
+* largest step is therefore 1/128 period, which the RF model's own truncation error
+* nearly reaches anyway, and the print step, which sets the first step, far less.
 .param run_periods=1
-.tran {1/(4096*f_rf)} {run_periods/f_rf} 0 {1/(64*f_rf)}
+.tran {1/(4096*f_rf)} {run_periods/f_rf} 0 {1/(128*f_rf)}
 
 .csparam pin_dbm={pin_dbm}
 .csparam rload={rload}

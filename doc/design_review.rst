@@ -103,7 +103,7 @@ Second review
    * - 15
      - A limiter gated from VOUT clamps at a multiple of a threshold, which spreads between corners by more than the window that the PCE and stress rows leave.
      - high
-     - Still open. A schematic study moved the shunt to n1: at 16 um with its gate at 0.41 of VOUT it reached 14.8 % PCE at ff with the worst Vds at 1.500 V, against 17.9 % and 2.10 V for the committed form after extraction. The form at n1 is not in the generator's element table yet.
+     - Still open. A schematic study moved the shunt to n1: at 16 um with its gate at 0.41 of VOUT it reached 14.8 % PCE at ff with the worst Vds at 1.500 V, against 17.9 % and 2.10 V for the committed form after extraction. The form at n1 is now in the generator's element table as ``shunt_n1``, but no sizes for it are searched yet.
      - studies/limiter_n1/results.md, and the vds_peak and vgs_peak rows, open in ``signoff/pending``. Adding the form and searching it with the diodes and capacitors belongs to plan step 3 (``sizer:search``).
    * - 16
      - The Verilog-A model fitted at fixed available power from a 50 Ohm port is at least 6 dB off the specification's absorbed-power scale.

@@ -913,30 +913,39 @@ def test_d1_peak_against_its_cathode(kit_runs, name):
         assert run.peak("vgs_peak_v", "ml1") == pytest.approx(gate_drain, rel=1e-4)
 
 
-# First time step
+# Time steps under the kit's RF model
 
-FIRST_STEP = "{1/(4096*f_rf)} {run_periods/f_rf}"
+STEPS = "{1/(4096*f_rf)} {run_periods/f_rf} 0 {1/(128*f_rf)}"
+WIDE_STEPS = "{1/(64*f_rf)} {run_periods/f_rf} 0 {1/(64*f_rf)}"
+WIDE_LARGEST_STEP = "{1/(4096*f_rf)} {run_periods/f_rf} 0 {1/(64*f_rf)}"
+RF_CASES = {
+    "shunt": ("rect_rf_shunt.spice", {"vp": 1.26, "vout": 2.018, "lg": 1.211}, {"pin_dbm": 3, "rload": "100e3"}),
+    "reverse": ("rect_rf_reverse.spice", {"vp": 1.5, "vout": 1.0}, {"pin_dbm": 3, "rload": "10e3"}),
+}
 
 
-def run_rf_shunt(folder, body):
+def run_rf_case(folder, name, steps=STEPS):
+    case, start, params = RF_CASES[name]
+    text = BODY.read_text()
+    assert text.count(STEPS) == 1
     folder.mkdir()
-    start = start_table(folder / "start.sp", vp=1.26, vout=2.018, lg=1.211)
-    deck = deck_text(folder, CASES / "rect_rf_shunt.spice", start,
-                     {"pin_dbm": 3, "rload": "100e3", "runs_max": 1}, body=body, kit=True)
-    return ngspice(folder, deck, kit=True)
+    table = start_table(folder / "start.sp", **start)
+    deck = deck_text(folder, CASES / case, table, {**params, "runs_max": 1}, body=text.replace(STEPS, steps), kit=True)
+    run = ngspice(folder, deck, kit=True)
+    print(f"RF {name}, steps {steps}: errors {run.errors[:2]}", flush=True)
+    return run
 
 
-def test_rf_shunt_starts_from_a_biased_state(tmp_path):
-    run = run_rf_shunt(tmp_path / "small_step", BODY.read_text())
-    print(f"RF shunt: errors {run.errors[:2]}", flush=True)
+@pytest.mark.parametrize("name", RF_CASES)
+def test_rf_model_runs_with_the_bench_steps(tmp_path, name):
+    run = run_rf_case(tmp_path / name, name)
     assert "Timestep too small" not in run.log
     assert not run.errors
     assert len(run.lines["vout_v"]) == 1
 
 
-def test_rf_shunt_collapses_with_a_long_first_step(tmp_path):
-    # The case catches the hazard: a first step of 1/64 period fails where the bench's passes
-    text = BODY.read_text()
-    assert text.count(FIRST_STEP) == 1
-    run = run_rf_shunt(tmp_path / "long_step", text.replace(FIRST_STEP, "{1/(64*f_rf)} {run_periods/f_rf}"))
+@pytest.mark.parametrize("name, steps", [("shunt", WIDE_STEPS), ("reverse", WIDE_LARGEST_STEP)])
+def test_rf_model_collapses_with_wider_steps(tmp_path, name, steps):
+    # Each case catches its hazard: the steps of the bench before the RF model fail where the bench's pass
+    run = run_rf_case(tmp_path / name, name, steps)
     assert "Timestep too small" in run.log

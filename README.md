@@ -62,7 +62,17 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 
 ### The bench
 
-`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. `benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist.
+`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target, and a run that has not settled is run once more from its own end state for 1000 periods. It prints each figure once, after the search:
+
+| Figure | Meaning |
+|---|---|
+| `pce_pct`, `vout_v`, `ripple_mv` | PCE, mean Vout and peak-to-peak Vout over the settled window |
+| `pabs_uw`, `pabs_error_pct`, `pabs_ratio` | Absorbed power, its error against the target, and its ratio to the power from the harmonics of v and i |
+| `settle_error_pct` | Remaining Vout error extrapolated from the last three windows |
+| `dN.vds_peak_v`, `dN.vgs_peak_v` | Peak abs(Vds), and the larger of peak abs(Vgs) and abs(Vgd), of every MOS (`d1`, `ml1` and so on) |
+| `dN.vsb_peak_v`, `dN.vdb_peak_v`, `dN.vgb_peak_v` | Body-referenced peaks of every MOS, which the lv model card limits to 1.6 V. The specification has no row for them, so signoff judges none |
+
+`benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist.
 
 Commit the design file, the generated netlist, the bench lines, the LEF and the start table together. The start table only sets where the search begins, but a stale one costs extra transients at every corner and sample. GDS, waveforms and extraction output stay in `build/` and are never committed.
 

@@ -36,7 +36,18 @@ The chain carries the load current and the limiter's current, together about 0.2
 
 A wider diode lowers the drop only slowly (about 60 mV a decade of current) and adds capacitance at the odd nodes. The upper three diodes sit on a body at VSS, so their threshold rises with the node voltage. This body effect is why the block needs about 1.05 V of amplitude for 1.39 V out, where an ideal two-stage chain would need about 0.35 V.
 
-Magic extracts every finger as a device of its own. The first layout used 20 fingers of 5 um, and one extracted transient then took 62 s. With 4 fingers of 25 um it takes 5.7 s (ngspice, one thread, tt, 0 dBm, 10 kOhm, 158 periods, 5 pF output). The long fingers cost no efficiency that the bench can see: extracted PCE at tt was 18.8 % with 20 fingers and 19.2 % with 4 (`signoff run`, the second also with the larger output capacitor).
+Magic extracts every finger as a device of its own. The first layout used 20 fingers of 5 um, and one extracted transient then took 62 s. With 4 fingers of 25 um it takes 5.7 s (ngspice, one thread, tt, 0 dBm, 10 kOhm, 158 periods, 5 pF output).
+
+Long fingers carry more gate resistance, which only the kit's RF model (`rfmode=1`) holds. The comparison was therefore run with and without it, each with the 12.3 pF output, by `signoff sim signoff/dickson2.toml rect --corner tt --samples 0 --at pin_dbm=0 --at rload=10e3` on clones of the first landing (commit bff4a05, its bench and start table), with `rfmode=1` added to every MOS for the RF rows:
+
+| Diodes | Model | PCE, extracted | PCE, schematic | Extracted time per transient |
+|---|---|---|---|---|
+| 4 fingers of 25 um | `rfmode=0` | 19.20 % | 19.57 % | 7.5 s |
+| 4 fingers of 25 um | `rfmode=1` | 19.15 % | 18.80 % | 42 s |
+| 20 fingers of 5 um | `rfmode=0` | 18.78 % | 19.08 % | 61 s |
+| 20 fingers of 5 um | `rfmode=1` | 18.78 % | 17.50 % | 293 s |
+
+The search tolerance of 0.5 % of power is worth about 0.035 points of PCE here, so 4 fingers beat 20 by 0.4 points after extraction with either model, and the long fingers stay. The 20-finger run under the RF model printed a settle error of 0.36 %, because its window means wandered by a few microvolts and the bench of that commit read that as a stuck output; the bench now reports such wander at its noise band. On the schematic the RF model costs 0.8 points (4 fingers) and 1.6 points (20 fingers), but after extraction almost nothing, because Magic gives one device per finger with `ng=1` and `pre_layout=0`, whose RF model card differs from that of one device with `ng=4`. The RF model makes every extracted transient about five times slower, which sets the run length of the bench (doc/budget.md).
 
 ## Capacitors
 
@@ -46,7 +57,7 @@ The output ripple has two parts. The load draws 0.14 mA, which is a charge of 57
 
 ## Limiter
 
-Every rectifier of the project has a limiter, because the stress rows cannot be met without one (Design review of the first plan, finding 1). The committed form is a 1 um shunt at VOUT with its gate at 0.60 of VOUT. The divider draws 1.35 V / 197.6 kOhm = 6.8 uA at 0 dBm, 5 % of the load current. The table gives the block's DC load at VOUT with RFIN grounded (limiter, divider and leakage), from `benches/limiter_dc.sp` on the schematic:
+Every rectifier of the project has a limiter, because the stress rows cannot be met without one (Design review of the first plan, finding 1). The committed form is a 1 um shunt at VOUT (`shunt_vout`) with its gate at 0.60 of VOUT. The divider draws 1.35 V / 197.6 kOhm = 6.8 uA at 0 dBm, 5 % of the load current. The table gives the block's DC load at VOUT with RFIN grounded (limiter, divider and leakage), from `benches/limiter_dc.sp` on the schematic:
 
 | Corner | At 1.225 V (mA) | At 1.35 V (mA) | At 1.5 V (mA) |
 |---|---|---|---|

@@ -51,13 +51,13 @@ The MIM capacitors and the rppd resistors enter at their typical values at every
 | `nodes_v` | V | DC levels of the inner nodes of the chain |
 | `most_stressed` | V | The diode with the highest peak reverse voltage |
 
-`worst(estimates, figure)` returns the corner with the lowest `vout_v` or `pce_pct`, or the highest `ripple_mv`, `vp_v` or `reverse_peak_v`. `write_start(path, rectifier, table, corner)` writes a start table in the form that `benches/rect.sp` includes, for the four conditions of the specification. Write it to a file of your own and point the bench's include at it. The committed `benches/rect_start.sp` stays the table that `benches/refresh_start.py` takes from runs on the extracted netlist.
+`worst(estimates, figure)` returns the corner with the lowest `vout_v` or `pce_pct`, or the highest `ripple_mv`, `vp_v` or `reverse_peak_v`. `write_start(path, rectifier, table, corner)` writes a start table in the form that a block's rect bench includes, for the four conditions of the specification, with a start for every inner node (the divider tap lg at the divider's ratio of Vout). Write it to a file of your own and point the bench's include at it. The committed `benches/dickson2/start.sp` stays the table that `benches/refresh_start.py` takes from runs on the extracted netlist.
 
 The model refuses with a `ModelError` any input outside the range below, and any operating point that leaves the characterisation.
 
 | Input | Range |
 |---|---|
-| `pin_dbm` | -40 to +20 dBm, the range of `benches/rect.sp` |
+| `pin_dbm` | -40 to +20 dBm, the range of the rect bench |
 | `rload` | Positive and finite |
 | Corner | A corner of the table (tt, ff, ss, hot, cold) |
 | Finger width of the diodes and of the limiter device | 0.5 to 100 um |
@@ -65,7 +65,8 @@ The model refuses with a `ModelError` any input outside the range below, and any
 | Forward voltage of a diode, above its shift | Up to 1.3 V |
 | Reverse voltage of a diode, and source level | Up to 3 V |
 | Drain of the divider limiter (Vout) | Up to 2.5 V |
-| Stages, for `write_start` | 2, because the bench pre-charges n1 to n3 |
+| Limiter form | The shunt at VOUT and the stack. The shunt at n1 is refused |
+| Diode bodies | On VSS. A diode in an isolated p-well is refused |
 
 On `dickson2` the limiter's drain range is the first to end, between +5 and +6 dBm into 100 kOhm at ss.
 
@@ -114,23 +115,25 @@ The plot shows the DC sweeps of `characterisation/diode.sp` with ngspice-45 for 
 
 ## Agreement with ngspice
 
-`tests/test_model.py` runs `benches/rect.sp` on the schematic `cells/dickson2.spice` at tt, at 0 dBm into 10 kOhm and at +3 dBm into 100 kOhm, starting from the model's own start table, and `benches/limiter_dc.sp` at tt. Each transient search takes two runs, and the test takes about 15 s. The test fails when a figure differs from ngspice by more than 10 % (25 % for ripple), which catches a factor of 2 or a swapped sense. The figures below are from that test (ngspice-45, schematic, tt).
+`tests/test_model.py` runs the rect bench of `dickson2` on the schematic `cells/dickson2.spice` at tt, at 0 dBm into 10 kOhm and at +3 dBm into 100 kOhm, starting from the model's own start table, and `benches/limiter_dc.sp` at tt. The test fails when a figure differs from ngspice by more than 10 % (25 % for ripple), which catches a factor of 2 or a swapped sense. The figures below are from that test (ngspice-45, schematic, tt), run on the netlist with `rfmode=1` on every MOS.
 
 | Figure | Point | Model | ngspice | Difference |
 |---|---|---|---|---|
-| Vout | 0 dBm, 10 kOhm | 1.407 V | 1.401 V | +0.5 % |
-| PCE | 0 dBm, 10 kOhm | 19.80 % | 19.54 % | +1.3 % |
-| Input resistance | 0 dBm, 10 kOhm | 511 Ohm | 525 Ohm | -2.8 % |
-| RFIN amplitude | 0 dBm, 10 kOhm | 1.011 V | 1.027 V | -1.6 % |
-| Ripple | 0 dBm, 10 kOhm | 11.9 mV | 10.3 mV | +16 % |
-| D1 peak reverse voltage | +3 dBm, 100 kOhm | 1.762 V | 1.789 V | -1.5 % |
+| Vout | 0 dBm, 10 kOhm | 1.407 V | 1.370 V | +2.7 % |
+| PCE | 0 dBm, 10 kOhm | 19.80 % | 18.78 % | +5.5 % |
+| Input resistance | 0 dBm, 10 kOhm | 511 Ohm | 506 Ohm | +0.9 % |
+| RFIN amplitude | 0 dBm, 10 kOhm | 1.011 V | 1.006 V | +0.5 % |
+| Ripple | 0 dBm, 10 kOhm | 11.95 mV | 9.48 mV | +26 % |
+| D1 peak reverse voltage | +3 dBm, 100 kOhm | 1.762 V | 1.767 V | -0.3 % |
 | Limiter and divider current | DC, 1.225 V | 74.4 uA | 76.0 uA | -2.2 % |
 | Limiter and divider current | DC, 1.35 V | 114.0 uA | 117.2 uA | -2.8 % |
 | Limiter and divider current | DC, 1.5 V | 172.8 uA | 178.7 uA | -3.3 % |
 
+The ripple misses its 25 % band under `rfmode=1`. It was 16 % off on the netlist without the RF model (10.3 mV from ngspice), and the model's capacitances come from a DC and AC characterisation without the RF model. The test stays in and is listed as a miss in `signoff/pending`.
+
 The bench's D1 figure is its peak |Vds|, and the model's is its peak reverse voltage. No offset beyond 2 Vp,eff - Vd was needed. The input resistance comes from the bench's amplitude and absorbed power. The bench's limiter figure also holds the leakage of the chain with RFIN grounded, which the model leaves out.
 
-The same bench was also run once outside the tests at the other corners (schematic, the corner libraries and temperatures of the specification, the model's start table for each corner). The model stayed within 6 % on every figure except ripple.
+The same bench was also run once outside the tests at the other corners, before the netlist took `rfmode=1` (schematic, the corner libraries and temperatures of the specification, the model's start table for each corner). The model stayed within 6 % on every figure except ripple.
 
 | Corner | Vout at 0 dBm, 10 kOhm (model / ngspice) | PCE | Input resistance | Ripple | D1 peak reverse at +3 dBm, 100 kOhm |
 |---|---|---|---|---|---|
@@ -139,6 +142,6 @@ The same bench was also run once outside the tests at the other corners (schemat
 | hot | 1.419 / 1.408 V | 20.1 / 19.9 % | 467 / 480 Ohm | 11.8 / 10.0 mV | 1.777 / 1.790 V |
 | cold | 1.415 / 1.406 V | 20.0 / 19.8 % | 547 / 565 Ohm | 12.0 / 10.4 mV | 1.771 / 1.804 V |
 
-The model reads the amplitude up to 3 % low and the D1 stress up to 2 % low, and it overestimates the ripple by up to 28 % (ss), so treat its ripple as an upper estimate. Against the bench's start table, which comes from the extracted netlist at tt (1.052 V and 1.385 V at 0 dBm into 10 kOhm), the model's amplitude is 3.9 % low and its Vout 1.6 % high, because the model sees no wiring parasitics.
+The model reads the amplitude up to 3 % low and the D1 stress up to 2 % low, and it overestimates the ripple by up to 28 % (ss), so treat its ripple as an upper estimate. Against the bench's start table, which comes from the extracted netlist at tt with `rfmode=1` (1.025 V and 1.380 V at 0 dBm into 10 kOhm), the model's amplitude is 1.3 % low and its Vout 1.9 % high.
 
 Not compared are the -10 dBm condition, the stack form of the limiter, the limiter current under RF (the bench does not print it), mismatch, and sizes other than those of `dickson2`. The model has no mismatch, and it takes the MIM and rppd values at their typical figures at every corner.
