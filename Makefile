@@ -19,10 +19,12 @@ gds: $(DESIGNS:%=build/gds/%.gds)
 cells/%.spice benches/%/rect.sp: designs/%.toml $(SOURCES)
 	$(PYTHON) -m allstagesizer build $<
 
-# KLayout writes the GDS and the LEF together
+# KLayout writes the GDS and the LEF together. The kit's PCell library writes and
+# deletes a module of a fixed name in the temporary folder when it loads, so each
+# build gets a folder of its own, or two builds at once can break each other.
 build/gds/%.gds build/lef/%.lef: designs/%.toml $(LAYOUT_SOURCES)
-	mkdir -p build/gds build/lef
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r allstagesizer/layout/build.py \
+	mkdir -p build/gds build/lef build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r allstagesizer/layout/build.py \
 		-rd design=$< -rd gds=build/gds/$*.gds -rd lef=build/lef/$*.lef
 
 # Refresh the committed LEF after a layout change

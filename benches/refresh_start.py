@@ -22,7 +22,8 @@ START_LINE = re.compile(r"^s_start (.*)$", re.MULTILINE)
 START_PAIR = re.compile(rf"(\S+) = ({NUMBER})(?=\s|$)")
 FIGURE_LINE = re.compile(rf"^(pabs_error_pct|settle_error_pct) = ({NUMBER})\s*$", re.MULTILINE)
 RUNS_LINE = re.compile(rf"^s_search runs = ({NUMBER})", re.MULTILINE)
-ERROR_LINE = re.compile(r"^\s*error\b", re.MULTILINE | re.IGNORECASE)
+# KLU only warns where it drops an initial condition, and the run then goes on from a wrong start
+ERROR_LINE = re.compile(r"^\s*(error\b|warning: the needed element doesn't exist)", re.MULTILINE | re.IGNORECASE)
 
 
 def start_values(log, names, label):

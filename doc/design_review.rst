@@ -36,12 +36,12 @@ First review
      - Stage capacitors at a tenth of their size cannot fail the PCE row, because the bench holds the absorbed power.
      - high
      - Planted anyway as the fault ``coupling_tenth``. The design is not weakened to catch it.
-     - The fault entry. It escapes on ``dickson2`` (worst PCE 17.9 % with and without it, at a source amplitude of 1.9 V in place of 1.0 V) and is listed in ``signoff/pending``.
+     - The fault entry. It escapes on ``dickson2`` (worst PCE 17.9 % with and without it, at ff, where the source amplitude rises from 1.0 V to 1.7 V) and is listed in ``signoff/pending``.
    * - 5
      - D2 with its gate on its source leaves a working doubler, and D4 on its source starves the block into a void run.
      - high
      - Four fault entries (D2 and D4, each for lvs and for the PCE row). The bench caps the amplitude and prints its figures at the last amplitude.
-     - The fault entries: lvs catches both, the PCE row catches D4 (3e-5 %), and D2 escapes the PCE row (19.6 % against 17.9 %), listed in ``signoff/pending``. The bench test ``test_starved_block_prints_at_cap``.
+     - The fault entries: lvs catches both, the PCE row catches D4 (at most 0.002 %), and D2 escapes the PCE row (19.4 % against 17.9 %), listed in ``signoff/pending``. The bench test ``test_starved_block_prints_at_cap``.
    * - 6
      - The amplitude search printed figures under names that sign-off judges.
      - medium

@@ -37,7 +37,8 @@ RUN_LENGTH = {"cout": "5p", "rout": "3k", "lead_tau": 4, "window_tau": 0.5, "win
 ONE_RUN = dict(RUN_LENGTH, extend_periods=0)
 
 FIGURE_LINE = re.compile(r"^(?:([a-z]+[0-9]+)\.)?([a-z_]+) = (\S+)\s*$")
-ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
+# KLU only warns where it drops an initial condition, and the run then goes on from a wrong start
+ERROR_LINE = re.compile(r"^\s*(error\b|warning: the needed element doesn't exist)", re.IGNORECASE)
 SEARCH_LINE = re.compile(r"^s_search runs = (\S+) vp = (\S+) extended = (\S+)", re.MULTILINE)
 FIRST_RUN_LINE = re.compile(r"^s_run 1 vp = (\S+)", re.MULTILINE)
 START_LINE = re.compile(r"^s_start (.*)$", re.MULTILINE)
@@ -235,6 +236,19 @@ def test_start_line_names_every_restart_node(sources_run):
 
 
 # Shunt at n1, and diodes in isolated wells
+
+def test_next_run_starts_from_scaled_nodes(sources_run):
+    # Outside a bracket the next run's nodes are the last run's times (vp next / vp)^1.5
+    first = re.search(r"^s_run 1 vp = (\S+) periods = \S+ pabs = \S+ vout = (\S+)", sources_run.log, re.MULTILINE)
+    step = re.search(r"^s_next vp = (\S+) vout = (\S+)", sources_run.log, re.MULTILINE)
+    assert first and step, "no first run or next-run line"
+    vp, vout = (float(value) for value in first.groups())
+    vp_next, vout_next = (float(value) for value in step.groups())
+    hand = vout * (vp_next / vp) ** 1.5
+    print(f"vout {vout:.6g} V at {vp:.6g} V, next {vout_next:.6g} V at {vp_next:.6g} V, hand {hand:.6g} V")
+    assert vp_next != pytest.approx(vp, rel=1e-3)
+    assert vout_next == pytest.approx(hand, rel=1e-4)
+
 
 def test_peaks_of_shunt_at_n1(tmp_path):
     rectifier = variant(form="shunt_n1", bodies=["VSS", "anode", "anode", "anode"])
@@ -771,6 +785,8 @@ BAD_INPUTS = {
     "zero settle limit": {"settle_limit": 0},
     "negative extension": {"extend_periods": -1},
     "zero output capacitor": {"cout": 0},
+    "gain just below range": {"gain_start": 0.49},
+    "gain just above range": {"gain_start": 4.01},
 }
 
 
@@ -798,7 +814,8 @@ def test_bad_input_fails(tmp_path, case):
 
 
 @pytest.mark.parametrize("setting", [{"pin_dbm": -40}, {"pin_dbm": 20}, {"runs_max": 10}, {"vp_cap": round(STORED_VP * 1.0001, 6)},
-                                     {"extend_periods": 0}, {"settle_limit": 1e-9}])
+                                     {"extend_periods": 0}, {"settle_limit": 1e-9},
+                                     {"gain_start": 0.5}, {"gain_start": 4}])
 def test_input_at_a_limit_is_taken(tmp_path, setting):
     run = run_deck(tmp_path, CASES / "rect_rc_input.spice", TABLE, {**RUN_LENGTH, "runs_max": 1, **setting})
     assert not run.errors
@@ -949,3 +966,17 @@ def test_rf_model_collapses_with_wider_steps(tmp_path, name, steps):
     # Each case catches its hazard: the steps of the bench before the RF model fail where the bench's pass
     run = run_rf_case(tmp_path / name, name, steps)
     assert "Timestep too small" in run.log
+
+
+# Initial conditions that KLU drops
+
+def test_dropped_initial_condition_fails(tmp_path):
+    # A node that only a source drives has no element for its .ic, and KLU only warns
+    cell = tmp_path / "bare_source.spice"
+    cell.write_text((CASES / "rect_sources.spice").read_text().replace("VN1 n1_source VSS", "VN1 n1 VSS")
+                    .replace("RN1 n1_source n1 1m\n", ""))
+    start = start_table(tmp_path / "start.sp", vp=0.8, vout=1.0, n1=0.3, n2=0.9, n3=1.2, lg=0.55)
+    run = run_deck(tmp_path, cell, start, {**RUN_LENGTH, "runs_max": 1})
+    print(f"bare source: {run.errors[:1]}")
+    assert any("needed element" in line for line in run.errors)
+    assert load_refresh().ERROR_LINE.search(run.log)

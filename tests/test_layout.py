@@ -12,22 +12,12 @@ import pytest
 
 from allstagesizer import SizeError, devices, load
 from allstagesizer.layout import tech
+from builds import build, toml_text
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
 PINS = {"RFIN", "VOUT", "VSS"}
 INNER = {"n1", "n2", "n3", "lg"}
-
-
-def build(tmp_path, design):
-    """Run the layout build as make gds does, into tmp_path."""
-    gds, lef = tmp_path / "block.gds", tmp_path / "block.lef"
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "allstagesizer/layout/build.py"),
-                             "-rd", f"design={design}", "-rd", f"gds={gds}", "-rd", f"lef={lef}"],
-                            env=env, capture_output=True, text=True, check=False)
-    print(result.stdout + result.stderr)
-    return result, gds, lef
 
 
 @pytest.fixture(scope="module")
@@ -92,15 +82,6 @@ def test_missing_design_fails(tmp_path):
     result, gds, _ = build(tmp_path, tmp_path / "absent.toml")
     assert result.returncode != 0
     assert not gds.exists()
-
-
-def toml_text(table, header=()):
-    lines = [f"[{'.'.join(header)}]"] if header else []
-    lines += [f"{key} = {json.dumps(value)}" for key, value in table.items() if not isinstance(value, dict)]
-    for key, value in table.items():
-        if isinstance(value, dict):
-            lines += ["", *toml_text(value, (*header, key)).splitlines()]
-    return "\n".join(lines) + "\n"
 
 
 def variant(tmp_path, stages=2, form="shunt_vout", bodies=None):
@@ -248,7 +229,8 @@ def draw_changed(tmp_path, change):
     script = tmp_path / "refusal.py"
     script.write_text(REFUSAL.replace("ROOT", repr(str(ROOT))).replace("DESIGN", repr(str(design)))
                       .replace("CHANGE", change))
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"),
+               TMPDIR=str(tmp_path))
     result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, capture_output=True, text=True,
                             check=False)
     print(result.stdout + result.stderr)

@@ -26,7 +26,8 @@ LIMITER_DECK = ROOT / "benches" / "limiter_dc.sp"
 BAND = 0.10
 RIPPLE_BAND = 0.25
 
-ERROR_LINE = re.compile(r"^\s*error\b", re.MULTILINE | re.IGNORECASE)
+# KLU only warns where it drops an initial condition, and the run then goes on from a wrong start
+ERROR_LINE = re.compile(r"^\s*(error\b|warning: the needed element doesn't exist)", re.MULTILINE | re.IGNORECASE)
 NUMBER = r"([-+0-9.eE]+)"
 
 

@@ -1,7 +1,5 @@
 # Isolated p-well ties
 
-import json
-import os
 import subprocess
 import sys
 import tomllib
@@ -13,6 +11,7 @@ import pytest
 from allstagesizer import load
 from allstagesizer.layout import tech
 from allstagesizer.rules import wells
+from builds import build as build_layout, toml_text
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
@@ -20,24 +19,9 @@ BODIES = ["VSS", "anode", "anode", "anode"]
 
 
 def build(folder, design):
-    """Run the layout build as make gds does, into the folder."""
-    gds, lef = folder / "block.gds", folder / "block.lef"
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "allstagesizer/layout/build.py"),
-                             "-rd", f"design={design}", "-rd", f"gds={gds}", "-rd", f"lef={lef}"],
-                            env=env, capture_output=True, text=True, check=False)
-    print(result.stdout + result.stderr)
+    result, gds, _ = build_layout(folder, design)
     assert result.returncode == 0
     return gds
-
-
-def toml_text(table, header=()):
-    lines = [f"[{'.'.join(header)}]"] if header else []
-    lines += [f"{key} = {json.dumps(value)}" for key, value in table.items() if not isinstance(value, dict)]
-    for key, value in table.items():
-        if isinstance(value, dict):
-            lines += ["", *toml_text(value, (*header, key)).splitlines()]
-    return "\n".join(lines) + "\n"
 
 
 def variant(folder, bodies, form):

@@ -37,6 +37,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make lef` | copies the built LEF to `lef/dickson2.lef`, which is committed |
 | `signoff run signoff/dickson2.toml` | the sign-off report in `build/signoff/dickson2/` |
 | `signoff sim signoff/dickson2.toml rect --schematic --corner tt` | the bench on the schematic, while you design |
+| `python3 -m allstagesizer.rules.wells designs/dickson2.toml build/gds/dickson2.gds` | one line for each diode in an isolated p-well, naming the nets of its n-well tie, its p-taps and the substrate; it fails when one is not on the diode's cathode, anode or VSS |
 | `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each condition, from runs at tt |
 
 One `Rectifier` object, read from the design file, writes every view: the netlist, the bench lines and, through the KLayout run of `make gds`, the layout and the LEF. CI builds them all from the design files and fails when one differs from its committed copy.
@@ -58,7 +59,7 @@ One `Rectifier` object, read from the design file, writes every view: the netlis
 
 The design file is checked before anything is written. A size that is zero or negative, a finger width under 0.3 um or off the 10 nm grid, a length under 0.13 um, a MIM unit above 8 pF, an unknown kit, an unknown key, or a limiter key that belongs to another form is refused with a message that names it, and no file is written.
 
-Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diode's cathode. Its junction to the p-well then lies across the diode in the diode's own direction, and its junction to the substrate is reversed wherever the cathode lies above VSS. The generator writes that reason into the netlist.
+Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diode's cathode. Its junction to the p-well then lies across the diode in the diode's own direction, and its junction to the substrate is reversed wherever the cathode lies above VSS. The generator writes that reason into the netlist. signoff cannot judge such a block yet: its LVS refuses the `isolbox`, the kit's KLayout deck leaves its n-well terminal open, and Magic extracts none. The two rows `isolbox:lvs` and `isolbox:pex` of `signoff/pending` hold that open, and the well check above stands in for the ties of each well.
 
 ### The bench
 

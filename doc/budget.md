@@ -1,6 +1,6 @@
 # Run times
 
-The cost of signing off `dickson2` is set by the bench runs on the extracted netlist. The specification has four conditions at five corners and 40 mismatch samples at tt, which is 60 runs of `benches/rect.sp`, and the fault entries add five runs for each PCE fault. Every figure below was measured on this machine, with ngspice on one thread per run, and the whole runs pinned to 2 cores (`taskset -c 0,1 signoff run signoff/dickson2.toml -j 2`) while other work ran on the remaining cores.
+The cost of signing off `dickson2` is set by the bench runs on the extracted netlist. The specification has four conditions at five corners and 40 mismatch samples at tt, which is 60 runs of the rect bench (`benches/dickson2/rect.sp`), and the fault entries add five runs for each PCE fault. Every figure below was measured on this machine, with ngspice on one thread per run, and the whole runs pinned to 2 cores (`taskset -c 0,1 signoff run signoff/dickson2.toml -j 2`) while other work ran on the remaining cores.
 
 ## One bench run
 
@@ -12,7 +12,7 @@ The cost of signing off `dickson2` is set by the bench runs on the extracted net
 
 Magic extracts every finger as its own device, so the 20-finger diodes gave 81 transistors and 915 resistors, and the 4-finger ones 17 transistors and about 260 resistors. The run length follows Cout times (RLoad parallel 3 kOhm), a lead of a few time constants and three windows of half a time constant, so the larger output capacitor lengthens every transient by 2.5 times.
 
-Most runs need one or two transients. The start table (`benches/rect_start.sp`) is taken on the extracted netlist at tt, so the tt runs usually meet the 0.5 % search tolerance at once, and the mismatch samples and the other corners need a second or third transient.
+Most runs need one or two transients. The start table (`benches/dickson2/start.sp`) is taken on the extracted netlist at tt, so the tt runs usually meet the 0.5 % search tolerance at once, and the mismatch samples and the other corners need a second or third transient.
 
 ## Whole sign-off
 
@@ -26,3 +26,20 @@ Most runs need one or two transients. The start table (`benches/rect_start.sp`) 
 DRC, LVS, extraction, the LEF and the lock take about 35 s together. In the second run the faults stopped early on a malformed row of the pending list, so only its spec time counts.
 
 With a lead of four time constants the whole of `.ci/run` took 31 min 37 s on 2 cores (11 s to install, 5 s to build, 37 s of tests and 30 min 44 s of sign-off), and the sign-off alone was 44 s over the 30 minutes that the plan gives it. The faults take a third of it, because the starved D4 fault searches up to six transients at every corner and the two escaping faults four. The settled rows of that run stayed at or below 0.0012 %, against 0.2 %, with a lead of four time constants. The lead was therefore cut to three, which leaves the remaining error about 2.7 times larger and shortens every transient by about 18 %. The next CI run then took 23 min 39 s in all (7 s to install, 4 s to build, 21 s of tests and 23 min 7 s of sign-off), and its largest settling figure was 0.0062 % (cold, -10 dBm, 100 kOhm). The plan allows 60 minutes for the whole of `.ci/run` and 30 minutes for the sign-off of `dickson2`.
+
+## Under the kit's RF model
+
+Every MOS now runs with `rfmode=1`, which makes each extracted transient about five times slower (7.5 s against 42 s at tt, 0 dBm, 10 kOhm, one thread, doc/hand_calculation.md, "Diodes"). The RF model also collapses ngspice's time step at 64 points a period where a MOS conducts hard in reverse, which the D4 fault does, so the largest step is now 1/128 period. That step costs nothing measurable, because the RF model's own truncation error already holds the step near it (26.1 s against 26.3 s for one transient of 175 periods at tt, run side by side). The bench wins back part of the cost in three ways:
+
+| Change | Effect, measured on the extracted `dickson2` |
+|---|---|
+| A lead of one time constant instead of three | A run of 2.5 time constants instead of 4.5 (175 periods at 0 dBm, 10 kOhm). The worst settled figure of the sign-off rose from 0.006 % to 0.085 % (cold, -10 dBm, 100 kOhm), against 0.2 % |
+| KLU as the linear solver (`.option klu`) | 16.2 s against 22.7 s for one transient at tt alone, with the same PCE to 1e-4 %. Under a full sign-off on 7 cores the bench runs took 12 % less in sum |
+| The next run of the search starts from the last settled nodes scaled to its amplitude | 6 transients against 7 at ss, -10 dBm, 100 kOhm |
+
+| Run | Spec | Faults | Whole sign-off |
+|---|---|---|---|
+| `.ci/run` on a clean clone, empty HOME, 2 cores (`taskset -c 0,1`), lead of one time constant, before KLU and the scaled start | 2100 s | 1506 s, with the build of one fault broken (see below) | 3606 s, and 3743 s for the whole of `.ci/run` |
+| `signoff run signoff/dickson2.toml -j 7`, with KLU and the scaled start | 466 s | 1087 s | 25 min 54 s, 83 min of processor time |
+
+The first of these was over the 60 minutes of `.ci/run`. In it the build of the fault `d4_gate_on_source_lvs` failed, because the kit's PCell library writes and deletes a module of a fixed name in the temporary folder when KLayout loads it, and two builds at once broke each other. Every KLayout build now runs with a temporary folder of its own. The D4 PCE fault costs the most, 10 transients at every corner, because its output decays from the pre-charge and never settles.

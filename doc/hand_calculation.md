@@ -53,7 +53,7 @@ The search tolerance of 0.5 % of power is worth about 0.035 points of PCE here, 
 
 The two diodes on n1 (and on n3) present about 0.12 pF at 2.45 GHz (ngspice AC, tt, 100 um devices in 20 fingers). The stage capacitors are held at ten times that or more, so that the RF swing reaches the diodes and the RFIN amplitude stays low. At 1.95 pF they are 16 times the diode capacitance, and their reactance of 33 Ohm is small against the 550 Ohm input resistance. The storage capacitor (2.41 pF) only holds n2, and its size is not critical.
 
-The output ripple has two parts. The load draws 0.14 mA, which is a charge of 57 fC per period and 11 mV on 5 pF. The swing of n3, about 2.1 V peak to peak, also couples into VOUT through the capacitance of D4, roughly 60 fF, which adds a similar amount. With one 5 pF unit the extracted block showed 27 to 32 mV (`signoff run`, worst at ff), above the 20 mV row. Both parts fall as 1/Cout, so the output capacitor was raised to 12.3 pF in two units. The extracted ripple is now 11.1 to 13.2 mV over the corners, worst at ff (`signoff run` in the CI run of this version).
+The output ripple has two parts. The load draws 0.14 mA, which is a charge of 57 fC per period and 11 mV on 5 pF. The swing of n3, about 2.1 V peak to peak, also couples into VOUT through the capacitance of D4, roughly 60 fF, which adds a similar amount. With one 5 pF unit the extracted block showed 27 to 32 mV (`signoff run`, worst at ff), above the 20 mV row. Both parts fall as 1/Cout, so the output capacitor was raised to 12.3 pF in two units. The extracted ripple was then 11.1 to 13.2 mV over the corners, worst at ff (`signoff run` in the CI run of the first landing), and with `rfmode=1` on every MOS it is 8.4 to 10.4 mV, worst at ff (`signoff run signoff/dickson2.toml -j 7`, extracted, with the bench of this version).
 
 ## Limiter
 
