@@ -9,22 +9,39 @@ from .rectifier import load
 from .starts import start_text
 
 
+class PlaceError(Exception):
+    """A place to write that is taken by a file or a folder."""
+
+
+def _check_places(paths):
+    for path in paths:
+        if path.is_dir():
+            raise PlaceError(f"{path} is a folder")
+        place = path.parent
+        while not place.exists() and place != place.parent:
+            place = place.parent
+        if not place.is_dir():
+            raise PlaceError(f"{place} is not a folder")
+
+
 def build(arguments):
     rectifier = load(arguments.design)
     netlist = Path(arguments.cells) / f"{rectifier.name}.spice"
     folder = Path(arguments.benches) / rectifier.name
-    rectifier.write_schematic(netlist)
-    print(f"wrote {netlist}")
-    rectifier.write_bench(folder / "rect.sp")
-    print(f"wrote {folder / 'rect.sp'}")
-
-    # Give a new block a rough start table; benches/refresh_start.py measures a better one
     start = folder / "start.sp"
+
+    # Write every view once all of them are made and every place is free
+    views = {netlist: rectifier.schematic_text(), folder / "rect.sp": rectifier.bench_text()}
     if not start.exists():
+        # Give a new block a rough start table, which benches/refresh_start.py replaces with a measured one
         header = [f"Rough start written by allstagesizer build for {rectifier.design_file}.",
                   "Replace it with benches/refresh_start.py once the block is extracted."]
-        start.write_text(start_text(rectifier.start_names(), rectifier.start_rows(), header))
-        print(f"wrote {start}, a rough start table")
+        views[start] = start_text(rectifier.start_names(), rectifier.start_rows(), header)
+    _check_places(views)
+    for path, text in views.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}, a rough start table" if path == start else f"wrote {path}")
 
 
 def main(argv=None):
@@ -39,7 +56,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except SizeError as error:
+    except (SizeError, PlaceError) as error:
         print(f"allstagesizer: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"allstagesizer: cannot write {error.filename}: {error.strerror or error}", file=sys.stderr)
         return 2
     return 0

@@ -17,6 +17,9 @@ RPPD_KAPPA = 1.85
 RPPD_BEND_SPACE_UM = 0.18
 GRID_UM = 0.005
 
+# Most units of one capacitor. This is the generator's own bound against a typo, not a kit rule.
+MIM_MOST_UNITS = 100
+
 # Activ of the nmos PCell along its fingers
 MOS_END_UM = 0.34
 MOS_BETWEEN_UM = 0.38
@@ -43,16 +46,23 @@ class SizeError(ValueError):
 
 def check_kit(kit):
     if kit not in KITS:
-        raise SizeError(f"unknown kit {kit!r}; known kits: {', '.join(KITS)}")
+        raise SizeError(f"unknown kit {kit!r}, the known kits are {', '.join(KITS)}")
 
 
 def _on_grid(value, step):
-    return abs(value / step - round(value / step)) < 1e-6
+    ratio = value / step
+    return math.isfinite(ratio) and abs(ratio - round(ratio)) < 1e-6
 
 
 def _positive(what, name, value):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise SizeError(f"{what}: {name} must be a number, not {value!r}")
+    try:
+        finite = math.isfinite(value)
+    except OverflowError:
+        raise SizeError(f"{what}: {name} is too large to be a size") from None
+    if not finite:
+        raise SizeError(f"{what}: {name} must be a finite number, not {value}")
     if not value > 0:
         raise SizeError(f"{what}: {name} must be positive, not {value}")
 
@@ -110,15 +120,15 @@ class MimCapacitor:
     def check(self, what):
         _positive(what, "width_um", self.width_um)
         _positive(what, "length_um", self.length_um)
-        if not isinstance(self.units, int) or isinstance(self.units, bool) or self.units < 1:
-            raise SizeError(f"{what}: units must be a whole number of 1 or more, not {self.units!r}")
+        if not isinstance(self.units, int) or isinstance(self.units, bool) or not 1 <= self.units <= MIM_MOST_UNITS:
+            raise SizeError(f"{what}: units must be a whole number from 1 to {MIM_MOST_UNITS}, not {self.units!r}")
         for name, value in (("width", self.width_um), ("length", self.length_um)):
             if value < 1.14 - 1e-9:
                 raise SizeError(f"{what}: {name} {value} um is under the MIM minimum of 1.14 um")
             if not _on_grid(value, GRID_UM):
                 raise SizeError(f"{what}: {name} {value} um is off the 5 nm grid")
         if self.unit_farad > MIM_LARGEST_F:
-            raise SizeError(f"{what}: one unit of {self.unit_farad * 1e12:.2f} pF is above the PCell's 8 pF; use more units")
+            raise SizeError(f"{what}: one unit of {self.unit_farad * 1e12:.4g} pF is above the PCell's 8 pF; use more units")
 
     @property
     def unit_farad(self):

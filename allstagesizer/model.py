@@ -485,9 +485,15 @@ class _Block:
         def excess(vout):
             return vout - self.chain(amplitude, self.load_current(vout, rload))[2][-1]
 
+        # Start no higher than the load holds with the current of a diode across the whole swing.
+        # A small load would otherwise draw more than any offset lets the chain carry.
         top = 2 * self.stages * amplitude
-        guess = min(self.vout or 0.5 * top, top)
-        self.vout = _solve(excess, 0.98 * guess, min(1.02 * guess, top), 1e-7, 0.0, top)
+        carried = min(self.lower.forward(2 * amplitude), self.upper.forward(2 * amplitude))
+        reach = min(top, rload * carried)
+        guess = min(self.vout or 0.5 * top, reach)
+
+        # Solve to 0.1 uV, or to 1e-7 of the highest Vout that the load can hold where that is under 1 V
+        self.vout = _solve(excess, 0.98 * guess, min(1.02 * guess, top), 1e-7 * min(reach, 1.0), 0.0, top)
         return self.vout
 
     def power(self, vp, rload):

@@ -1,6 +1,7 @@
 # Dickson rectifier and its views
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +15,7 @@ FORM_KEYS = {
     "stack": {"form", "device", "count"},
 }
 BODIES = ("VSS", "anode")
+STAGES = range(1, 7)
 PORTS = ("RFIN", "VOUT", "VSS")
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -55,12 +57,12 @@ class Limiter:
     def check(self):
         if self.form not in FORMS:
             raise SizeError(f"limiter: form must be one of {', '.join(FORMS)}, not {self.form!r}")
-        self.device.check("limiter device")
+        self.device.check("limiter.device")
         if self.form in ("shunt_vout", "shunt_n1"):
             if self.upper is None or self.lower is None:
                 raise SizeError(f"limiter: the {self.form} form needs [limiter.upper] and [limiter.lower]")
-            self.upper.check("limiter upper resistor")
-            self.lower.check("limiter lower resistor")
+            self.upper.check("limiter.upper")
+            self.lower.check("limiter.lower")
         elif not isinstance(self.count, int) or isinstance(self.count, bool) or not 1 <= self.count <= 4:
             raise SizeError(f"limiter: the stack form needs a count of 1 to 4, not {self.count!r}")
 
@@ -88,24 +90,26 @@ class Rectifier:
     source: str = field(default="", compare=False)
 
     def __post_init__(self):
-        if self.bodies is None and isinstance(self.stages, int):
+        if self.bodies is None and isinstance(self.stages, int) and self.stages in STAGES:
             object.__setattr__(self, "bodies", ("VSS",) * (2 * self.stages))
 
     def check(self):
         check_kit(self.kit)
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise SizeError(f"the name {self.name!r} is not a plain cell name")
-        if not isinstance(self.stages, int) or isinstance(self.stages, bool) or not 1 <= self.stages <= 6:
-            raise SizeError(f"stages must be a whole number from 1 to 6, not {self.stages!r}")
+        if not isinstance(self.name, str):
+            raise SizeError(f"name must be a string, not {self.name!r}")
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", self.name):
+            raise SizeError(f"name {self.name!r} is not a plain cell name of ASCII letters, digits and _")
+        if not isinstance(self.stages, int) or isinstance(self.stages, bool) or self.stages not in STAGES:
+            raise SizeError(f"stages must be a whole number from {STAGES[0]} to {STAGES[-1]}, not {self.stages!r}")
         self.diode.check("diode")
         if not isinstance(self.bodies, tuple) or len(self.bodies) != 2 * self.stages:
             raise SizeError(f"diode: bodies must list {2 * self.stages} entries, one a diode, not {self.bodies!r}")
         for index, body in enumerate(self.bodies, start=1):
             if body not in BODIES:
                 raise SizeError(f"diode: the body of D{index} must be one of {', '.join(BODIES)}, not {body!r}")
-        self.stage_capacitor.check("stage capacitor")
-        self.storage_capacitor.check("storage capacitor")
-        self.output_capacitor.check("output capacitor")
+        self.stage_capacitor.check("stage_capacitor")
+        self.storage_capacitor.check("storage_capacitor")
+        self.output_capacitor.check("output_capacitor")
         self.limiter.check()
         return self
 
@@ -272,11 +276,12 @@ def _write(path, text):
     return path
 
 
-def _section(table, key, what):
+def _section(table, key, parent=""):
+    name = f"{parent}.{key}" if parent else key
     if key not in table:
-        raise SizeError(f"{what}: the table [{key}] is missing")
+        raise SizeError(f"the table [{name}] is missing")
     if not isinstance(table[key], dict):
-        raise SizeError(f"{what}: [{key}] must be a table")
+        raise SizeError(f"[{name}] must be a table")
     return table[key]
 
 
@@ -289,61 +294,84 @@ def _build(kind, table, what, optional=()):
     return kind(**table)
 
 
-def _limiter(table, what):
-    limiter = _section(table, "limiter", what)
+def _limiter(table):
+    limiter = _section(table, "limiter")
     form = limiter.get("form")
     if form not in FORMS:
-        raise SizeError(f"{what}: [limiter] form must be one of {', '.join(FORMS)}, not {form!r}")
+        raise SizeError(f"limiter: form must be one of {', '.join(FORMS)}, not {form!r}")
     if foreign := set(limiter) - FORM_KEYS[form]:
         others = {key for keys in FORM_KEYS.values() for key in keys}
         words = [f"{key} (not a key of the {form} form)" if key in others else f"{key} (unknown)"
                  for key in sorted(foreign)]
-        raise SizeError(f"{what}: [limiter] holds {', '.join(words)}")
+        raise SizeError(f"limiter: the table holds {', '.join(words)}")
     shunt = form != "stack"
     return Limiter(
         form=form,
-        device=_build(Mosfet, _section(limiter, "device", f"{what} [limiter]"), "limiter device"),
-        upper=_build(RppdResistor, _section(limiter, "upper", f"{what} [limiter]"), "limiter upper", ("bends",))
+        device=_build(Mosfet, _section(limiter, "device", "limiter"), "limiter.device"),
+        upper=_build(RppdResistor, _section(limiter, "upper", "limiter"), "limiter.upper", ("bends",))
         if shunt else None,
-        lower=_build(RppdResistor, _section(limiter, "lower", f"{what} [limiter]"), "limiter lower", ("bends",))
+        lower=_build(RppdResistor, _section(limiter, "lower", "limiter"), "limiter.lower", ("bends",))
         if shunt else None,
         count=limiter.get("count", 1),
     )
 
 
 def from_table(table, source=""):
-    what = source or "design"
+    """The rectifier of a parsed design file. Its messages name the key, and load adds the file."""
     known = {"name", "kit", "stages", "diode", "stage_capacitor", "storage_capacitor", "output_capacitor", "limiter"}
     if unknown := set(table) - known:
-        raise SizeError(f"{what}: unknown key {', '.join(sorted(unknown))}")
+        raise SizeError(f"unknown key {', '.join(sorted(unknown))}")
     for key in ("name", "kit", "stages"):
         if key not in table:
-            raise SizeError(f"{what}: {key} is missing")
+            raise SizeError(f"{key} is missing")
     check_kit(table["kit"])
-    diode = dict(_section(table, "diode", what))
+    diode = dict(_section(table, "diode"))
     bodies = diode.pop("bodies", None)
     if bodies is not None and not isinstance(bodies, list):
-        raise SizeError(f"{what}: [diode] bodies must be a list, not {bodies!r}")
+        raise SizeError(f"diode: bodies must be a list, not {bodies!r}")
     return Rectifier(
         name=table["name"],
         kit=table["kit"],
         stages=table["stages"],
         diode=_build(Mosfet, diode, "diode"),
-        stage_capacitor=_build(MimCapacitor, _section(table, "stage_capacitor", what), "stage capacitor", ("units",)),
-        storage_capacitor=_build(MimCapacitor, _section(table, "storage_capacitor", what), "storage capacitor", ("units",)),
-        output_capacitor=_build(MimCapacitor, _section(table, "output_capacitor", what), "output capacitor", ("units",)),
-        limiter=_limiter(table, what),
+        stage_capacitor=_build(MimCapacitor, _section(table, "stage_capacitor"), "stage_capacitor", ("units",)),
+        storage_capacitor=_build(MimCapacitor, _section(table, "storage_capacitor"), "storage_capacitor", ("units",)),
+        output_capacitor=_build(MimCapacitor, _section(table, "output_capacitor"), "output_capacitor", ("units",)),
+        limiter=_limiter(table),
         bodies=tuple(bodies) if bodies is not None else None,
         source=source,
     ).check()
 
 
 def load(path):
+    """The rectifier of a design file. Every refusal is a SizeError that begins with the path."""
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        data = path.read_bytes()
     except FileNotFoundError:
         raise SizeError(f"{path}: no such design file") from None
+    except IsADirectoryError:
+        raise SizeError(f"{path}: is a folder, not a design file") from None
+    except OSError as error:
+        raise SizeError(f"{path}: cannot be read ({error.strerror or error})") from None
+
+    # Decode and parse
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise SizeError(f"{path}: line {line} holds the byte 0x{data[error.start]:02X}, which is not UTF-8") from None
+    try:
+        table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: {error}") from None
-    return from_table(table, str(path))
+    except ValueError:
+        # Python refuses an integer of more than 4300 digits
+        raise SizeError(f"{path}: a number has too many digits") from None
+    except RecursionError:
+        raise SizeError(f"{path}: lists or tables are nested too deep") from None
+
+    try:
+        return from_table(table, str(path))
+    except SizeError as error:
+        raise SizeError(f"{path}: {error}") from None

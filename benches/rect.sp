@@ -95,7 +95,7 @@ if (gain_start < 0.5) | (gain_start > 4)
   echo Error: gain_start must lie between 0.5 and 4
   let bad = 1
 end
-if (cout <= 0) | (rout <= 0) | (lead_tau < 0) | (window_tau <= 0) | (window_min < 1)
+if (cout <= 0) | (rout <= 0) | (lead_tau <= 0) | (window_tau <= 0) | (window_min < 1)
   echo Error: the run length settings must be positive
   let bad = 1
 end
@@ -104,7 +104,7 @@ if (settle_limit <= 0) | (extend_periods < 0)
   let bad = 1
 end
 if (settle_floor <= 0) | (settle_noise < settle_floor) | (settle_vmin <= 0) | (settle_stuck < 1)
-  echo Error: the settling estimate needs 0 < settle_floor <= settle_noise, settle_vmin above 0 and settle_stuck of 1 or more
+  echo Error: the settling estimate needs settle_floor above 0 and at most settle_noise, settle_vmin above 0 and settle_stuck of 1 or more
   let bad = 1
 end
 
@@ -119,8 +119,8 @@ if $?restart_nodes & $?restart_params
     let param_count = param_count + 1
   end
 end
-if (restart_count < 1) | (restart_count <> param_count)
-  echo Error: the generated lines must set restart_nodes and restart_params, one entry for each node
+if (restart_count < 2) | (restart_count <> param_count)
+  echo Error: the generated lines must set restart_nodes and restart_params for VOUT and at least one inner node, one entry for each node
   let bad = 1
 end
 

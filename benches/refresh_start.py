@@ -2,28 +2,35 @@
 """Rewrite a block's rect bench start table from runs of its bench at tt."""
 
 import argparse
-import concurrent.futures
+import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 from allstagesizer import SizeError, load
+from allstagesizer.spice import run_decks, with_params
 from allstagesizer.starts import CONDITIONS, start_text
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "rect.sp"
 
-NUMBER = r"[-+0-9.eE]+"
 START_LINE = re.compile(r"^s_start (.*)$", re.MULTILINE)
-START_PAIR = re.compile(rf"(\S+) = ({NUMBER})(?=\s|$)")
-FIGURE_LINE = re.compile(rf"^(pabs_error_pct|settle_error_pct) = ({NUMBER})\s*$", re.MULTILINE)
-RUNS_LINE = re.compile(rf"^s_search runs = ({NUMBER})", re.MULTILINE)
-# KLU only warns where it drops an initial condition, and the run then goes on from a wrong start
-ERROR_LINE = re.compile(r"^\s*(error\b|warning: the needed element doesn't exist)", re.MULTILINE | re.IGNORECASE)
+START_PAIR = re.compile(r"(\S+) = (\S+)(?=\s|$)")
+FIGURE_LINE = re.compile(r"^(pabs_error_pct|settle_error_pct) = (.*?)\s*$", re.MULTILINE)
+RUNS_LINE = re.compile(r"^s_search runs = (\S+)", re.MULTILINE)
+
+
+def number(text, label, name):
+    """A finite number, or a refusal that names the run and the value."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise RuntimeError(f"{label}: {name} = {text!r} is not a number")
+    return value
 
 
 def start_values(log, names, label):
@@ -36,7 +43,7 @@ def start_values(log, names, label):
         name = node.removeprefix("xdut.")
         if name in found:
             raise RuntimeError(f"{label}: the start line names {name} twice")
-        found[name] = float(value)
+        found[name] = number(value, label, name)
     if list(found) != names:
         raise RuntimeError(f"{label}: the start line names {', '.join(found) or 'nothing'}, "
                            f"not {', '.join(names)}")
@@ -45,36 +52,32 @@ def start_values(log, names, label):
 
 def check_figures(log, label):
     """Refuse a start from a run that failed, missed its power or did not settle."""
-    figures = dict(FIGURE_LINE.findall(log))
-    runs = RUNS_LINE.search(log)
-    if len(figures) != 2 or not runs:
-        raise RuntimeError(f"{label}: the run printed no complete figures")
-    pabs_error = float(figures["pabs_error_pct"])
-    settle_error = float(figures["settle_error_pct"])
+    lines = FIGURE_LINE.findall(log)
+    runs = RUNS_LINE.findall(log)
+    if sorted(name for name, _ in lines) != ["pabs_error_pct", "settle_error_pct"] or len(runs) != 1:
+        raise RuntimeError(f"{label}: the run printed no complete figures, or some twice")
+    figures = {name: number(value, label, name) for name, value in lines}
+    pabs_error = figures["pabs_error_pct"]
+    settle_error = figures["settle_error_pct"]
     if abs(pabs_error) > 1 or settle_error > 0.2:
         raise RuntimeError(f"{label}: off target ({pabs_error} %) or unsettled ({settle_error} %)")
-    return int(float(runs.group(1)))
+    return int(number(runs[0], label, "runs"))
 
 
-def run_condition(rectifier, cell, start, pin_dbm, rload):
-    """Run the block's bench once at tt and return its settled start values."""
+def condition_deck(rectifier, cell, start, work, pin_dbm, rload):
+    """The block's bench at tt and one condition, in a folder of its own."""
+    folder = work / f"rect_{pin_dbm:+g}dbm_{rload:g}"
+    folder.mkdir()
+    text = rectifier.bench_text(body=str(BODY), cell=str(cell), start=str(start))
+    deck = folder / "rect.sp"
+    deck.write_text(with_params(text, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}"}))
+    return deck
+
+
+def settled_start(rectifier, run, pin_dbm, rload):
+    """The settled start values of one finished run."""
     label = f"{pin_dbm:+g} dBm, {rload:g} Ohm"
-    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    with tempfile.TemporaryDirectory(prefix="rect_start_") as work:
-        work = Path(work)
-        shutil.copy(kit_init, work / ".spiceinit")
-
-        # Set the condition after every other line
-        text = rectifier.bench_text(body=str(BODY), cell=str(cell), start=str(start))
-        head, tail = text.rsplit("\n.end", 1)
-        (work / "rect.sp").write_text(f"{head}\n.param pin_dbm={pin_dbm:g} rload={rload:g}\n.end{tail}")
-
-        result = subprocess.run(["ngspice", "-b", "rect.sp"], cwd=work, env=dict(os.environ, PDK="ihp-sg13g2"),
-                                capture_output=True, text=True, check=False)
-    log = result.stdout + result.stderr
-    if ERROR_LINE.search(log) or result.returncode != 0:
-        errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
-        raise RuntimeError(f"{label}: ngspice failed (exit {result.returncode}): {errors[:3]}")
+    log = run.check().log
     runs = check_figures(log, label)
     values = start_values(log, rectifier.start_names(), label)
     print(f"{label}: vp {values[0]:.6g} V, vout {values[1]:.6g} V, {runs} transients", flush=True)
@@ -127,14 +130,15 @@ def main(argv=None):
     # Run the four conditions, two at a time
     print(f"running the rect bench of {rectifier.name} at tt on {source}", flush=True)
     with tempfile.TemporaryDirectory(prefix="rect_start_") as work:
-        start = first_start(rectifier, table, Path(work))
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(run_condition, rectifier, cell, start, *condition) for condition in CONDITIONS]
-            try:
-                starts = [job.result() for job in jobs]
-            except RuntimeError as error:
-                print(f"refresh_start: {error}", file=sys.stderr)
-                return 1
+        work = Path(work)
+        start = first_start(rectifier, table, work)
+        decks = [condition_deck(rectifier, cell, start, work, *condition) for condition in CONDITIONS]
+        try:
+            runs = run_decks(decks, workers=2, kit=True)
+            starts = [settled_start(rectifier, run, *condition) for run, condition in zip(runs, CONDITIONS)]
+        except RuntimeError as error:
+            print(f"refresh_start: {error}", file=sys.stderr)
+            return 1
     if arguments.check:
         return 0
     table.parent.mkdir(parents=True, exist_ok=True)

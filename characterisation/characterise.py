@@ -2,17 +2,21 @@
 """Characterise the diode-connected sg13_lv_nmos at every corner and write its table and plot."""
 
 import argparse
-import concurrent.futures
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from allstagesizer.model import parse_table  # noqa: E402
+from allstagesizer.spice import NgspiceError, run_decks  # noqa: E402
+
 DECK = ROOT / "characterisation" / "diode.sp"
 TABLE = ROOT / "characterisation" / "diode_table.toml"
 PLOT = ROOT / "doc" / "diode_iv.png"
@@ -40,7 +44,15 @@ SERIES_FROM_V = 0.3
 # Device shown in the plot, as (finger width, length)
 PLOT_SIZE = (25.0, 0.13)
 
-ERROR_LINE = re.compile(r"^\s*error\b", re.MULTILINE | re.IGNORECASE)
+# Corners run at once
+WORKERS = 2
+
+# Columns of the raw files. ngspice's write names a DC sweep's scale v(v-sweep) and wraps a let
+# vector in v() or i() by its type.
+FORWARD = ("v(v-sweep)", "v(fs)", "i(id)")
+CATHODE = ("v(v-sweep)", "i(id)")
+SHUNT = ("v(v-sweep)", "v(sd)", "i(id)")
+LINEAR = ("v(v-sweep)", "i(id)")
 
 
 class CharacteriseError(RuntimeError):
@@ -61,22 +73,19 @@ def deck_text(corner):
     return text
 
 
-def run_corner(corner, work):
-    """Run the deck once in its own folder and return the folder."""
-    folder = work / corner
-    folder.mkdir(parents=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "diode.sp").write_text(deck_text(corner))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "diode.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, check=False)
-    log = result.stdout + result.stderr
-    (folder / "diode.log").write_text(log)
-    if result.returncode != 0 or ERROR_LINE.search(log):
-        errors = [line for line in log.splitlines() if ERROR_LINE.match(line)]
-        raise CharacteriseError(f"{corner}: ngspice failed in {folder}: {errors[:3]}")
-    print(f"{corner}: ran in {folder}", flush=True)
-    return folder
+def run_corners(work):
+    """Run the deck once per corner, each in its own folder, and return the checked runs."""
+    decks = []
+    for corner in CORNERS:
+        folder = work / corner
+        folder.mkdir(parents=True)
+        (folder / "diode.sp").write_text(deck_text(corner))
+        decks.append(folder / "diode.sp")
+    runs = dict(zip(CORNERS, run_decks(decks, workers=WORKERS, kit=True)))
+    for corner, run in runs.items():
+        run.check()
+        print(f"{corner}: ran in {run.deck.parent}", flush=True)
+    return runs
 
 
 def version():
@@ -87,18 +96,15 @@ def version():
 
 # Reading the runs
 
-def read_columns(path):
-    """Rows of a wrdata file, without its header."""
-    lines = path.read_text().splitlines()[1:]
-    rows = [[float(value) for value in line.split()] for line in lines if line.strip()]
-    if not rows:
-        raise CharacteriseError(f"{path} holds no data")
-    return rows
+def read_columns(run, name, traces):
+    """Rows of a raw file that the deck wrote, one column per trace."""
+    vectors = run.vectors(name, traces)
+    return [[float(value) for value in row] for row in zip(*(vectors[trace] for trace in traces))]
 
 
-def read_log(folder):
+def read_log(run):
     """Sizes, settings and capacitance lines that the deck echoed."""
-    log = (folder / "diode.log").read_text()
+    log = run.log
     sizes = {int(index): (float(width), float(length))
              for index, width, length in re.findall(r"^size (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE)}
     settings = dict(re.findall(r"^(anode_source|linear_drain|frequency) (\S+)\s*$", log, re.MULTILINE))
@@ -107,7 +113,7 @@ def read_log(folder):
         index, *values = line.split()
         capacitances.setdefault(int(float(index)), []).append([float(value) for value in values])
     if not sizes or len(settings) != 3:
-        raise CharacteriseError(f"{folder}: the log lacks its size or setting lines")
+        raise CharacteriseError(f"{run.deck}: the log lacks its size or setting lines")
     return sizes, {name: float(value) for name, value in settings.items()}, capacitances
 
 
@@ -169,15 +175,15 @@ def series_resistance(gate_volts, currents, drain_volts):
 
 # Extraction of one size
 
-def extract(folder, index, finger_width, length, settings, capacitances):
+def extract(corner, run, index, finger_width, length, settings, capacitances):
     """Table entry of one size, per um of width."""
     width = FINGERS * finger_width
-    what = f"{folder.name} {finger_width:g}/{length:g} um"
+    what = f"{corner} {finger_width:g}/{length:g} um"
     threshold = THRESHOLD_A / length
 
     # Forward curves against source level
     levels = {}
-    for sweep, source, current in read_columns(folder / f"forward_{index}.txt"):
+    for sweep, source, current in read_columns(run, f"forward_{index}.raw", FORWARD):
         levels.setdefault(round(source, 3), ([], []))
         levels[round(source, 3)][0].append(sweep)
         levels[round(source, 3)][1].append(current / width)
@@ -186,7 +192,7 @@ def extract(folder, index, finger_width, length, settings, capacitances):
     source_shift = [voltage_at(threshold, *levels[level]) - vth for level in SOURCE_VOLTS]
 
     # Body on the anode, forward for a negative cathode
-    rows = read_columns(folder / f"cathode_{index}.txt")
+    rows = read_columns(run, f"cathode_{index}.raw", CATHODE)
     d1_volts = [-cathode for cathode, _ in reversed(rows) if cathode <= 0]
     d1_currents = [current / width for cathode, current in reversed(rows) if cathode <= 0]
     reverse = [(cathode, -current / width) for cathode, current in rows if cathode >= 0]
@@ -195,7 +201,7 @@ def extract(folder, index, finger_width, length, settings, capacitances):
     # curve has no clean subthreshold part on long, wide devices at ff and hot, whose
     # threshold lies below 4 kT/q, where the drain is not yet saturated.
     drains = {}
-    for gate, drain, current in read_columns(folder / f"shunt_{index}.txt"):
+    for gate, drain, current in read_columns(run, f"shunt_{index}.raw", SHUNT):
         drains.setdefault(round(drain, 3), ([], []))
         drains[round(drain, 3)][0].append(gate)
         drains[round(drain, 3)][1].append(current / width)
@@ -203,7 +209,7 @@ def extract(folder, index, finger_width, length, settings, capacitances):
     slope = subthreshold_slope(*drains[DRAIN_VOLTS[0]], threshold)
 
     # Linear region
-    rows = read_columns(folder / f"linear_{index}.txt")
+    rows = read_columns(run, f"linear_{index}.raw", LINEAR)
     series = series_resistance([gate for gate, _ in rows], [current / width for _, current in rows],
                                settings["linear_drain"])
 
@@ -232,12 +238,12 @@ def extract(folder, index, finger_width, length, settings, capacitances):
     }
 
 
-def extract_corner(corner, folder):
-    sizes, settings, capacitances = read_log(folder)
+def extract_corner(corner, run):
+    sizes, settings, capacitances = read_log(run)
     entries = []
     for index in sorted(sizes):
         try:
-            entries.append(extract(folder, index, *sizes[index], settings, capacitances))
+            entries.append(extract(corner, run, index, *sizes[index], settings, capacitances))
         except CharacteriseError as error:
             raise CharacteriseError(f"{corner}, {sizes[index][0]:g}/{sizes[index][1]:g} um: {error}") from None
     print(f"{corner}: extracted {len(entries)} sizes", flush=True)
@@ -308,7 +314,7 @@ def table_text(results, ngspice):
 
 # Plot
 
-def plot(folders, path, ngspice):
+def plot(runs, path, ngspice):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -319,15 +325,15 @@ def plot(folders, path, ngspice):
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(11, 4.6))
 
     # Forward and reverse of D1 at every corner
-    for corner, folder in folders.items():
-        sizes, _, _ = read_log(folder)
+    for corner, run in runs.items():
+        sizes, _, _ = read_log(run)
         index = next(key for key, size in sizes.items() if size == PLOT_SIZE)
-        rows = read_columns(folder / f"cathode_{index}.txt")
+        rows = read_columns(run, f"cathode_{index}.raw", CATHODE)
         left.semilogy([-cathode for cathode, _ in rows], [abs(current) / width for _, current in rows],
                       label=corner)
         if corner == "tt":
             levels = {}
-            for sweep, source, current in read_columns(folder / f"forward_{index}.txt"):
+            for sweep, source, current in read_columns(run, f"forward_{index}.raw", FORWARD):
                 levels.setdefault(round(source, 3), []).append((sweep, current / width))
             for level in (0.0, 0.75, 1.5, 3.0):
                 points = [(volts, current) for volts, current in levels[level] if current > 0]
@@ -357,7 +363,8 @@ def plot(folders, path, ngspice):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, help="folder for the run folders (default: a new temporary folder)")
-    parser.add_argument("--jobs", type=int, default=2, help="corners run at once (default: 2)")
+    parser.add_argument("--table", type=Path, default=TABLE, help=f"table to write (default: {TABLE.relative_to(ROOT)})")
+    parser.add_argument("--plot", type=Path, default=PLOT, help=f"plot to write (default: {PLOT.relative_to(ROOT)})")
     args = parser.parse_args()
 
     # Check the plot tools before the runs
@@ -372,26 +379,23 @@ def main():
 
     work = Path(tempfile.mkdtemp(prefix="diode_", dir=args.work))
     ngspice = version()
-    print(f"running {DECK.relative_to(ROOT)} at {', '.join(CORNERS)} in {work}", flush=True)
+    print(f"running {DECK.relative_to(ROOT)} at {', '.join(CORNERS)} in {work}, {WORKERS} at a time", flush=True)
+    start = time.monotonic()
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            jobs = {corner: pool.submit(run_corner, corner, work) for corner in CORNERS}
-            folders = {corner: job.result() for corner, job in jobs.items()}
-        results = {corner: extract_corner(corner, folder) for corner, folder in folders.items()}
+        runs = run_corners(work)
+        print(f"ran {len(runs)} corners in {time.monotonic() - start:.0f} s", flush=True)
+        results = {corner: extract_corner(corner, run) for corner, run in runs.items()}
         text = table_text(results, ngspice)
-    except CharacteriseError as error:
+    except (CharacteriseError, NgspiceError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 
     # Read the table back before it replaces the committed one
-    sys.path.insert(0, str(ROOT))
-    from allstagesizer.model import parse_table
-
     parse_table(text, "new table")
-    TABLE.write_text(text)
-    print(f"wrote {TABLE.relative_to(ROOT)}", flush=True)
-    plot(folders, PLOT, ngspice)
-    print(f"wrote {PLOT.relative_to(ROOT)}", flush=True)
+    args.table.write_text(text)
+    print(f"wrote {args.table}", flush=True)
+    plot(runs, args.plot, ngspice)
+    print(f"wrote {args.plot}", flush=True)
     return 0
 
 

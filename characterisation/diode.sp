@@ -23,8 +23,6 @@ VG sg 0 dc 0
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 
 * Sizes, and the bias points of the capacitances. Every cathode point is paired
 * with an anode point, so that one AC run serves both devices. Negative values
@@ -56,23 +54,23 @@ while i < length(widths)
     * Forward against source level
     dc vf 0 1.3 0.005 vs 0 3 0.25
     let id = -i(vf)
-    wrdata forward_{$&const.size}.txt v(fs) id
+    write forward_{$&const.size}.raw v(fs) id
 
     * Forward and reverse with the body on the anode
     dc vk -1.3 3 0.01
     let id = i(vk)
-    wrdata cathode_{$&const.size}.txt id
+    write cathode_{$&const.size}.raw id
 
     * Shunt against gate voltage at five drain voltages
     dc vg 0 1.5 0.01 vd 0.5 2.5 0.5
     let id = -i(vd)
-    wrdata shunt_{$&const.size}.txt v(sd) id
+    write shunt_{$&const.size}.raw v(sd) id
 
     * Linear region for the series resistance
     alter vd dc=$&const.linear_drain
     dc vg 0 1.5 0.01
     let id = -i(vd)
-    wrdata linear_{$&const.size}.txt id
+    write linear_{$&const.size}.raw id
 
     * Capacitances at 2.45 GHz
     setplot const

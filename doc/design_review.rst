@@ -146,5 +146,5 @@ Review of the first landing
    * - 21
      - Bad inputs end in a traceback, limiter keys of another form were dropped, and some tests could not fail.
      - medium
-     - Limiter keys of another form and unknown keys are refused with a message that names the key. The bench test that held with a 24.6 % power error now asserts what it means. The other repairs are open.
-     - ``test_bad_size_is_refused``, ``test_stack_refuses_divider_keys`` and ``test_slow_block_settles_over_the_search``. The bad-input repairs and the tests at every limit edge are not made yet.
+     - Every bad input to ``allstagesizer build`` (a size of ``inf`` or ``nan``, a name that is not a string, a file that is not UTF-8, a folder, limiter keys of another form, unknown keys) ends with one line that names the file and the key, exit code 2 and no file written. The bench test that held with a 24.6 % power error now asserts what it means. Every limit of the design file, the bench's settings and the model has a case just inside and one just past it, and a missing, repeated or unparsed figure fails. The copies of the code that ran ngspice are replaced by one runner on spicelib (``allstagesizer/spice.py``), which raises an error naming the deck when a run crashes or times out.
+     - ``test_refused_case_file`` (one case file under ``tests/cases`` for each bad input), ``test_refused_case_without_traceback``, ``test_limit_just_inside_is_taken`` and ``test_limit_just_past_is_refused`` in ``tests/test_design.py``. ``test_setting_just_past_a_limit_fails``, ``test_input_at_a_limit_is_taken``, ``test_slow_block_settles_over_the_search`` and ``test_refresh_refuses_garbled_figures`` in ``tests/test_bench.py``. ``test_characterisation_check_at_its_edge``, ``test_size_at_each_edge_of_the_table`` and ``test_garbled_table_fails`` in ``tests/test_model.py``. ``tests/test_spice.py`` for the runner.

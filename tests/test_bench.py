@@ -3,16 +3,14 @@
 import dataclasses
 import importlib.util
 import math
-import os
 import re
-import shutil
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from allstagesizer import load
+from allstagesizer import spice
+from allstagesizer.spice import ERROR_LINE, NgspiceError, with_lines, with_params
 from allstagesizer.starts import CONDITIONS, start_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,18 +35,26 @@ RUN_LENGTH = {"cout": "5p", "rout": "3k", "lead_tau": 4, "window_tau": 0.5, "win
 ONE_RUN = dict(RUN_LENGTH, extend_periods=0)
 
 FIGURE_LINE = re.compile(r"^(?:([a-z]+[0-9]+)\.)?([a-z_]+) = (\S+)\s*$")
-# KLU only warns where it drops an initial condition, and the run then goes on from a wrong start
-ERROR_LINE = re.compile(r"^\s*(error\b|warning: the needed element doesn't exist)", re.IGNORECASE)
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SEARCH_LINE = re.compile(r"^s_search runs = (\S+) vp = (\S+) extended = (\S+)", re.MULTILINE)
 FIRST_RUN_LINE = re.compile(r"^s_run 1 vp = (\S+)", re.MULTILINE)
 START_LINE = re.compile(r"^s_start (.*)$", re.MULTILINE)
 
 
+def number(text, what):
+    """A finite number printed in a log; nan, inf and garbled text fail."""
+    assert NUMBER.fullmatch(text), f"{what} = {text!r} is not a number"
+    value = float(text)
+    assert math.isfinite(value), f"{what} = {text}"
+    return value
+
+
 class Run:
     """One ngspice run of a generated deck: its log and its figures."""
 
-    def __init__(self, log):
+    def __init__(self, log, run=None):
         self.log = log
+        self.run = run
         self.errors = [line for line in log.splitlines() if ERROR_LINE.match(line)]
         self.lines = {}
         for line in log.splitlines():
@@ -57,29 +63,33 @@ class Run:
                 self.lines.setdefault(match.group(2), []).append((match.group(1), match.group(3)))
 
     def figure(self, name):
-        (device, value), = self.lines[name]
-        assert device is None
-        return float(value)
+        lines = self.lines.get(name, [])
+        assert len(lines) == 1, f"{name} printed {len(lines)} times"
+        (device, value), = lines
+        assert device is None, f"{name} printed for {device}"
+        return number(value, name)
 
     def peak(self, name, device):
-        values = [float(value) for prefix, value in self.lines.get(name, []) if prefix == device]
+        values = [value for prefix, value in self.lines.get(name, []) if prefix == device]
         assert len(values) == 1, f"{device}.{name} printed {len(values)} times"
-        return values[0]
+        return number(values[0], f"{device}.{name}")
+
+    def search_line(self):
+        lines = SEARCH_LINE.findall(self.log)
+        assert len(lines) == 1, f"{len(lines)} search lines"
+        return lines[0]
 
     def search(self):
-        match = SEARCH_LINE.search(self.log)
-        assert match, "no search line"
-        return int(float(match.group(1))), float(match.group(2))
+        runs, vp, _ = self.search_line()
+        return int(number(runs, "runs")), number(vp, "vp")
 
     def extended(self):
-        match = SEARCH_LINE.search(self.log)
-        assert match, "no search line"
-        return int(float(match.group(3)))
+        return int(number(self.search_line()[2], "extended"))
 
     def first_amplitude(self):
-        match = FIRST_RUN_LINE.search(self.log)
-        assert match, "no first run line"
-        return float(match.group(1))
+        lines = FIRST_RUN_LINE.findall(self.log)
+        assert len(lines) == 1, f"{len(lines)} first run lines"
+        return number(lines[0], "vp")
 
     def report(self, label):
         runs, vp = self.search()
@@ -125,22 +135,27 @@ def deck_text(folder, cell, start, params=None, body=None, rectifier=DICKSON2, k
     body_path = folder / "body.sp"
     body_path.write_text(text if kit else drop_kit_lines(text))
     deck = rectifier.bench_text(body=str(body_path), cell=str(cell), start=str(start))
-    head, tail = deck.rsplit("\n.end", 1)
-    settings = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
-    return f"{head}\n{after}{settings}.end{tail}"
+    return with_params(with_lines(deck, after), params or {})
 
 
 def ngspice(folder, deck, kit=False):
     (folder / "rect.sp").write_text(deck)
-    environment = dict(os.environ)
-    if kit:
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-        environment["PDK"] = "ihp-sg13g2"
-    result = subprocess.run(["ngspice", "-b", "rect.sp"], cwd=folder, capture_output=True, text=True,
-                            check=False, env=environment)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    return Run(log)
+    run = spice.run_deck(folder / "rect.sp", kit=kit)
+    return Run(run.log, run)
+
+
+def ngspice_pair(decks, kit=False):
+    """Two or more written decks, each in its own folder, two at a time."""
+    return [Run(run.log, run) for run in spice.run_decks(decks, workers=2, kit=kit)]
+
+
+def failed_run(folder, deck):
+    """A run that ngspice refuses, by its error lines or its exit code."""
+    try:
+        return ngspice(folder, deck)
+    except NgspiceError as error:
+        print(f"ngspice refused the deck: {error}")
+        return Run(error.log)
 
 
 def run_deck(folder, cell, start, params=None, **where):
@@ -218,8 +233,9 @@ def test_each_figure_printed_once(sources_run):
     for name in PEAKS:
         devices = [prefix for prefix, _ in run.lines[name]]
         assert sorted(devices) == sorted(DEVICES), name
-    for values in run.lines.values():
-        assert all(math.isfinite(float(value)) for _, value in values)
+    for name, values in run.lines.items():
+        for device, value in values:
+            number(value, f"{device}.{name}" if device else name)
 
 
 def test_start_line_names_every_restart_node(sources_run):
@@ -503,10 +519,20 @@ def charge_rest_pct(tau, starts_at, periods):
     return last, 100 * (1 - last) / last
 
 
-def run_charge(folder, case_cout, **settings):
+def charge_deck(folder, case_cout, **settings):
     start = start_table(folder / "start.sp", vp=1.0)
-    run = run_deck(folder, CASES / "rect_rc_charge.spice", start,
-                   dict(RUN_LENGTH, case_cout=f"{case_cout:g}", **settings))
+    deck = folder / "rect.sp"
+    deck.write_text(deck_text(folder, CASES / "rect_rc_charge.spice", start,
+                              dict(RUN_LENGTH, case_cout=f"{case_cout:g}", **settings)))
+    return deck
+
+
+def run_charge(folder, case_cout, **settings):
+    run = ngspice(folder, charge_deck(folder, case_cout, **settings).read_text())
+    return charge_figures(run, case_cout, settings)
+
+
+def charge_figures(run, case_cout, settings):
     assert not run.errors
     run.report(f"charge, Cout {case_cout:g} {settings or ''}".strip())
     for name in FIGURES:
@@ -542,10 +568,10 @@ def check_charge(run, case_cout, extended):
 def charge_runs(tmp_path_factory):
     """The slow charge with and without the extension, two runs at a time."""
     cases = {"extended": {}, "not extended": {"extend_periods": 0}}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_charge, tmp_path_factory.mktemp(name.replace(" ", "_")), 10e-12, **settings)
-                for name, settings in cases.items()}
-        return {name: job.result() for name, job in jobs.items()}
+    decks = [charge_deck(tmp_path_factory.mktemp(name.replace(" ", "_")), 10e-12, **settings)
+             for name, settings in cases.items()]
+    runs = ngspice_pair(decks)
+    return {name: charge_figures(run, 10e-12, settings) for (name, settings), run in zip(cases.items(), runs)}
 
 
 def test_slow_block_is_not_settled_without_extension(charge_runs):
@@ -725,13 +751,54 @@ def test_refresh_limits(pabs_error, settle_error, taken):
     ("s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = 0.9 xdut.n3 = 1.2", "not vp, vout, n1, n2, n3, lg"),
     ("s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = 0.9 xdut.lg = 0.5 xdut.n3 = 1.2", "not vp, vout"),
     ("s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n1 = 0.9 xdut.n3 = 1.2 xdut.lg = 0.5", "n1 twice"),
-    ("s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = nan xdut.n3 = 1.2 xdut.lg = 0.5", "not vp"),
+    ("s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = nan xdut.n3 = 1.2 xdut.lg = 0.5", "n2 = 'nan' is not a number"),
     ("", "0 start lines"),
 ])
 def test_refresh_refuses_a_garbled_start_line(line, words):
     refresh = load_refresh()
     with pytest.raises(RuntimeError, match=words):
         refresh.start_values(f"{line}\npce_pct = 1\n", DICKSON2.start_names(), "case")
+
+
+CLEAN_START = "s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = 0.9 xdut.n3 = 1.2 xdut.lg = 0.5"
+
+
+def test_refresh_reads_a_clean_start_line():
+    refresh = load_refresh()
+    assert refresh.start_values(f"{CLEAN_START}\n", DICKSON2.start_names(), "case") == [1, 2, 0.3, 0.9, 1.2, 0.5]
+
+
+@pytest.mark.parametrize("log", [
+    f"{CLEAN_START}\n{CLEAN_START}\n",
+    CLEAN_START.replace("xdut.n2 = 0.9", "xdut.n2 = 0.9x") + "\n",
+    CLEAN_START.replace("xdut.n2 = 0.9", "xdut.n2 = 1.2.3") + "\n",
+    CLEAN_START.replace("xdut.n2 = 0.9", "xdut.n2 = inf") + "\n",
+    CLEAN_START.replace("xdut.n2 = 0.9", "xdut.n2 = -") + "\n",
+], ids=["two lines", "trailing letter", "two points", "inf", "sign alone"])
+def test_refresh_refuses_an_unparsed_start_line(log):
+    refresh = load_refresh()
+    with pytest.raises(RuntimeError) as caught:
+        refresh.start_values(log, DICKSON2.start_names(), "case")
+    print(f"{type(caught.value).__name__}: {caught.value}")
+
+
+@pytest.mark.parametrize("figures", [
+    "pabs_error_pct = 5\npabs_error_pct = 0.5\nsettle_error_pct = 0.1",
+    "pabs_error_pct = 0.5\npabs_error_pct = 5\nsettle_error_pct = 0.1",
+    "pabs_error_pct = 0.5\nsettle_error_pct = 0.5\nsettle_error_pct = 0.1",
+    "pabs_error_pct = 0.5\nsettle_error_pct = 0.1\nsettle_error_pct = 0.5",
+    "pabs_error_pct = 0.5\nsettle_error_pct = 0.1\ns_search runs = 3 vp = 1",
+    "pabs_error_pct = nan\nsettle_error_pct = 0.1",
+    "pabs_error_pct = 0.5\nsettle_error_pct = 1.2.3",
+    "pabs_error_pct = -\nsettle_error_pct = 0.1",
+], ids=["pabs twice, on target last", "pabs twice, off target last", "settle twice, settled last",
+        "settle twice, unsettled last", "search twice", "nan", "two points", "sign alone"])
+def test_refresh_refuses_garbled_figures(figures):
+    refresh = load_refresh()
+    log = f"s_search runs = 2 vp = 1\n{figures}\n"
+    with pytest.raises(RuntimeError) as caught:
+        refresh.check_figures(log, "case")
+    print(f"{type(caught.value).__name__}: {caught.value}")
 
 
 @pytest.mark.parametrize("case", ["foreign key", "missing design", "missing netlist"])
@@ -749,6 +816,62 @@ def test_refresh_refuses_bad_input(tmp_path, case):
     print(f"{case}: exit {code}")
     assert code == (1 if case == "missing netlist" else 2)
     assert not (tmp_path / "start.sp").exists()
+
+
+# Figures read from a log
+
+@pytest.mark.parametrize("lines, words", [
+    ("pce_pct = 17.9", None),
+    ("", "printed 0 times"),
+    ("pce_pct = 17.9\npce_pct = 17.9", "printed 2 times"),
+    ("pce_pct = 17.9\npce_pct = 18.2", "printed 2 times"),
+    ("d1.pce_pct = 17.9", "printed for d1"),
+    ("pce_pct = nan", "not a number"),
+    ("pce_pct = 1.2.3", "not a number"),
+    ("pce_pct = inf", "not a number"),
+    ("pce_pct = 1e999", "pce_pct = 1e999"),
+])
+def test_figure_of_a_log(lines, words):
+    run = Run(f"{lines}\n")
+    if words is None:
+        assert run.figure("pce_pct") == 17.9
+        return
+    with pytest.raises(AssertionError, match=words):
+        run.figure("pce_pct")
+
+
+@pytest.mark.parametrize("lines, words", [
+    ("d1.vds_peak_v = 1.2\nd2.vds_peak_v = 1.1", None),
+    ("d2.vds_peak_v = 1.1", "printed 0 times"),
+    ("vds_peak_v = 1.2", "printed 0 times"),
+    ("d1.vds_peak_v = 1.2\nd1.vds_peak_v = 1.3", "printed 2 times"),
+    ("d1.vds_peak_v = nan", "not a number"),
+    ("d1.vds_peak_v = 1.2.3", "not a number"),
+])
+def test_peak_of_a_log(lines, words):
+    run = Run(f"{lines}\n")
+    if words is None:
+        assert run.peak("vds_peak_v", "d1") == 1.2
+        return
+    with pytest.raises(AssertionError, match=words):
+        run.peak("vds_peak_v", "d1")
+
+
+@pytest.mark.parametrize("lines, words", [
+    ("s_run 1 vp = 1.01 periods = 159\ns_search runs = 2 vp = 1.0107 extended = 0", None),
+    ("s_run 1 vp = 1.01 periods = 159", "0 search lines"),
+    ("s_run 1 vp = 1.01 periods = 159\ns_search runs = 2 vp = 1 extended = 0\ns_search runs = 3 vp = 1 extended = 0",
+     "2 search lines"),
+    ("s_run 1 vp = 1.01 periods = 159\ns_search runs = 2 vp = nan extended = 0", "not a number"),
+    ("s_run 1 vp = 1.0.1 periods = 159\ns_search runs = 2 vp = 1.0107 extended = 0", "not a number"),
+])
+def test_search_of_a_log(lines, words):
+    run = Run(f"{lines}\n")
+    if words is None:
+        assert (run.search(), run.extended(), run.first_amplitude()) == ((2, 1.0107), 0, 1.01)
+        return
+    with pytest.raises(AssertionError, match=words):
+        run.search(), run.first_amplitude()
 
 
 # Missing or garbled input
@@ -774,19 +897,8 @@ BAD_INPUTS = {
     "truncated table": {},
     "table without lg": {},
     "lines without restart nodes": {},
-    "zero load": {"rload": 0},
     "negative load": {"rload": "-10e3"},
-    "power just below range": {"pin_dbm": -40.01},
-    "power just above range": {"pin_dbm": 20.01},
-    "no runs": {"runs_max": 0},
-    "too many runs": {"runs_max": 11},
     "unknown load": {"rload": "ten_k"},
-    "start above cap": {"vp_cap": round(STORED_VP * 0.999, 6)},
-    "zero settle limit": {"settle_limit": 0},
-    "negative extension": {"extend_periods": -1},
-    "zero output capacitor": {"cout": 0},
-    "gain just below range": {"gain_start": 0.49},
-    "gain just above range": {"gain_start": 4.01},
 }
 
 
@@ -807,20 +919,167 @@ def test_bad_input_fails(tmp_path, case):
     deck = deck_text(tmp_path, cell, table, params)
     if case == "lines without restart nodes":
         deck = re.sub(r"^set restart_nodes = .*$", "", deck, flags=re.MULTILINE)
-    run = ngspice(tmp_path, deck)
+    run = failed_run(tmp_path, deck)
     print(f"{case}: {run.errors[:2]}")
     assert run.errors
     assert not run.lines
 
 
-@pytest.mark.parametrize("setting", [{"pin_dbm": -40}, {"pin_dbm": 20}, {"runs_max": 10}, {"vp_cap": round(STORED_VP * 1.0001, 6)},
-                                     {"extend_periods": 0}, {"settle_limit": 1e-9},
-                                     {"gain_start": 0.5}, {"gain_start": 4}])
-def test_input_at_a_limit_is_taken(tmp_path, setting):
-    run = run_deck(tmp_path, CASES / "rect_rc_input.spice", TABLE, {**RUN_LENGTH, "runs_max": 1, **setting})
-    assert not run.errors
+# Guards of the bench's settings
+
+RLOAD_WORDS = "rload must be a positive resistance"
+PIN_WORDS = "pin_dbm must lie between -40 and +20 dBm"
+START_WORDS = "the start amplitude must lie between vp_floor and vp_cap"
+RUNS_WORDS = "runs_max must lie between 1 and 10"
+SLOPE_WORDS = "slope_start must be at least 1 and pabs_tol above 0"
+GAIN_WORDS = "gain_start must lie between 0.5 and 4"
+LENGTH_WORDS = "the run length settings must be positive"
+EXTEND_WORDS = "settle_limit must be above 0 and extend_periods at least 0"
+SETTLE_WORDS = "the settling estimate needs"
+
+# Each guard's setting just past its limit, at it or just inside a strict one, and the words of its error.
+# Counts of runs and periods step by one. The settle_noise cases sit on the settle_floor of RUN_LENGTH.
+GUARD_EDGES = {
+    "rload": ({"rload": 0}, {"rload": "1e-3"}, RLOAD_WORDS),
+    "pin_dbm low": ({"pin_dbm": -40.01}, {"pin_dbm": -40}, PIN_WORDS),
+    "pin_dbm high": ({"pin_dbm": 20.01}, {"pin_dbm": 20}, PIN_WORDS),
+    "vp_floor": ({"vp_floor": 0}, {"vp_floor": "1e-12"}, START_WORDS),
+    "vp_cap over vp_floor": ({"vp_start": 1, "vp_floor": 1, "vp_cap": 1},
+                             {"vp_start": 1, "vp_floor": 1, "vp_cap": 1.0001}, START_WORDS),
+    "vp_start over vp_floor": ({"vp_start": 1, "vp_floor": 1.0001}, {"vp_start": 1, "vp_floor": 1}, START_WORDS),
+    "vp_start under vp_cap": ({"vp_start": 1, "vp_cap": 0.9999}, {"vp_start": 1, "vp_cap": 1}, START_WORDS),
+    "stored start under vp_cap": ({"vp_cap": round(STORED_VP * 0.999, 6)}, {"vp_cap": round(STORED_VP * 1.0001, 6)},
+                                  START_WORDS),
+    "runs_max low": ({"runs_max": 0}, {"runs_max": 1}, RUNS_WORDS),
+    "runs_max high": ({"runs_max": 11}, {"runs_max": 10}, RUNS_WORDS),
+    "slope_start": ({"slope_start": 0.99}, {"slope_start": 1}, SLOPE_WORDS),
+    "pabs_tol": ({"pabs_tol": 0}, {"pabs_tol": "1e-9"}, SLOPE_WORDS),
+    "gain_start low": ({"gain_start": 0.49}, {"gain_start": 0.5}, GAIN_WORDS),
+    "gain_start high": ({"gain_start": 4.01}, {"gain_start": 4}, GAIN_WORDS),
+    "cout": ({"cout": 0}, {"cout": "1e-18"}, LENGTH_WORDS),
+    "rout": ({"rout": 0}, {"rout": "1e-3"}, LENGTH_WORDS),
+    "lead_tau": ({"lead_tau": 0}, {"lead_tau": "1e-9"}, LENGTH_WORDS),
+    "window_tau": ({"window_tau": 0}, {"window_tau": "1e-9"}, LENGTH_WORDS),
+    "window_min": ({"window_min": 0}, {"window_min": 1}, LENGTH_WORDS),
+    "settle_limit": ({"settle_limit": 0}, {"settle_limit": "1e-9"}, EXTEND_WORDS),
+    "extend_periods": ({"extend_periods": -1}, {"extend_periods": 0}, EXTEND_WORDS),
+    "settle_floor": ({"settle_floor": 0}, {"settle_floor": "1e-12"}, SETTLE_WORDS),
+    "settle_noise": ({"settle_noise": "0.99e-6"}, {"settle_noise": "1e-6"}, SETTLE_WORDS),
+    "settle_vmin": ({"settle_vmin": 0}, {"settle_vmin": "1e-12"}, SETTLE_WORDS),
+    "settle_stuck": ({"settle_stuck": 0.99}, {"settle_stuck": 1}, SETTLE_WORDS),
+}
+
+
+def refused(run, words):
+    """A run that printed its guard's error and no figures."""
+    print(f"errors: {run.errors[:3]}")
+    assert any(words in line for line in run.errors), f"no error line with {words!r}"
+    assert not run.lines
+
+
+def taken(run):
+    """A run without errors that printed every figure once."""
+    assert not run.errors, run.errors[:3]
     for name in FIGURES:
-        assert len(run.lines[name]) == 1, name
+        run.figure(name)
+    runs, vp = run.search()
+    print(f"{runs} transients, vp {vp:.6g} V, first vp {run.first_amplitude():.6g} V")
+    return run
+
+
+@pytest.mark.parametrize("guard", GUARD_EDGES)
+def test_setting_just_past_a_limit_fails(tmp_path, guard):
+    past, _, words = GUARD_EDGES[guard]
+    print(f"{guard}: {past}")
+    refused(failed_run(tmp_path, deck_text(tmp_path, CASES / "rect_rc_input.spice", TABLE, {**RUN_LENGTH, **past})),
+            words)
+
+
+@pytest.mark.parametrize("guard", GUARD_EDGES)
+def test_input_at_a_limit_is_taken(tmp_path, guard):
+    _, inside, _ = GUARD_EDGES[guard]
+    print(f"{guard}: {inside}")
+    run = taken(run_deck(tmp_path, CASES / "rect_rc_input.spice", TABLE, {**RUN_LENGTH, "runs_max": 1, **inside}))
+    if "vp_start" in inside:
+        assert run.first_amplitude() == inside["vp_start"]
+
+
+# Restart lists of the generated lines, which hold VOUT and at least one inner node. The two-node case
+# restarts once.
+RESTART_LISTS = {
+    "two nodes": ("ic_vout ic_n1", "vout xdut.n1", True),
+    "one node": ("ic_vout", "vout", False),
+    "a parameter short": ("ic_vout ic_n1 ic_n2 ic_n3", "vout xdut.n1 xdut.n2 xdut.n3 xdut.lg", False),
+    "a node short": ("ic_vout ic_n1 ic_n2 ic_n3 ic_lg", "vout xdut.n1 xdut.n2 xdut.n3", False),
+}
+
+
+@pytest.mark.parametrize("case", RESTART_LISTS)
+def test_restart_lists_at_their_limits(tmp_path, case):
+    params, nodes, is_taken = RESTART_LISTS[case]
+    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", TABLE, {**RUN_LENGTH, "runs_max": 2, "pabs_tol": "1e-9"})
+    for name, entries in (("restart_params", params), ("restart_nodes", nodes)):
+        deck, count = re.subn(rf"^set {name} = \(.*\)$", f"set {name} = ( {entries} )", deck, flags=re.MULTILINE)
+        assert count == 1, name
+    print(f"{case}: params ( {params} ), nodes ( {nodes} )")
+    if not is_taken:
+        refused(failed_run(tmp_path, deck), "must set restart_nodes and restart_params")
+        return
+    run = taken(ngspice(tmp_path, deck))
+    assert run.search()[0] == 2
+    starts = START_LINE.findall(run.log)
+    assert len(starts) == 1
+    assert re.findall(r"(\S+) = ", starts[0]) == ["vp", "vout", "xdut.n1"]
+
+
+# Longest run that the bench starts, in periods
+LONGEST_RUN = 999999
+
+
+def guards_only(text):
+    """The body up to the end of its guards, where it prints the run lengths that it derived.
+
+    An operating point stands in for the search, because batch ngspice fails a deck that runs nothing.
+    """
+    head = text[: text.index("* Set up the search in log amplitude and log power")]
+    assert head.rstrip().endswith("if bad = 0")
+    return head + "echo s_guards n_run = $&n_run n_extend = $&n_extend\nop\nend\n.endc\n"
+
+
+@pytest.mark.parametrize("is_taken", [True, False], ids=["at the limit", "just past"])
+@pytest.mark.parametrize("length", ["first run", "extension"])
+def test_run_length_at_its_limit(tmp_path, length, is_taken):
+    # Set the lead so that the lead and three windows make the longest run, or one period more
+    _, window = window_times(10e3)
+    windows = 3 * round(window / PERIOD)
+    lead = LONGEST_RUN - windows + (0 if is_taken else 1)
+    tau = 5e-12 * 10e3 * 3e3 / (10e3 + 3e3)
+    if length == "first run":
+        settings = {"lead_tau": repr((lead - 0.5) / (tau * F_RF))}
+    else:
+        settings = {"extend_periods": lead}
+    params = {**RUN_LENGTH, "runs_max": 1, **settings}
+    print(f"{length}: {lead} periods of lead and {windows} of windows, {settings}")
+
+    # A first run of a million periods takes hours, so its cases stop after the guards
+    body = guards_only(BODY.read_text()) if length == "first run" else None
+    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", TABLE, params, body=body)
+    if not is_taken:
+        run = failed_run(tmp_path, deck)
+        refused(run, "a run of more than 999999 periods is out of reach")
+        assert "s_guards" not in run.log
+        return
+    if length == "first run":
+        run = ngspice(tmp_path, deck)
+        assert not run.errors, run.errors[:3]
+        found = re.findall(r"^s_guards n_run = (\S+) n_extend = \S+\s*$", run.log, re.MULTILINE)
+        assert len(found) == 1, "no guard line"
+        assert number(found[0], "n_run") == LONGEST_RUN
+        return
+
+    # The extension's guard holds back nothing else, so one run of the usual length follows
+    run = taken(ngspice(tmp_path, deck))
+    assert run_periods(run) == [round(window_times(10e3)[0] / PERIOD)]
 
 
 # Generated blocks on the kit's models
@@ -834,40 +1093,43 @@ KIT_BLOCKS = {
 # Test-only lines that write n1 and lg over the last run and the bounds of its settled window
 N1_WINDOW = """.control
 if const.bench_ok = 1
-wrdata n1_run.txt v(xdut.n1) v(xdut.lg)
+write n1_run.raw v(xdut.n1) v(xdut.lg)
 echo n1_window $&s_first $&s_last
 end
 .endc
 """
 
 
-def run_kit_block(folder, name):
+def kit_block_deck(folder, name):
     make, pin_dbm, rload = KIT_BLOCKS[name]
     rectifier = make()
     folder.mkdir()
     cell = rectifier.write_schematic(folder / f"{rectifier.name}.spice")
     start = folder / "start.sp"
     start.write_text(start_text(rectifier.start_names(), rectifier.start_rows(), ["Rough start."]))
-    deck = deck_text(folder, cell, start, {"pin_dbm": pin_dbm, "rload": f"{rload:g}"}, rectifier=rectifier,
-                     kit=True, after=N1_WINDOW)
+    deck = folder / "rect.sp"
+    deck.write_text(deck_text(folder, cell, start, {"pin_dbm": pin_dbm, "rload": f"{rload:g}"},
+                              rectifier=rectifier, kit=True, after=N1_WINDOW))
     print(f"running {name} at tt, {pin_dbm:+g} dBm, {rload:g} Ohm in {folder}", flush=True)
-    run = ngspice(folder, deck, kit=True)
-    if not run.errors and "settle_error_pct" in run.lines:
-        run.report(name)
-    return rectifier, run
+    return rectifier, deck
 
 
 @pytest.fixture(scope="module")
 def kit_runs(tmp_path_factory):
     work = tmp_path_factory.mktemp("kit_blocks")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_kit_block, work / name.replace(" ", "_"), name) for name in KIT_BLOCKS}
-        return {name: (*job.result(), work / name.replace(" ", "_")) for name, job in jobs.items()}
+    blocks = {name: kit_block_deck(work / name.replace(" ", "_"), name) for name in KIT_BLOCKS}
+    runs = ngspice_pair([deck for _, deck in blocks.values()], kit=True)
+    found = {}
+    for (name, (rectifier, _)), run in zip(blocks.items(), runs):
+        if not run.errors and "settle_error_pct" in run.lines:
+            run.report(name)
+        found[name] = (rectifier, run)
+    return found
 
 
 @pytest.mark.parametrize("name", KIT_BLOCKS)
 def test_kit_block_prints_every_peak(kit_runs, name):
-    rectifier, run, _ = kit_runs[name]
+    rectifier, run = kit_runs[name]
     assert not run.errors, run.errors[:3]
     devices = [element.name.lower() for element in rectifier.mosfets()]
     print(f"{name}: {', '.join(devices)}")
@@ -883,7 +1145,7 @@ def test_kit_block_prints_every_peak(kit_runs, name):
 
 
 def test_three_stages_on_target_and_settled(kit_runs):
-    _, run, _ = kit_runs["three stages"]
+    _, run = kit_runs["three stages"]
     assert not run.errors
     print(f"three stages: PCE {run.figure('pce_pct'):.4g} %, Vout {run.figure('vout_v'):.4g} V")
     assert run.figure("pce_pct") > 0
@@ -893,7 +1155,7 @@ def test_three_stages_on_target_and_settled(kit_runs):
 
 
 def test_shunt_at_n1_on_target_and_settled(kit_runs):
-    _, run, _ = kit_runs["shunt at n1"]
+    _, run = kit_runs["shunt at n1"]
     assert not run.errors
     print(f"shunt at n1: PCE {run.figure('pce_pct'):.4g} %, Vout {run.figure('vout_v'):.4g} V, "
           f"ML1 |Vds| {run.peak('vds_peak_v', 'ml1'):.4g} V, |Vgs| {run.peak('vgs_peak_v', 'ml1'):.4g} V")
@@ -904,14 +1166,14 @@ def test_shunt_at_n1_on_target_and_settled(kit_runs):
 @pytest.mark.parametrize("name", ["three stages", "shunt at n1"])
 def test_d1_peak_against_its_cathode(kit_runs, name):
     # D1 runs from VSS to n1, so its |Vds| peak is the largest |V(n1)| over the settled window
-    rectifier, run, folder = kit_runs[name]
+    rectifier, run = kit_runs[name]
     assert not run.errors
     bounds = re.search(r"^n1_window (\S+) (\S+)\s*$", run.log, re.MULTILINE)
     assert bounds, "no window bounds in the log"
     first, last = (int(float(value)) for value in bounds.groups())
-    rows = [line.split() for line in (folder / "n1_run.txt").read_text().splitlines() if line.strip()]
-    n1 = [float(row[1]) for row in rows[first:last + 1]]
-    lg = [float(row[3]) for row in rows[first:last + 1]]
+    vectors = run.run.vectors("n1_run.raw", ["v(xdut.n1)", "v(xdut.lg)"])
+    n1 = list(vectors["v(xdut.n1)"][first:last + 1])
+    lg = list(vectors["v(xdut.lg)"][first:last + 1])
     hand = max(abs(volts) for volts in n1)
     print(f"{name}: {len(n1)} points, n1 from {min(n1):.4f} V to {max(n1):.4f} V, "
           f"hand {hand:.6g} V, bench {run.peak('vds_peak_v', 'd1'):.6g} V")
@@ -948,7 +1210,14 @@ def run_rf_case(folder, name, steps=STEPS):
     folder.mkdir()
     table = start_table(folder / "start.sp", **start)
     deck = deck_text(folder, CASES / case, table, {**params, "runs_max": 1}, body=text.replace(STEPS, steps), kit=True)
-    run = ngspice(folder, deck, kit=True)
+
+    # A collapsed step can end ngspice with exit 1, and its log is what the case reads
+    try:
+        run = ngspice(folder, deck, kit=True)
+    except NgspiceError as error:
+        if steps == STEPS:
+            raise
+        run = Run(error.log)
     print(f"RF {name}, steps {steps}: errors {run.errors[:2]}", flush=True)
     return run
 
@@ -976,7 +1245,7 @@ def test_dropped_initial_condition_fails(tmp_path):
     cell.write_text((CASES / "rect_sources.spice").read_text().replace("VN1 n1_source VSS", "VN1 n1 VSS")
                     .replace("RN1 n1_source n1 1m\n", ""))
     start = start_table(tmp_path / "start.sp", vp=0.8, vout=1.0, n1=0.3, n2=0.9, n3=1.2, lg=0.55)
-    run = run_deck(tmp_path, cell, start, {**RUN_LENGTH, "runs_max": 1})
+    run = failed_run(tmp_path, deck_text(tmp_path, cell, start, {**RUN_LENGTH, "runs_max": 1}))
     print(f"bare source: {run.errors[:1]}")
     assert any("needed element" in line for line in run.errors)
-    assert load_refresh().ERROR_LINE.search(run.log)
+    assert ERROR_LINE.search(run.log)

@@ -1,7 +1,10 @@
 # Design file and schematic writer
 
 import copy
+import importlib.util
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -13,6 +16,7 @@ from allstagesizer.rectifier import from_table
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture
@@ -30,6 +34,12 @@ def changed(table, path, value):
     else:
         place[path[-1]] = value
     return edited
+
+
+def edited(table, changes):
+    for path, value in changes:
+        table = changed(table, path, value)
+    return table
 
 
 def test_design_loads():
@@ -65,6 +75,10 @@ def test_design_loads():
     (("diode", "bodies"), "anode", "must be a list"),
     (("limiter", "count"), 2, "count \\(not a key of the shunt_vout form\\)"),
     (("limiter", "colour"), "red", "colour \\(unknown\\)"),
+    (("diode", "finger_width_um"), float("-inf"), "finger_width_um must be a finite number"),
+    (("diode", "length_um"), 10 ** 400, "length_um is too large"),
+    (("limiter", "upper"), None, "the table \\[limiter.upper\\] is missing"),
+    (("name",), 5, "name must be a string"),
 ])
 def test_bad_size_is_refused(table, path, value, words):
     with pytest.raises(SizeError, match=words):
@@ -78,6 +92,126 @@ def test_sizes_just_inside_the_limits_pass(table):
     rectifier = from_table(edited)
     fingers = table["diode"]["fingers"]
     assert rectifier.diode.spice() == f"w={0.3 * fingers:g}u l=0.13u ng={fingers} rfmode=1"
+
+
+# Limits with a value just inside, which is taken, and one just past, which is refused with the words.
+# A grid check allows a millionth of a step for rounding, so a value off by half that is on the grid
+# and one off by twice that is not.
+def mosfet_edges(part):
+    where = ".".join(part)
+    return [
+        (f"{where} finger width 0.3 um", [(part + ("finger_width_um",), 0.3)],
+         [(part + ("finger_width_um",), 0.29)], "finger width 0.29 um is under 0.3 um"),
+        (f"{where} finger width 10 nm grid", [(part + ("finger_width_um",), 0.31)],
+         [(part + ("finger_width_um",), 0.305)], "finger width 0.305 um is off the 10 nm grid"),
+        (f"{where} finger width grid rounding", [(part + ("finger_width_um",), 0.31 + 0.5e-8)],
+         [(part + ("finger_width_um",), 0.31 + 2e-8)], "off the 10 nm grid"),
+        (f"{where} length 0.13 um", [(part + ("length_um",), 0.13)],
+         [(part + ("length_um",), 0.125)], "length 0.125 um is under 0.13 um"),
+        (f"{where} length 5 nm grid", [(part + ("length_um",), 0.135)],
+         [(part + ("length_um",), 0.1325)], "length 0.1325 um is off the 5 nm grid"),
+        (f"{where} length grid rounding", [(part + ("length_um",), 0.135 + 2.5e-9)],
+         [(part + ("length_um",), 0.135 + 1e-8)], "off the 5 nm grid"),
+        (f"{where} one finger", [(part + ("fingers",), 1)],
+         [(part + ("fingers",), 0)], "fingers must be a whole number of 1 or more, not 0"),
+        (f"{where} 100 fingers", [(part + ("fingers",), 100)],
+         [(part + ("fingers",), 101)], "101 fingers is more than the PCell's 100"),
+    ]
+
+
+def capacitor_edges(part):
+    edges = []
+    for key, word in (("width_um", "width"), ("length_um", "length")):
+        edges += [
+            (f"{part} {word} 1.14 um", [((part, key), 1.14)],
+             [((part, key), 1.135)], f"{word} 1.135 um is under the MIM minimum of 1.14 um"),
+            (f"{part} {word} 5 nm grid", [((part, key), 1.145)],
+             [((part, key), 1.1425)], f"{word} 1.1425 um is off the 5 nm grid"),
+            (f"{part} {word} grid rounding", [((part, key), 1.145 + 2.5e-9)],
+             [((part, key), 1.145 + 1e-8)], "off the 5 nm grid"),
+        ]
+
+    # A square unit of 72.975 um holds 7.9997 pF and one of 72.98 um holds 8.0008 pF
+    edges += [
+        (f"{part} 8 pF unit", [((part, "width_um"), 72.975), ((part, "length_um"), 72.975)],
+         [((part, "width_um"), 72.98), ((part, "length_um"), 72.98)], "8.001 pF is above the PCell's 8 pF"),
+        (f"{part} one unit", [((part, "units"), 1)],
+         [((part, "units"), 0)], "units must be a whole number from 1 to 100, not 0"),
+        (f"{part} 100 units", [((part, "units"), 100)],
+         [((part, "units"), 101)], "units must be a whole number from 1 to 100, not 101"),
+    ]
+    return edges
+
+
+def resistor_edges(part):
+    edges, where = [], f"limiter.{part}"
+    for key, word in (("width_um", "width"), ("length_um", "length")):
+        edges += [
+            (f"{where} {word} 0.5 um", [(("limiter", part, key), 0.5)],
+             [(("limiter", part, key), 0.495)], f"{word} 0.495 um is under the rppd minimum of 0.5 um"),
+            (f"{where} {word} 5 nm grid", [(("limiter", part, key), 0.505)],
+             [(("limiter", part, key), 0.5025)], f"{word} 0.5025 um is off the 5 nm grid"),
+            (f"{where} {word} grid rounding", [(("limiter", part, key), 0.505 + 2.5e-9)],
+             [(("limiter", part, key), 0.505 + 1e-8)], "off the 5 nm grid"),
+        ]
+    edges += [
+        (f"{where} no bends", [(("limiter", part, "bends"), 0)],
+         [(("limiter", part, "bends"), -1)], "bends must be a whole number from 0 to 100, not -1"),
+        (f"{where} 100 bends", [(("limiter", part, "bends"), 100)],
+         [(("limiter", part, "bends"), 101)], "bends must be a whole number from 0 to 100, not 101"),
+    ]
+    return edges
+
+
+def shown(changes):
+    return ", ".join(f"{'.'.join(path)} = {value!r}" for path, value in changes)
+
+
+STACK = [(("limiter", "form"), "stack"), (("limiter", "upper"), None), (("limiter", "lower"), None)]
+NO_BODIES = [(("diode", "bodies"), None)]
+
+EDGES = [
+    *mosfet_edges(("diode",)),
+    *mosfet_edges(("limiter", "device")),
+    *capacitor_edges("stage_capacitor"),
+    *capacitor_edges("storage_capacitor"),
+    *capacitor_edges("output_capacitor"),
+    *resistor_edges("upper"),
+    *resistor_edges("lower"),
+    ("one stage", NO_BODIES + [(("stages",), 1)],
+     NO_BODIES + [(("stages",), 0)], "stages must be a whole number from 1 to 6, not 0"),
+    ("six stages", NO_BODIES + [(("stages",), 6)],
+     NO_BODIES + [(("stages",), 7)], "stages must be a whole number from 1 to 6, not 7"),
+    ("six bodies for three stages", [(("stages",), 3), (("diode", "bodies"), ["VSS"] * 6)],
+     [(("stages",), 3), (("diode", "bodies"), ["VSS"] * 5)], "bodies must list 6 entries"),
+    ("no seventh body for three stages", [(("stages",), 3), (("diode", "bodies"), ["anode"] * 6)],
+     [(("stages",), 3), (("diode", "bodies"), ["anode"] * 7)], "bodies must list 6 entries"),
+    ("stack of one", STACK + [(("limiter", "count"), 1)],
+     STACK + [(("limiter", "count"), 0)], "the stack form needs a count of 1 to 4, not 0"),
+    ("stack of four", STACK + [(("limiter", "count"), 4)],
+     STACK + [(("limiter", "count"), 5)], "the stack form needs a count of 1 to 4, not 5"),
+    ("name of one letter", [(("name",), "d")],
+     [(("name",), "")], "name '' is not a plain cell name"),
+    ("name with a leading digit", [(("name",), "_2dickson")],
+     [(("name",), "2dickson")], "name '2dickson' is not a plain cell name"),
+    ("name of letters, digits and _", [(("name",), "Dickson_2")],
+     [(("name",), "Dickson-2")], "name 'Dickson-2' is not a plain cell name"),
+    ("name in ASCII", [(("name",), "dickson")],
+     [(("name",), "dicksön")], "name 'dicksön' is not a plain cell name"),
+]
+
+
+@pytest.mark.parametrize("inside", [pytest.param(inside, id=limit) for limit, inside, _, _ in EDGES])
+def test_limit_just_inside_is_taken(table, inside):
+    from_table(edited(table, inside))
+    print(f"taken: {shown(inside)}")
+
+
+@pytest.mark.parametrize("past, words", [pytest.param(past, words, id=limit) for limit, _, past, words in EDGES])
+def test_limit_just_past_is_refused(table, past, words):
+    with pytest.raises(SizeError, match=re.escape(words)) as refusal:
+        from_table(edited(table, past))
+    print(f"refused: {refusal.value}")
 
 
 def test_bad_input_writes_no_file(tmp_path):
@@ -94,6 +228,133 @@ def test_garbled_design_is_refused(tmp_path):
         load(garbled)
     with pytest.raises(SizeError, match="no such design file"):
         load(tmp_path / "absent.toml")
+
+
+# Case files that build refuses, each with the words of its one line on stderr
+REFUSED = {
+    "design_inf_diode.toml": "diode: finger_width_um must be a finite number, not inf",
+    "design_nan_diode.toml": "diode: length_um must be a finite number, not nan",
+    "design_inf_stage_capacitor.toml": "stage_capacitor: width_um must be a finite number, not inf",
+    "design_nan_stage_capacitor.toml": "stage_capacitor: length_um must be a finite number, not nan",
+    "design_inf_storage_capacitor.toml": "storage_capacitor: length_um must be a finite number, not inf",
+    "design_nan_storage_capacitor.toml": "storage_capacitor: width_um must be a finite number, not nan",
+    "design_inf_output_capacitor.toml": "output_capacitor: width_um must be a finite number, not inf",
+    "design_nan_output_capacitor.toml": "output_capacitor: length_um must be a finite number, not nan",
+    "design_inf_limiter_device.toml": "limiter.device: length_um must be a finite number, not inf",
+    "design_nan_limiter_device.toml": "limiter.device: finger_width_um must be a finite number, not nan",
+    "design_inf_limiter_upper.toml": "limiter.upper: length_um must be a finite number, not inf",
+    "design_nan_limiter_upper.toml": "limiter.upper: width_um must be a finite number, not nan",
+    "design_inf_limiter_lower.toml": "limiter.lower: width_um must be a finite number, not inf",
+    "design_nan_limiter_lower.toml": "limiter.lower: length_um must be a finite number, not nan",
+    "design_huge_width.toml": "diode: finger width 1e+308 um is off the 10 nm grid",
+    "design_long_integer.toml": "diode: length_um is too large to be a size",
+    "design_many_digits.toml": "a number has too many digits",
+    "design_table_for_size.toml": "diode: finger_width_um must be a number, not {'um': 25.0}",
+    "design_many_units.toml": "output_capacitor: units must be a whole number from 1 to 100, not 100000000",
+    "design_deep_list.toml": "lists or tables are nested too deep",
+    "design_name_number.toml": "name must be a string, not 5",
+    "design_name_path.toml": "name '../dickson2' is not a plain cell name",
+    "design_name_accent.toml": "name 'dicksön' is not a plain cell name",
+    "design_kit_number.toml": "unknown kit 5",
+    "design_stages_true.toml": "stages must be a whole number from 1 to 6, not True",
+    "design_many_stages.toml": "stages must be a whole number from 1 to 6, not 1000000000000",
+    "design_limiter_foreign.toml": "limiter: the table holds count (not a key of the shunt_vout form)",
+    "design_latin1.toml": "line 1 holds the byte 0xE9, which is not UTF-8",
+}
+
+
+def files(place):
+    if not place.exists():
+        return None
+    if place.is_file():
+        return place.read_bytes()
+    return {path.relative_to(place): path.read_bytes() for path in place.rglob("*") if path.is_file()}
+
+
+def refused_build(capsys, design, tmp_path):
+    """The one line of stderr of a build that must fail and leave the folders as they were."""
+    cells, benches = tmp_path / "cells", tmp_path / "benches"
+    if not benches.exists():
+        (benches / "dickson2").mkdir(parents=True)
+        (benches / "dickson2" / "start.sp").write_text("* measured\n")
+    before = files(cells), files(benches)
+    code = main(["build", str(design), "--cells", str(cells), "--benches", str(benches)])
+    output = capsys.readouterr()
+    lines = output.err.splitlines()
+    with capsys.disabled():
+        print(f"{design.name}: {' | '.join(lines)}")
+    assert code == 2
+    assert len(lines) == 1, output.err
+    assert output.out == ""
+    assert (files(cells), files(benches)) == before
+    return lines[0]
+
+
+def test_every_case_file_is_listed():
+    found = sorted(path.name for path in CASES.glob("design_*.toml"))
+    assert found == sorted(REFUSED)
+
+
+def test_case_files_are_generated():
+    spec = importlib.util.spec_from_file_location("design_cases", CASES / "design_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name, data in module.case_files().items():
+        assert (CASES / name).read_bytes() == data, f"{name} differs from tests/cases/design_cases.py"
+
+
+@pytest.mark.parametrize("name", sorted(REFUSED))
+def test_refused_case_file(capsys, tmp_path, name):
+    design = CASES / name
+    line = refused_build(capsys, design, tmp_path)
+    assert line.startswith(f"allstagesizer: {design}: ") and line.count(str(design)) == 1
+    assert REFUSED[name] in line
+
+
+@pytest.mark.parametrize("make, words", [
+    (lambda path: path.mkdir(), "is a folder, not a design file"),
+    (lambda path: None, "no such design file"),
+    (lambda path: path.write_text("name = \n[diode"), "Invalid value"),
+])
+def test_refused_design_path(capsys, tmp_path, make, words):
+    design = tmp_path / "dickson2.toml"
+    make(design)
+    line = refused_build(capsys, design, tmp_path)
+    assert line.startswith(f"allstagesizer: {design}: ") and words in line
+
+
+def test_unreadable_design_path(capsys, tmp_path):
+    (tmp_path / "plain").write_text("")
+    design = tmp_path / "plain" / "dickson2.toml"
+    line = refused_build(capsys, design, tmp_path)
+    assert line == f"allstagesizer: {design}: cannot be read (Not a directory)"
+    design = tmp_path / ("d" * 300 + ".toml")
+    line = refused_build(capsys, design, tmp_path)
+    assert line == f"allstagesizer: {design}: cannot be read (File name too long)"
+
+
+@pytest.mark.parametrize("taken", ["cells", "benches", "cells/dickson2.spice", "benches/dickson2/rect.sp"])
+def test_taken_place_is_refused(capsys, tmp_path, taken):
+    place = tmp_path / taken
+    if place.suffix:
+        place.mkdir(parents=True)
+    else:
+        place.write_text("")
+    words = "is a folder" if place.suffix else "is not a folder"
+    line = refused_build(capsys, DESIGN, tmp_path)
+    assert line == f"allstagesizer: {place} {words}"
+
+
+def test_refused_case_without_traceback(tmp_path):
+    design = "tests/cases/design_inf_diode.toml"
+    command = [sys.executable, "-m", "allstagesizer", "build", design,
+               "--cells", str(tmp_path / "cells"), "--benches", str(tmp_path / "benches")]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(f"exit {run.returncode}: {run.stderr.strip()}")
+    assert run.returncode == 2
+    assert "Traceback" not in run.stderr
+    assert run.stderr == f"allstagesizer: {design}: diode: finger_width_um must be a finite number, not inf\n"
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_build_matches_committed_views(tmp_path):

@@ -2,18 +2,15 @@
 
 import dataclasses
 import math
-import os
 import re
-import shutil
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from allstagesizer import load
-from allstagesizer.model import (CONDITIONS, TABLE, DiodeTable, ModelError, estimate, limiter_current, load_table,
-                                 parse_table, start_text, worst, write_start)
+from allstagesizer import load, model
+from allstagesizer.spice import run_decks, with_params
+from allstagesizer.model import (CONDITIONS, CURVE_GRIDS, TABLE, DiodeTable, ModelError, estimate, limiter_current,
+                                 load_table, parse_table, start_text, worst, write_start)
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
@@ -25,10 +22,7 @@ LIMITER_DECK = ROOT / "benches" / "limiter_dc.sp"
 # the model adds its two parts without their waveforms.
 BAND = 0.10
 RIPPLE_BAND = 0.25
-
-# KLU only warns where it drops an initial condition, and the run then goes on from a wrong start
-ERROR_LINE = re.compile(r"^\s*(error\b|warning: the needed element doesn't exist)", re.MULTILINE | re.IGNORECASE)
-NUMBER = r"([-+0-9.eE]+)"
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
 @pytest.fixture(scope="module")
@@ -48,41 +42,32 @@ def nominal(rectifier, table):
 
 # Runs of the benches
 
-def kit_folder(folder):
-    """A run folder with the kit's ngspice setup."""
-    folder.mkdir(parents=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    return folder
-
-
-def ngspice(folder, deck):
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
-                            capture_output=True, text=True, check=False)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    assert result.returncode == 0 and not ERROR_LINE.search(log), f"ngspice failed in {folder}"
-    return log
-
-
 def value(log, name):
-    found = re.search(rf"^{re.escape(name)}\s*=\s*{NUMBER}\s*$", log, re.MULTILINE)
-    assert found, f"no {name} in the log"
-    return float(found.group(1))
+    """The one value of a figure line, which must be a finite number."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(.*?)\s*$", log, re.MULTILINE)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    assert re.fullmatch(NUMBER, found[0]), f"{name} = {found[0]!r} is not a number"
+    number = float(found[0])
+    assert math.isfinite(number), f"{name} = {found[0]}"
+    return number
 
 
-def run_rect(work, rectifier, start, pin_dbm, rload):
-    """Run the generated rect bench at tt on the schematic, starting from the model's table."""
-    folder = kit_folder(work / f"rect_{pin_dbm:+g}dbm_{rload:g}")
+def rect_deck(work, rectifier, start, pin_dbm, rload):
+    """The generated rect bench at tt on the schematic, starting from the model's table."""
+    folder = work / f"rect_{pin_dbm:+g}dbm_{rload:g}"
+    folder.mkdir(parents=True)
     text = rectifier.bench_text(body=str(BODY), cell=str(CELL), start=str(start))
-    head, tail = text.rsplit("\n.end", 1)
-    (folder / "rect.sp").write_text(f"{head}\n.param pin_dbm={pin_dbm:g} rload={rload:g}\n.end{tail}")
-    log = ngspice(folder, "rect.sp")
+    deck = folder / "rect.sp"
+    deck.write_text(with_params(text, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}"}))
+    return deck
 
+
+def rect_figures(log):
     # A run off its power or unsettled compares nothing
     assert abs(value(log, "pabs_error_pct")) < 1
     assert value(log, "settle_error_pct") <= 0.2
-    first = re.search(rf"^s_run 1 vp = {NUMBER}", log, re.MULTILINE)
-    search = re.search(rf"^s_search runs = {NUMBER} vp = {NUMBER}", log, re.MULTILINE)
+    first = re.search(rf"^s_run 1 vp = {NUMBER}\s", log, re.MULTILINE)
+    search = re.search(rf"^s_search runs = {NUMBER} vp = {NUMBER}\s", log, re.MULTILINE)
     assert first and search
     return {
         "first_vp_v": float(first.group(1)),
@@ -95,13 +80,18 @@ def run_rect(work, rectifier, start, pin_dbm, rload):
     }
 
 
-def run_limiter(work):
-    """Run benches/limiter_dc.sp at tt on the schematic."""
-    folder = kit_folder(work / "limiter_dc")
+def limiter_deck(work):
+    """benches/limiter_dc.sp at tt on the schematic."""
+    folder = work / "limiter_dc"
+    folder.mkdir(parents=True)
     text = LIMITER_DECK.read_text()
     assert ".include ../cells/dickson2.spice" in text
-    (folder / "limiter_dc.sp").write_text(text.replace(".include ../cells/dickson2.spice", f".include {CELL}"))
-    log = ngspice(folder, "limiter_dc.sp")
+    deck = folder / "limiter_dc.sp"
+    deck.write_text(text.replace(".include ../cells/dickson2.spice", f".include {CELL}"))
+    return deck
+
+
+def limiter_figures(log):
     return {volts: 1e-3 * value(log, f"load_ma_{name}") for volts, name in ((1.225, "1v225"), (1.35, "1v35"),
                                                                           (1.5, "1v5"))}
 
@@ -111,10 +101,10 @@ def bench(tmp_path_factory, rectifier, table):
     work = tmp_path_factory.mktemp("model_bench")
     start = write_start(work / "start.sp", rectifier, table, "tt")
     print(f"running the rect bench at tt in {work}", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        nominal, stress = pool.map(lambda condition: run_rect(work, rectifier, start, *condition),
-                                   [(0, 10e3), (3, 100e3)])
-    return {"nominal": nominal, "stress": stress, "limiter": run_limiter(work)}
+    decks = [rect_deck(work, rectifier, start, 0, 10e3), rect_deck(work, rectifier, start, 3, 100e3),
+             limiter_deck(work)]
+    nominal, stress, limiter = (run.check().log for run in run_decks(decks, workers=2, kit=True))
+    return {"nominal": rect_figures(nominal), "stress": rect_figures(stress), "limiter": limiter_figures(limiter)}
 
 
 def agree(name, model, simulated, band=BAND):
@@ -193,10 +183,42 @@ def test_start_table_of_an_unknown_form_is_refused(rectifier, table, tmp_path):
 
 # Limits of the inputs
 
+def resized(rectifier, part, **sizes):
+    if part == "diode":
+        return dataclasses.replace(rectifier, diode=dataclasses.replace(rectifier.diode, **sizes))
+    limiter = rectifier.limiter
+    return dataclasses.replace(rectifier, limiter=dataclasses.replace(
+        limiter, device=dataclasses.replace(limiter.device, **sizes)))
+
+
 def test_lowest_power_is_taken(rectifier, table):
     result = estimate(rectifier, table, "tt", -40.0, 10e3)
     print(f"-40 dBm: {result.vp_v:.3f} V at RFIN, {1e3 * result.vout_v:.2f} mV out")
     assert 0 <= result.vout_v < 0.1
+
+
+@pytest.mark.parametrize("pin_dbm, taken", [(20.0, True), (20.01, False)])
+def test_highest_power_at_its_edge(rectifier, table, pin_dbm, taken):
+    # Diodes of 100 um fingers keep +20 dBm into 50 Ohm within the characterisation
+    wide = resized(rectifier, "diode", finger_width_um=100.0)
+    if not taken:
+        with pytest.raises(ModelError, match="pin_dbm 20.01 lies outside"):
+            estimate(wide, table, "tt", pin_dbm, 50.0)
+        return
+    result = estimate(wide, table, "tt", pin_dbm, 50.0)
+    print(f"{pin_dbm:+g} dBm: {result.vp_v:.3f} V at RFIN, {result.vout_v:.3f} V out")
+    assert result.pabs_w == pytest.approx(0.1, rel=1e-4)
+
+
+@pytest.mark.parametrize("rload", [1e-9, 1e-3])
+def test_small_load_is_taken(rectifier, table, rload):
+    # Near a short the chain delivers its short-circuit current at the amplitude of a shorted output
+    short = estimate(rectifier, table, "tt", 0, 0.1)
+    result = estimate(rectifier, table, "tt", 0, rload)
+    print(f"{rload:g} Ohm: {result.vp_v:.6f} V at RFIN, {1e3 * result.vout_v / rload:.5f} mA out, "
+          f"against {short.vp_v:.6f} V and {1e3 * short.vout_v / 0.1:.5f} mA at 0.1 Ohm")
+    assert result.vp_v == pytest.approx(short.vp_v, rel=1e-4)
+    assert result.vout_v / rload == pytest.approx(short.vout_v / 0.1, rel=1e-3)
 
 
 @pytest.mark.parametrize("pin_dbm, rload, words", [
@@ -219,18 +241,15 @@ def test_unknown_corner_fails(rectifier, table):
         estimate(rectifier, table, "slow", 0, 10e3)
 
 
-def test_point_past_the_characterisation_fails(rectifier, table):
-    # The limiter's drain was characterised to 2.5 V, and Vout reaches 2.7 V here
-    with pytest.raises(ModelError, match="limiter drain voltage"):
-        estimate(rectifier, table, "ss", 6, 100e3)
-
-
-def resized(rectifier, part, **sizes):
-    if part == "diode":
-        return dataclasses.replace(rectifier, diode=dataclasses.replace(rectifier.diode, **sizes))
-    limiter = rectifier.limiter
-    return dataclasses.replace(rectifier, limiter=dataclasses.replace(
-        limiter, device=dataclasses.replace(limiter.device, **sizes)))
+@pytest.mark.parametrize("finger_width_um, length_um, taken", [
+    (0.5, 0.2, True), (0.4999, 0.2, False), (100.0, 0.2, True), (100.0001, 0.2, False),
+    (25.0, 0.13, True), (25.0, 0.1299, False), (25.0, 0.5, True), (25.0, 0.5001, False)])
+def test_size_at_each_edge_of_the_table(table, finger_width_um, length_um, taken):
+    if taken:
+        assert table.device("tt", finger_width_um, length_um).vth_v > 0
+    else:
+        with pytest.raises(ModelError, match="lies outside the characterised"):
+            table.device("tt", finger_width_um, length_um)
 
 
 @pytest.mark.parametrize("part, sizes, words", [
@@ -238,6 +257,7 @@ def resized(rectifier, part, **sizes):
     ("diode", {"finger_width_um": 100.01}, "finger width 100.01 um"),
     ("diode", {"length_um": 0.505}, "length 0.505 um"),
     ("limiter", {"finger_width_um": 0.49}, "limiter device: finger width"),
+    ("limiter", {"finger_width_um": 100.01}, "limiter device: finger width 100.01 um"),
     ("limiter", {"length_um": 0.505}, "limiter device: length"),
 ])
 def test_size_past_the_characterisation_fails(rectifier, table, part, sizes, words):
@@ -251,10 +271,15 @@ def test_length_under_the_kit_minimum_fails(rectifier, table):
         estimate(resized(rectifier, "diode", length_um=0.125), table, "tt", 0, 10e3)
 
 
-def test_size_at_the_characterisation_edge_is_taken(rectifier, table):
-    edge = resized(rectifier, "diode", finger_width_um=100.0, length_um=0.5, fingers=1)
-    result = estimate(edge, table, "tt", 0, 10e3)
-    print(f"100 um / 0.5 um diodes: {result.vout_v:.3f} V, {result.pce_pct:.1f} %")
+@pytest.mark.parametrize("part, sizes", [
+    ("diode", {"finger_width_um": 100.0, "length_um": 0.5, "fingers": 1}),
+    ("diode", {"finger_width_um": 0.5}),
+    ("limiter", {"finger_width_um": 0.5}),
+    ("limiter", {"finger_width_um": 100.0, "length_um": 0.5}),
+])
+def test_size_at_the_characterisation_edge_is_taken(rectifier, table, part, sizes):
+    result = estimate(resized(rectifier, part, **sizes), table, "tt", 0, 10e3)
+    print(f"{part} {sizes}: {result.vout_v:.3f} V, {result.pce_pct:.1f} %")
     assert result.vout_v > 0
 
 
@@ -265,19 +290,151 @@ def test_wrong_inputs_fail(rectifier, table):
         estimate(rectifier, str(TABLE), "tt", 0, 10e3)
 
 
+# Limits of the characterisation after the solve
+
+def test_point_past_the_characterisation_fails(rectifier, table):
+    # The limiter's drain was characterised to 2.5 V, and Vout reaches 2.7 V here
+    with pytest.raises(ModelError, match="limiter drain voltage"):
+        estimate(rectifier, table, "ss", 6, 100e3)
+
+
+def interpolated(volts, points, values):
+    index = max(number for number, point in enumerate(points) if point < volts)
+    share = (volts - points[index]) / (points[index + 1] - points[index])
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def ending_at(table, grid, volts):
+    """The table with a grid that ends at volts.
+
+    The curves on the forward grid take only its first two points, so they stay whole. Curves on
+    the other grids are cut at volts, where they end on their own interpolated value.
+    """
+    points = table.grids[grid]
+    kept = tuple(point for point in points if point < volts)
+    grids = dict(table.grids, **{grid: kept + (volts,)})
+    if grid == "forward_volts":
+        return dataclasses.replace(table, grids=grids)
+    curves = [name for name, on in CURVE_GRIDS.items() if on == grid]
+    devices = {corner: {size: dataclasses.replace(device, **{
+        name: getattr(device, name)[:len(kept)] + (interpolated(volts, points, getattr(device, name)),)
+        for name in curves}) for size, device in entries.items()} for corner, entries in table.devices.items()}
+    return dataclasses.replace(table, grids=grids, devices=devices)
+
+
+def forward_figure(rectifier, table, result):
+    """The largest forward voltage of a diode at an estimate's amplitude, which no figure reports."""
+    block = model._Block(rectifier, table, result.corner)
+    _, amplitude, _, _, offsets, shifts, _ = block.power(result.vp_v, result.rload_ohm)
+    return max(amplitude + offset - shift for offset, shift in zip(offsets, shifts))
+
+
+def stacked(rectifier, count):
+    return dataclasses.replace(rectifier, limiter=dataclasses.replace(
+        rectifier.limiter, form="stack", upper=None, lower=None, count=count)).check()
+
+
+def numbers(result):
+    """Every number of an estimate, tuples unpacked."""
+    found = []
+    for field in dataclasses.fields(result):
+        item = getattr(result, field.name)
+        if isinstance(item, float):
+            found.append(item)
+        elif isinstance(item, tuple):
+            found += [volts for _, volts in item]
+    return found
+
+
+def source_figure(rectifier, table, result):
+    return max(result.vout_v, *(volts for _, volts in result.nodes_v))
+
+
+def reverse_figure(rectifier, table, result):
+    return result.most_stressed[1]
+
+
+def vout_figure(rectifier, table, result):
+    return result.vout_v
+
+
+def stack_figure(rectifier, table, result):
+    return result.vout_v / rectifier.limiter.count
+
+
+# The checks at tt, 0 dBm, 10 kOhm: the grid that each reads, the figure it judges, and a stack's count
+CHECKS = {
+    "forward diode voltage": ("forward_volts", forward_figure, 0),
+    "reverse diode voltage": ("reverse_volts", reverse_figure, 0),
+    "diode source level": ("source_volts", source_figure, 0),
+    "limiter drain voltage": ("drain_volts", vout_figure, 0),
+    "limiter stack voltage": ("forward_volts", stack_figure, 2),
+}
+
+# The grid ends a part in 5000 past or short of the figure, and a cut grid moves the estimate
+# by less than a quarter of that
+EDGE = 2e-4
+
+
+@pytest.mark.parametrize("taken", [True, False], ids=["just inside", "just past"])
+@pytest.mark.parametrize("check", CHECKS)
+def test_characterisation_check_at_its_edge(rectifier, table, check, taken):
+    grid, figure_of, count = CHECKS[check]
+    design = stacked(rectifier, count) if count else rectifier
+    reference = estimate(design, table, "tt", 0, 10e3)
+    figure = figure_of(design, table, reference)
+    edge = ending_at(table, grid, figure * (1 + EDGE if taken else 1 - EDGE))
+    print(f"{check}: {figure:.6f} V, {grid} ends at {edge.grids[grid][-1]:.6f} V")
+    if not taken:
+        with pytest.raises(ModelError, match=check):
+            estimate(design, edge, "tt", 0, 10e3)
+        return
+
+    # The forward grid reaches no curve, so its copy changes nothing else
+    result = estimate(design, edge, "tt", 0, 10e3)
+    if grid == "forward_volts":
+        assert result == reference
+    assert numbers(result) == pytest.approx(numbers(reference), rel=EDGE / 4)
+
+
+@pytest.mark.parametrize("taken", [True, False], ids=["just inside", "just past"])
+@pytest.mark.parametrize("end", ["top", "bottom"])
+def test_amplitude_range_at_its_edge(rectifier, table, nominal, monkeypatch, end, taken):
+    # Place the end of the search's range a part in 5000 beyond or short of the amplitude that 0 dBm needs
+    low, high = model.AMPLITUDE_RANGE_V
+    share = 1 + EDGE if taken == (end == "top") else 1 - EDGE
+    bounds = (low, nominal.vp_v * share) if end == "top" else (nominal.vp_v * share, high)
+    monkeypatch.setattr(model, "AMPLITUDE_RANGE_V", bounds)
+    print(f"{nominal.vp_v:.6f} V against {bounds[0]:.6f} to {bounds[1]:.6f} V")
+    if not taken:
+        with pytest.raises(ModelError, match="needs an RFIN amplitude outside"):
+            estimate(rectifier, table, "tt", 0, 10e3)
+        return
+    assert estimate(rectifier, table, "tt", 0, 10e3).vp_v == pytest.approx(nominal.vp_v, rel=1e-6)
+
+
 # Worst corner and most stressed device
 
+def with_figure(result, corner, figure, value):
+    """An estimate at another corner whose figure has a given value."""
+    if figure == "reverse_peak_v":
+        return dataclasses.replace(result, corner=corner, reverse_peak_v=(("D1", value / 2), ("D2", value)))
+    return dataclasses.replace(result, corner=corner, **{figure: value})
+
+
 @pytest.mark.parametrize("figure, low_is_worse", [("vout_v", True), ("pce_pct", True), ("ripple_mv", False),
-                                                  ("vp_v", False)])
+                                                  ("vp_v", False), ("reverse_peak_v", False)])
 @pytest.mark.parametrize("order", ["ss first", "ff first"])
 def test_worst_corner_in_both_orders(nominal, figure, low_is_worse, order):
-    low = dataclasses.replace(nominal, corner="ss", **{figure: 1.0})
-    high = dataclasses.replace(nominal, corner="ff", **{figure: 2.0})
+    low = with_figure(nominal, "ss", figure, 1.0)
+    high = with_figure(nominal, "ff", figure, 2.0)
     estimates = {"ss": low, "ff": high} if order == "ss first" else {"ff": high, "ss": low}
     assert worst(estimates, figure) == (("ss", 1.0) if low_is_worse else ("ff", 2.0))
 
     # Swap the values between the corners
-    estimates = {"ss": dataclasses.replace(low, **{figure: 2.0}), "ff": dataclasses.replace(high, **{figure: 1.0})}
+    estimates = {"ss": with_figure(nominal, "ss", figure, 2.0), "ff": with_figure(nominal, "ff", figure, 1.0)}
+    if order == "ff first":
+        estimates = dict(reversed(estimates.items()))
     assert worst(estimates, figure) == (("ff", 1.0) if low_is_worse else ("ss", 2.0))
 
 
@@ -291,6 +448,14 @@ def test_most_stressed_in_both_orders(nominal, order):
     assert estimates["tt"].most_stressed == ("D3", 1.4)
     assert worst(estimates, "reverse_peak_v") == ("tt", 1.4)
     assert worst({"ss": estimates["ss"]}, "reverse_peak_v") == ("ss", 1.3)
+
+
+@pytest.mark.parametrize("place", range(4))
+def test_most_stressed_at_every_place(nominal, place):
+    peaks = [[f"D{index}", volts] for index, volts in enumerate([1.0, 1.1, 1.2, 1.05], start=1)]
+    peaks[place][1] = 1.5
+    result = dataclasses.replace(nominal, reverse_peak_v=tuple(tuple(peak) for peak in peaks))
+    assert result.most_stressed == (f"D{place + 1}", 1.5)
 
 
 def weaker_d1(table, decades):
@@ -372,6 +537,27 @@ def garble(text, case):
         return text.replace("vth_v = ", 'vth_v = "', 1).replace("\nslope_mv", '"\nslope_mv', 1)
     if case == "other model":
         return text.replace('model = "sg13_lv_nmos"', 'model = "nokit_nmos"', 1)
+    if case == "empty":
+        return ""
+    if case in ("missing grid", "missing curve", "missing number", "missing frequency", "missing temperature"):
+        key = {"missing grid": "source_volts", "missing curve": "leakage_log10_a_per_um",
+               "missing number": "series_ohm_um", "missing frequency": "frequency_hz",
+               "missing temperature": "temperature_c"}[case]
+        return re.sub(rf"^{key} = .*\n", "", text, count=1, flags=re.MULTILINE)
+    if case == "empty grid":
+        return re.sub(r"^drain_volts = .*$", "drain_volts = []", text, count=1, flags=re.MULTILINE)
+    if case == "nan in a curve":
+        return re.sub(r"(leakage_log10_a_per_um = \[)[^,]+,", r"\1nan,", text, count=1)
+    if case == "true for a number":
+        return re.sub(r"^vth_v = .*$", "vth_v = true", text, count=1, flags=re.MULTILINE)
+    if case == "falling grid":
+        return text.replace("reverse_volts = [0.10, 0.25,", "reverse_volts = [0.25, 0.10,", 1)
+    if case == "uneven forward grid":
+        return text.replace("forward_volts = [0.025, 0.050,", "forward_volts = [0.025, 0.051,", 1)
+    if case == "no corners":
+        return text[: text.index("[corner.tt]")]
+    if case == "corner without devices":
+        return text + "\n[corner.extra]\nlibrary = \"mos_tt\"\ntemperature_c = 27\n"
     raise ValueError(case)
 
 
@@ -383,10 +569,25 @@ def garble(text, case):
     ("missing size", "no device at"),
     ("text for a number", "vth_v must be a number"),
     ("other model", "sg13_lv_nmos"),
+    ("empty", "model must be"),
+    ("missing grid", "source_volts must be a list of numbers"),
+    ("missing curve", "leakage_log10_a_per_um must be a list of numbers"),
+    ("missing number", "series_ohm_um must be a number, not None"),
+    ("missing frequency", "frequency_hz must be a number, not None"),
+    ("missing temperature", "temperature_c must be a number, not None"),
+    ("empty grid", "drain_volts must be a list of numbers"),
+    ("nan in a curve", "leakage_log10_a_per_um must be a list of numbers"),
+    ("true for a number", "vth_v must be a number, not True"),
+    ("falling grid", "reverse_volts must rise"),
+    ("uneven forward grid", "evenly spaced"),
+    ("no corners", r"no \[corner\] tables"),
+    ("corner without devices", r"corner extra: no \[\[device\]\] entries"),
 ])
 def test_garbled_table_fails(tmp_path, case, words):
     path = tmp_path / "diode_table.toml"
-    path.write_text(garble(TABLE.read_text(), case))
+    text = garble(TABLE.read_text(), case)
+    assert text != TABLE.read_text(), f"{case} left the table as it was"
+    path.write_text(text)
     with pytest.raises(ModelError, match=words) as caught:
         load_table(path)
     print(f"{case}: {caught.value}")
@@ -396,3 +597,54 @@ def test_garbled_table_fails(tmp_path, case, words):
 def test_parse_matches_load(table):
     again = parse_table(TABLE.read_text(), "again")
     assert again.devices == table.devices
+
+
+# Figures read from the logs
+
+CLEAN_LOG = """s_run 1 vp = 1.01 periods = 159 pabs = 0.001 vout = 1.4 settle = 0.01
+s_search runs = 2 vp = 1.0107 extended = 0
+pce_pct = 17.9
+vout_v = 1.407
+ripple_mv = 9.46
+pabs_uw = 1000.2
+pabs_error_pct = 0.02
+settle_error_pct = 0.001
+d1.vds_peak_v = 1.38
+"""
+
+
+@pytest.mark.parametrize("line, words", [
+    ("pce_pct = 17.9", None),
+    ("", "printed 0 times"),
+    ("pce_pct = 17.9\npce_pct = 18.0", "printed 2 times"),
+    ("pce_pct = nan", "not a number"),
+    ("pce_pct = 1.2.3", "not a number"),
+    ("pce_pct = inf", "not a number"),
+    ("pce_pct = ", "not a number"),
+    ("pce_pct = 1e999", "pce_pct = 1e999"),
+])
+def test_figure_of_a_log(line, words):
+    log = f"s_search runs = 2 vp = 1 extended = 0\n{line}\n"
+    if words is None:
+        assert value(log, "pce_pct") == 17.9
+        return
+    with pytest.raises(AssertionError, match=words):
+        value(log, "pce_pct")
+
+
+@pytest.mark.parametrize("old, new", [
+    (None, None),
+    ("vout_v = 1.407\n", ""),
+    ("d1.vds_peak_v = 1.38\n", "d1.vds_peak_v = 1.38\nd1.vds_peak_v = 1.9\n"),
+    ("ripple_mv = 9.46", "ripple_mv = nan"),
+    ("s_run 1 vp = 1.01 ", "s_run 1 vp = 1.0.1 "),
+    ("s_search runs = 2 vp = 1.0107 ", "s_search runs = 2 vp = 1.01.07 "),
+])
+def test_bench_figures_of_a_log(old, new):
+    if old is None:
+        figures = rect_figures(CLEAN_LOG)
+        assert figures["first_vp_v"] == 1.01 and figures["vp_v"] == 1.0107 and figures["d1_vds_peak_v"] == 1.38
+        return
+    assert CLEAN_LOG.count(old) == 1
+    with pytest.raises(AssertionError):
+        rect_figures(CLEAN_LOG.replace(old, new))

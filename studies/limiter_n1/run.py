@@ -7,15 +7,21 @@ import csv
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from allstagesizer.spice import ERROR_LINE, NgspiceError, run_deck  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 START = ROOT / "benches" / "rect_start.sp"
 RESULTS = HERE / "runs.csv"
 WORK = Path("/tmp/study")
+
+# Command that the runner starts in the run folder, on its numbered copy of rect.sp
+COMMAND = "ngspice -D num_threads=1 -b rect_1.sp"
 
 # Corners as (MOS, CAP, RES, temperature)
 CORNERS = {
@@ -61,20 +67,23 @@ def run_one(step, deck, cell, corner, pin_dbm, rload, rout):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(kit_init, folder / ".spiceinit")
     (folder / "rect.sp").write_text(deck_text(deck, cell, corner, pin_dbm, rload, rout))
-    command = ["taskset", "-c", "4,5", "ngspice", "-b", "rect.sp"]
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True,
-                            check=False)
-    log = result.stdout + result.stderr
-    (folder / "rect.log").write_text(log)
 
-    # Collect the figures
+    # Keep the log of a run that crashed, for a failed row
+    try:
+        log, crashed = run_deck(folder / "rect.sp", kit=True).log, False
+    except NgspiceError as error:
+        log, crashed = error.log, True
+
     row = dict(step=step, cell=cell.stem, corner=corner, pin_dbm=pin_dbm, rload=rload,
-               folder=str(folder), command=" ".join(command),
+               folder=str(folder), command=COMMAND,
                deck=str(deck.relative_to(ROOT)) + ("" if rout == "3k" else f" (rout={rout})"))
+    return judge(row, log, crashed)
+
+
+def judge(row, log, crashed):
+    """The row with the figures of a log and its status."""
+    # Collect the figures
     search = re.search(rf"^s_search runs = {NUMBER} vp = {NUMBER}", log, re.MULTILINE)
     if search:
         row["runs"] = int(float(search.group(1)))
@@ -94,8 +103,7 @@ def run_one(step, deck, cell, corner, pin_dbm, rload, rout):
 
     # Judge the run itself, not the design
     needed = ["runs", "vout_v", "pce_pct", "pabs_error_pct", "settle_error_pct", "d1_vds"]
-    if result.returncode != 0 or re.search(r"^\s*error\b", log, re.MULTILINE | re.IGNORECASE) \
-            or any(row.get(name) is None for name in needed):
+    if crashed or ERROR_LINE.search(log) or any(row.get(name) is None for name in needed):
         row["status"] = "failed"
     elif abs(row["pabs_error_pct"]) > 1:
         row["status"] = "off target"
@@ -127,6 +135,9 @@ def main():
     parser.add_argument("--rout", default="3k",
                         help="Rout estimate behind the run length, 3k in the bench")
     args = parser.parse_args()
+
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("run: PDK_ROOT is not set")
 
     # List the jobs
     jobs = []

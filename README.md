@@ -22,7 +22,7 @@ Run the tests:
 
     make setup test
 
-`make setup` installs the package and its Python dependencies (jinja2, pytest) with pip. `.ci/run` does all of the above from a clean tree, prints the open items of `signoff/pending` and the time of each stage, and fails when sign-off fails.
+`make setup` installs the package and its Python dependencies (jinja2, spicelib, pytest) with pip. `.ci/run` does all of the above from a clean tree, prints the open items of `signoff/pending` and the time of each stage, and fails when sign-off fails.
 
 ## The verdict
 
@@ -57,7 +57,7 @@ One `Rectifier` object, read from the design file, writes every view: the netlis
 | `[limiter.upper]`, `[limiter.lower]` `width_um`, `length_um`, `bends` | um, um, count | The `rppd` divider from VOUT that biases the shunt's gate (node lg). Length is per segment, as the PCell's `l`. Shunt forms only |
 | `[limiter]` `count` | count | Devices in the stack, 1 to 4 (nodes ls1 and up). Stack form only |
 
-The design file is checked before anything is written. A size that is zero or negative, a finger width under 0.3 um or off the 10 nm grid, a length under 0.13 um, a MIM unit above 8 pF, an unknown kit, an unknown key, or a limiter key that belongs to another form is refused with a message that names it, and no file is written.
+The design file is checked before anything is written. Every size must be a finite number at or above the kit's minimum and on its grid. A MOS takes a finger width of 0.3 um or more on the 10 nm grid, a length of 0.13 um or more on the 5 nm grid, and 1 to 100 fingers. A MIM unit takes sides of 1.14 um or more on the 5 nm grid and at most 8 pF, and a capacitor takes 1 to 100 units (a bound of the generator, not of the kit). An rppd takes a width and a segment length of 0.5 um or more on the 5 nm grid, and 0 to 100 bends. The name must be a plain cell name of ASCII letters, digits and `_` that does not begin with a digit. A design file that breaks one of these rules, names an unknown kit or key or a limiter key of another form, is not UTF-8 TOML, or is a folder is refused, and so is a `--cells` or `--benches` place that a file already takes. `allstagesizer build` then prints one line on stderr that names the file and the key, exits with code 2 and writes no file.
 
 Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diode's cathode. Its junction to the p-well then lies across the diode in the diode's own direction, and its junction to the substrate is reversed wherever the cathode lies above VSS. The generator writes that reason into the netlist. signoff cannot judge such a block yet: its LVS refuses the `isolbox`, the kit's KLayout deck leaves its n-well terminal open, and Magic extracts none. The two rows `isolbox:lvs` and `isolbox:pex` of `signoff/pending` hold that open, and the well check above stands in for the ties of each well.
 
@@ -74,6 +74,10 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 | `dN.vsb_peak_v`, `dN.vdb_peak_v`, `dN.vgb_peak_v` | Body-referenced peaks of every MOS, which the lv model card limits to 1.6 V. The specification has no row for them, so signoff judges none |
 
 `benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist.
+
+### Running ngspice
+
+The tests, `benches/refresh_start.py` and `characterisation/characterise.py` run ngspice through one runner, `allstagesizer/spice.py`. It runs each deck in batch mode in a folder of its own, on one thread, with spicelib's `SimRunner`, and it reads the vectors that a deck writes with `write` through spicelib's raw reader. A run that exits with an error, crashes or outlasts the one-hour guard raises an error that names the deck, and a log with an error line fails its check. The runner types out the ngspice command itself. spicelib's command adds `-r`, and with it batch ngspice repeats every dot analysis after the control script to fill the raw file (13.9 s against 8.7 s for one RC transient run both ways).
 
 Commit the design file, the generated netlist, the bench lines, the LEF and the start table together. The start table only sets where the search begins, but a stale one costs extra transients at every corner and sample. GDS, waveforms and extraction output stay in `build/` and are never committed.
 

@@ -8,7 +8,7 @@ No point meets the PCE row and the stress rows together. The form comes close. A
 
 Every run is one `ngspice -b rect.sp` (ngspice-45), started as `taskset -c 4,5 ngspice -b rect.sp` in its own folder under `/tmp/study/` with the kit's `.spiceinit` copied in and `PDK=ihp-sg13g2`. The folder keeps the deck as run (`rect.sp`) and its log (`rect.log`). The deck is `benches/rect.sp` for the committed block and `rect_n1.sp` for the variants. `run.py` swaps the corner libraries, adds `.temp`, points the includes at the cell and at `benches/rect_start.sp`, and sets `pin_dbm` and `rload` at the end of the deck. Corners are those of the specification (tt, ff with bcs passives, ss with wcs passives, hot at 125 C, cold at -40 C).
 
-`rect_n1.sp` and the variant netlists in `cells/` are written by `make_variants.py` from `benches/rect.sp` and `cells/dickson2.spice` as they stood at commit bff4a05. The scripts run only on a checkout of that commit, because the bench has since been split into a shared body and lines generated for each block, and the form studied here is now the generator's `shunt_n1`. In `rect_n1.sp` the shunt's Vds peak is max|V(n1)| and its Vgs peak is max|V(lg)|, and every other figure is the bench's own. It also prints `s_ml1_vgd_peak_v`, the peak |V(lg) - V(n1)|, because n1 swings below VSS and the shunt's drain then acts as its source.
+`rect_n1.sp` and the variant netlists in `cells/` are written by `make_variants.py` from `benches/rect.sp` and `cells/dickson2.spice` as they stood at commit bff4a05. The scripts do not run on a later checkout, because the bench has since been split into a shared body and lines generated for each block, which no longer hold the lines that `make_variants.py` and `run.py` swap, and the form studied here is now the generator's `shunt_n1`. `run.py` does not run at bff4a05 either without changes, because it now starts ngspice through `allstagesizer/spice.py`, which that commit does not hold, and its first swap (`.param cout=5p rout=3k`) is that of the bench before the 12.3 pF output capacitor. In `rect_n1.sp` the shunt's Vds peak is max|V(n1)| and its Vgs peak is max|V(lg)|, and every other figure is the bench's own. It also prints `s_ml1_vgd_peak_v`, the peak |V(lg) - V(n1)|, because n1 swings below VSS and the shunt's drain then acts as its source.
 
 The lower resistor keeps 4 bends and the upper one stays at 50 um with 2 bends. The lower length is set from the effective lengths of the kit's `rppd` subcircuit (bend allowance included), so a ratio of 0.60 gives 44.9 um against the committed 45 um.
 
