@@ -44,6 +44,42 @@ def build(arguments):
         print(f"wrote {path}, a rough start table" if path == start else f"wrote {path}")
 
 
+def point(text):
+    """A run of the bench as corner:pin_dbm:rload."""
+    parts = text.split(":")
+    try:
+        corner, pin_dbm, rload = parts
+        return corner, float(pin_dbm), float(rload)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not corner:pin_dbm:rload") from None
+
+
+def size(arguments):
+    from .model import ModelError, load_table
+    from .sizing import Search, SizerError, load_specification, open_study, run_study, write_best
+
+    try:
+        if arguments.trials < 1:
+            raise SizerError(f"--trials must be 1 or more, not {arguments.trials}")
+        if arguments.workers < 1:
+            raise SizerError(f"--workers must be 1 or more, not {arguments.workers}")
+        base = load(arguments.design)
+        specification = load_specification(arguments.limits or f"signoff/{base.name}.limits.toml")
+        folder = Path(arguments.folder or f"build/size/{base.name}").resolve()
+        storage = arguments.storage or f"sqlite:///{folder / 'study.db'}"
+        search = Search(base, specification, load_table(), folder, arguments.workers, tuple(arguments.points or ()))
+        if arguments.storage is None:
+            folder.mkdir(parents=True, exist_ok=True)
+        study = open_study(arguments.study or base.name, storage, arguments.seed)
+    except (SizerError, ModelError) as error:
+        raise SizeError(str(error)) from None
+
+    folder.mkdir(parents=True, exist_ok=True)
+    run_study(search, study, arguments.trials, arguments.seed)
+    _, found = write_best(search, study, folder)
+    return 0 if found else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="allstagesizer", description="Dickson rectifier sizing and generation")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -53,13 +89,26 @@ def main(argv=None):
     making.add_argument("--benches", default="benches",
                         help="folder that holds a folder of bench lines for each block (default: benches)")
     making.set_defaults(run=build)
+
+    sizing = commands.add_parser("size", help="search the sizes of a design against batch ngspice")
+    sizing.add_argument("design", help="the design to start from, such as designs/dickson2.toml")
+    sizing.add_argument("--trials", type=int, required=True, help="trials that this command runs")
+    sizing.add_argument("--seed", type=int, default=1, help="seed of the sampler (default: 1)")
+    sizing.add_argument("--workers", type=int, default=1, help="bench runs at once, one ngspice thread each")
+    sizing.add_argument("--storage", help="optuna storage URL (default: SQLite in the run folder)")
+    sizing.add_argument("--study", help="study name (default: the design's name)")
+    sizing.add_argument("--folder", help="run folder (default: build/size/NAME)")
+    sizing.add_argument("--limits", help="specification (default: signoff/NAME.limits.toml)")
+    sizing.add_argument("--points", type=point, nargs="+",
+                        help="run only these corner:pin_dbm:rload points, for a quick look; rows at no point "
+                             "are then not judged")
+    sizing.set_defaults(run=size)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except (SizeError, PlaceError) as error:
         print(f"allstagesizer: {error}", file=sys.stderr)
         return 2
     except OSError as error:
         print(f"allstagesizer: cannot write {error.filename}: {error.strerror or error}", file=sys.stderr)
         return 2
-    return 0

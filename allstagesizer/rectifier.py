@@ -204,6 +204,10 @@ class Rectifier:
         path = Path(self.source)
         return f"{path.parent.name}/{path.name}" if path.parent.name else path.name
 
+    def design_text(self, header=()):
+        """The design file of these sizes, which load reads back into an equal Rectifier."""
+        return self._render("design.toml.j2", header=list(header), number=_number)
+
     def schematic_text(self):
         return self._render("rectifier.spice.j2", ports=PORTS, well_reason=WELL_REASON)
 
@@ -267,6 +271,12 @@ class Rectifier:
 
     def start_names(self):
         return ["vp", "vout", *self.inner_nodes]
+
+
+def _number(value):
+    """A size as TOML, with the fewest digits that read back equal."""
+    text = repr(float(value))
+    return text if "e" not in text else f"{value:.6f}".rstrip("0")
 
 
 def _write(path, text):

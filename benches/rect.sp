@@ -11,6 +11,11 @@
 * run left unsettled is extended.
 .param lead_tau=1 window_tau=0.5 window_min=8
 
+* Time points of a transient, at most points_cap a period and 999999 in all. A run of the
+* committed block takes about 180 a period, and one that crawls where the RF model fails
+* stops at the cap instead of running on for hours.
+.param points_cap=2048
+
 * Extension of an unsettled run
 .param settle_limit=0.2 extend_periods=1000
 
@@ -56,6 +61,7 @@ RLOAD vout 0 {rload}
 .csparam lead_tau={lead_tau}
 .csparam window_tau={window_tau}
 .csparam window_min={window_min}
+.csparam points_cap={points_cap}
 .csparam settle_limit={settle_limit}
 .csparam extend_periods={extend_periods}
 .csparam settle_floor={settle_floor}
@@ -97,6 +103,10 @@ if (gain_start < 0.5) | (gain_start > 4)
 end
 if (cout <= 0) | (rout <= 0) | (lead_tau <= 0) | (window_tau <= 0) | (window_min < 1)
   echo Error: the run length settings must be positive
+  let bad = 1
+end
+if points_cap < 256
+  echo Error: points_cap must be at least 256 points a period which is twice the count of the largest step
   let bad = 1
 end
 if (settle_limit <= 0) | (extend_periods < 0)
@@ -183,8 +193,20 @@ while searching = 1
   end
   alterparam run_periods = $&periods
   reset
+  let s_cap = periods*points_cap
+  if s_cap > 999999
+    let s_cap = 999999
+  end
+  delete all
+  stop after $&s_cap
   run
   set run_plot = $curplot
+
+  * Stop at a transient that the point cap cut short
+  if time[length(time) - 1] < (periods - 0.5)/f_rf
+    echo Error: the transient stopped short of its $&periods periods at the cap of $&s_cap time points
+    quit
+  end
 
   * Integrate over the three windows under scratch names
   let s_last = length(time) - 1

@@ -936,6 +936,7 @@ GAIN_WORDS = "gain_start must lie between 0.5 and 4"
 LENGTH_WORDS = "the run length settings must be positive"
 EXTEND_WORDS = "settle_limit must be above 0 and extend_periods at least 0"
 SETTLE_WORDS = "the settling estimate needs"
+POINTS_WORDS = "points_cap must be at least 256"
 
 # Each guard's setting just past its limit, at it or just inside a strict one, and the words of its error.
 # Counts of runs and periods step by one. The settle_noise cases sit on the settle_floor of RUN_LENGTH.
@@ -967,6 +968,7 @@ GUARD_EDGES = {
     "settle_noise": ({"settle_noise": "0.99e-6"}, {"settle_noise": "1e-6"}, SETTLE_WORDS),
     "settle_vmin": ({"settle_vmin": 0}, {"settle_vmin": "1e-12"}, SETTLE_WORDS),
     "settle_stuck": ({"settle_stuck": 0.99}, {"settle_stuck": 1}, SETTLE_WORDS),
+    "points_cap": ({"points_cap": 255}, {"points_cap": 256}, POINTS_WORDS),
 }
 
 
@@ -1249,3 +1251,20 @@ def test_dropped_initial_condition_fails(tmp_path):
     print(f"bare source: {run.errors[:1]}")
     assert any("needed element" in line for line in run.errors)
     assert ERROR_LINE.search(run.log)
+
+
+# Cap on the time points of a transient
+
+@pytest.mark.parametrize("points_cap, cut", [(256, True), (2048, False)])
+def test_transient_stops_at_the_point_cap(tmp_path, points_cap, cut):
+    # About 290 points a period: the largest step and the breakpoints of a 100 GHz pulse
+    start = start_table(tmp_path / "start.sp", vp=1.0)
+    deck = deck_text(tmp_path, CASES / "rect_fine_steps.spice", start,
+                     {**RUN_LENGTH, "runs_max": 1, "points_cap": points_cap})
+    run = failed_run(tmp_path, deck) if cut else ngspice(tmp_path, deck)
+    print(f"cap {points_cap}: errors {run.errors[:1]}")
+    if cut:
+        assert any("stopped short" in line for line in run.errors)
+        assert not run.lines
+    else:
+        taken(run)

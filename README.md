@@ -38,6 +38,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `signoff run signoff/dickson2.toml` | the sign-off report in `build/signoff/dickson2/` |
 | `signoff sim signoff/dickson2.toml rect --schematic --corner tt` | the bench on the schematic, while you design |
 | `python3 -m allstagesizer.rules.wells designs/dickson2.toml build/gds/dickson2.gds` | one line for each diode in an isolated p-well, naming the nets of its n-well tie, its p-taps and the substrate; it fails when one is not on the diode's cathode, anode or VSS |
+| `python3 -m allstagesizer size designs/dickson2.toml --trials 100 --seed 1 --workers 8` | an optuna study of the sizes against batch ngspice in `build/size/dickson2/`, and the best feasible sizes in `build/size/dickson2/dickson2.toml` (doc/sizer.md) |
 | `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each condition, from runs at tt |
 
 One `Rectifier` object, read from the design file, writes every view: the netlist, the bench lines and, through the KLayout run of `make gds`, the layout and the LEF. CI builds them all from the design files and fails when one differs from its committed copy.
@@ -88,5 +89,6 @@ Commit the design file, the generated netlist, the bench lines, the LEF and the 
 | `doc/hand_calculation.md` | The first sizes of `dickson2` and the figures behind them |
 | `doc/budget.md` | Measured run times of the bench and of sign-off |
 | `doc/model.md` | The analytic model, the diode characterisation that it reads and its agreement with ngspice |
+| `doc/sizer.md` | How you run the search on one machine or several, its space and constraints, and how you read its result |
 | `doc/design_review.rst` | The findings of both design reviews, each with its fix and the test or run that covers it |
 | `studies/limiter_n1/results.md` | Schematic study of a limiter at n1 in place of VOUT |

@@ -42,5 +42,6 @@ Every MOS now runs with `rfmode=1`, which makes each extracted transient about f
 | `.ci/run` on a clean clone, empty HOME, 2 cores (`taskset -c 0,1`), lead of one time constant, before KLU and the scaled start | 2100 s | 1506 s, with the build of one fault broken (see below) | 3606 s, and 3743 s for the whole of `.ci/run` |
 | `signoff run signoff/dickson2.toml -j 7`, with KLU and the scaled start | 466 s | 1087 s | 25 min 54 s, 83 min of processor time |
 | `.ci/run` on a clean clone of commit 32ac81a, empty HOME, 2 cores (`taskset -c 0,1`), with KLU and the scaled start | 1379 s | 1066 s | 2446 s, and 2595 s for the whole of `.ci/run` |
+| `.ci/run` on a clean clone of commit 8d446b9 (one ngspice runner, tests at every limit edge), empty HOME, 2 cores (`taskset -c 0,1`) | 1260 s | 1090 s | 2350 s, and 2575 s for the whole of `.ci/run`, 217 s of it tests |
 
 The first of these was over the 60 minutes of `.ci/run`. The third took 43 min 15 s in all (5 s to install, 4 s to build, 140 s of tests and 40 min 46 s of sign-off), within the 60 minutes of `.ci/run` but still over the 30 minutes that the plan gives the sign-off of `dickson2`. In it the build of the fault `d4_gate_on_source_lvs` failed, because the kit's PCell library writes and deletes a module of a fixed name in the temporary folder when KLayout loads it, and two builds at once broke each other. Every KLayout build now runs with a temporary folder of its own. The D4 PCE fault costs the most, 10 transients at every corner, because its output decays from the pre-charge and never settles.
