@@ -202,9 +202,13 @@ while searching = 1
   run
   set run_plot = $curplot
 
-  * Stop at a transient that the point cap cut short
+  * Stop at a transient that the point cap or an abort cut short
   if time[length(time) - 1] < (periods - 0.5)/f_rf
-    echo Error: the transient stopped short of its $&periods periods at the cap of $&s_cap time points
+    if length(time) >= s_cap
+      echo Error: the transient stopped at the cap of $&s_cap time points short of its $&periods periods
+    else
+      echo Error: the transient aborted short of its $&periods periods
+    end
     quit
   end
 

@@ -1194,6 +1194,19 @@ def test_d1_peak_against_its_cathode(kit_runs, name):
         assert run.peak("vgs_peak_v", "ml1") == pytest.approx(gate_drain, rel=1e-4)
 
 
+def test_isolated_wells_run_through_the_bench(tmp_path):
+    # dickson2 with D2 to D4 in isolated p-wells at tt, 0 dBm, 10 kOhm on the kit's models
+    rectifier = variant(bodies=["VSS", "anode", "anode", "anode"])
+    cell = rectifier.write_schematic(tmp_path / "dickson2.spice")
+    start = tmp_path / "start.sp"
+    start.write_text(start_text(rectifier.start_names(), rectifier.start_rows(), ["Rough start."]))
+    run = failed_run(tmp_path, deck_text(tmp_path, cell, start, {"pin_dbm": 0, "rload": "10e3"},
+                                         rectifier=rectifier, kit=True))
+    print(f"isolated D2 to D4: errors {run.errors[:2]}")
+    assert not run.errors
+    assert abs(run.figure("pabs_error_pct")) <= 1
+
+
 # Time steps under the kit's RF model
 
 STEPS = "{1/(4096*f_rf)} {run_periods/f_rf} 0 {1/(128*f_rf)}"
@@ -1264,7 +1277,7 @@ def test_transient_stops_at_the_point_cap(tmp_path, points_cap, cut):
     run = failed_run(tmp_path, deck) if cut else ngspice(tmp_path, deck)
     print(f"cap {points_cap}: errors {run.errors[:1]}")
     if cut:
-        assert any("stopped short" in line for line in run.errors)
+        assert any("stopped at the cap of" in line for line in run.errors)
         assert not run.lines
     else:
         taken(run)

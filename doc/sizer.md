@@ -78,3 +78,18 @@ The written sizes are judged at the binding corners on the schematic only. Run t
 You can read the whole study with optuna, for example:
 
     python3 -c "import optuna; s = optuna.load_study(study_name='dickson2', storage='sqlite:///build/size/dickson2/study.db'); print(s.trials_dataframe())"
+
+## A first study
+
+The first study of `dickson2` ran `python3 -m allstagesizer size designs/dickson2.toml --trials 12 --seed 1 --workers 6` at commit 7e52692, on 6 cores beside a CI run. Its 12 trials took 86 minutes. Four completed and eight failed, every failed one with a diode in an isolated p-well, and none met every row. The trials that completed:
+
+| Trial | Form, bodies | Worst PCE | Rows missed (worst value) | Time |
+|---|---|---|---|---|
+| 0, the committed sizes | `shunt_vout`, all on VSS | 17.56 % (ff) | `vds_peak` 2.067 V, `vgs_peak` 1.872 V (ss, +3 dBm, 100 kOhm) | 57 s |
+| 5 | `shunt_n1`, all on VSS | 33.86 % (ss) | `vds_peak` and `vgs_peak` 3.218 V, `on_target_low_power` 5.5 %, `settled_low_power` 8.4 % | 63 s |
+| 7 | `shunt_vout`, all on VSS | 34.06 % (ss) | `vds_peak` 6.484 V, `vgs_peak` 6.383 V, `area` 47142 um2, three bench-validity rows | 91 s |
+| 11 | `stack`, all on VSS | 2.00 % (ff) | `pce`, `vout_low_power` 0.367 V, `area` 43725 um2 | 89 s |
+
+No trial met every row, so the command wrote the least violating trial, trial 0, to `dickson2.infeasible.toml` and ended with exit code 1. The committed sizes miss only the two stress rows at the schematic, as they do after extraction. The two random candidates that reach 34 % PCE do so with a weak limiter, and their stress at +3 dBm is two to four times the 1.5 V limit. The stretch row of 30 % and the bounds of a clamp (about 27 % with bulk diodes, 36 % with isolated wells) are therefore not yet met by any candidate that also holds the stress rows.
+
+Every trial with a diode in an isolated p-well failed. Some of their transients abort after a few thousand time points and others crawl until the point cap, on the schematic with the kit's `isolbox` model, and the committed sizes with D2 to D4 isolated abort the same way at tt (`miss:isolated_bench` in `signoff/pending`). Two such trials held the study for 37 and 25 minutes before their last runs reached the cap. Until the isolated wells simulate, the search can only find sizes with every body on VSS. The bench of this study printed one message for both endings. It now says whether a transient aborted or stopped at the cap, which changes no figure.
