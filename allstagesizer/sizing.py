@@ -11,7 +11,7 @@ from pathlib import Path
 from . import model
 from .devices import MIM_AREA_F_PER_UM2, MIM_LARGEST_F, MIM_PERIMETER_F_PER_UM, MimCapacitor, Mosfet, \
     RppdResistor, SizeError
-from .rectifier import FORMS, Limiter
+from .rectifier import FORMS, Limiter, from_table
 from .spice import NgspiceError, run_decks, with_params
 from .starts import start_text
 
@@ -283,11 +283,9 @@ def corner_body(corner, text):
 def start_table(rectifier, table):
     """The model's start where it covers the block, else the generator's rough one."""
     try:
-        rows = model.start_values(rectifier, table, "tt")
-        return model.start_text(rectifier, rows, "tt"), "the model at tt"
+        return model.start_text(rectifier, model.start_values(rectifier, table, "tt"), "tt")
     except model.ModelError as error:
-        rows = rectifier.start_rows()
-        return start_text(rectifier.start_names(), rows, [f"Rough start: {error}"]), f"a rough start ({error})"
+        return start_text(rectifier.start_names(), rectifier.start_rows(), [f"Rough start: {error}"])
 
 
 def bench_figures(log, deck, devices):
@@ -345,9 +343,8 @@ def run_points(rectifier, folder, specification, points, table, workers):
     """Run the candidate's bench at each point, workers at a time, and return {point: figures}."""
     folder.mkdir(parents=True, exist_ok=True)
     cell = rectifier.write_schematic(folder / f"{rectifier.name}.spice")
-    text, _ = start_table(rectifier, table)
     start = folder / "start.sp"
-    start.write_text(text)
+    start.write_text(start_table(rectifier, table))
     body = BODY.read_text()
     decks = []
     for corner, pin_dbm, rload in points:
@@ -535,9 +532,7 @@ def write_best(search, study, folder):
     header += [f"Not judged by the search: {name_} ({why})" for name_, why in search.specification.left_out]
     if best.user_attrs.get("unjudged"):
         header.append(f"Not run at the points of this study: {', '.join(best.user_attrs['unjudged'])}")
-    text = best.user_attrs["design"].split("\n")
-    text = text[:1] + [f"# {line}" for line in header] + text[1:]
-    path.write_text("\n".join(text))
+    path.write_text(from_table(tomllib.loads(best.user_attrs["design"])).design_text(header))
     print(f"wrote {path}", flush=True)
     for line in result_lines(search, best):
         print(f"  {line}", flush=True)
