@@ -54,9 +54,17 @@ def point(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not corner:pin_dbm:rload") from None
 
 
+def fixed(text):
+    """A parameter of the search held at one value, as NAME=VALUE."""
+    name, mark, value = text.partition("=")
+    if not mark or not name or not value:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
+    return name, value
+
+
 def size(arguments):
     from .model import ModelError, load_table
-    from .sizing import Search, SizerError, load_specification, open_study, run_study, write_best
+    from .sizing import Search, SizerError, load_specification, open_study, run_study, write_best, write_trials
 
     try:
         if arguments.trials < 1:
@@ -67,7 +75,11 @@ def size(arguments):
         specification = load_specification(arguments.limits or f"signoff/{base.name}.limits.toml")
         folder = Path(arguments.folder or f"build/size/{base.name}").resolve()
         storage = arguments.storage or f"sqlite:///{folder / 'study.db'}"
-        search = Search(base, specification, load_table(), folder, arguments.workers, tuple(arguments.points or ()))
+        fixes = dict(arguments.fix or ())
+        if len(fixes) != len(arguments.fix or ()):
+            raise SizerError("--fix names a parameter twice")
+        search = Search(base, specification, load_table(), folder, arguments.workers, tuple(arguments.points or ()),
+                        fixes)
         if arguments.storage is None:
             folder.mkdir(parents=True, exist_ok=True)
         study = open_study(arguments.study or base.name, storage, arguments.seed)
@@ -76,6 +88,7 @@ def size(arguments):
 
     folder.mkdir(parents=True, exist_ok=True)
     run_study(search, study, arguments.trials, arguments.seed)
+    write_trials(search, study, folder / "trials.csv")
     _, found = write_best(search, study, folder)
     return 0 if found else 1
 
@@ -102,6 +115,8 @@ def main(argv=None):
     sizing.add_argument("--points", type=point, nargs="+",
                         help="run only these corner:pin_dbm:rload points, for a quick look; rows at no point "
                              "are then not judged")
+    sizing.add_argument("--fix", type=fixed, nargs="+", metavar="NAME=VALUE",
+                        help="hold parameters of the space at one value, such as limiter_form=shunt_n1")
     sizing.set_defaults(run=size)
     arguments = parser.parse_args(argv)
     try:

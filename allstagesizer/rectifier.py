@@ -255,10 +255,12 @@ class Rectifier:
         """
         from .starts import CONDITIONS
 
+        # Err low, because the output charges through the chain in tens of periods but
+        # discharges only through the load, which takes thousands at 100 kOhm
         rows, count = [], 2 * self.stages
         for pin_dbm, rload in CONDITIONS:
             power = 1e-3 * 10 ** (pin_dbm / 10)
-            vout = min(math.sqrt(0.2 * power * rload), 0.8 * count)
+            vout = min(math.sqrt(0.1 * power * rload), 0.5 * count)
             vp = vout / count + 0.5
             nodes = [vout * index / count for index in range(1, count)]
             if self.limiter.shunt:

@@ -1,5 +1,6 @@
 # Stress-aware search against batch ngspice
 
+import csv
 import math
 import os
 import re
@@ -11,7 +12,7 @@ from pathlib import Path
 from . import model
 from .devices import MIM_AREA_F_PER_UM2, MIM_LARGEST_F, MIM_PERIMETER_F_PER_UM, MimCapacitor, Mosfet, \
     RppdResistor, SizeError
-from .rectifier import FORMS, Limiter, from_table
+from .rectifier import BODIES, FORMS, Limiter, from_table
 from .spice import NgspiceError, run_decks, with_params
 from .starts import start_text
 
@@ -42,6 +43,7 @@ STAGE_BOUND = "stage_capacitor_bound"
 FIGURES = ("pce_pct", "vout_v", "ripple_mv", "pabs_uw", "pabs_error_pct", "pabs_ratio", "settle_error_pct")
 PEAKS = ("vds_peak_v", "vgs_peak_v", "vsb_peak_v", "vdb_peak_v", "vgb_peak_v")
 FIGURE_LINE = re.compile(r"^(?:([a-z]+[0-9]+)\.)?([a-z_]+) = (\S+)\s*$", re.MULTILINE)
+SEARCH_LINE = re.compile(r"^s_search runs = \S+ vp = (\S+) extended = \S+\s*$", re.MULTILINE)
 AREA_LINE = re.compile(r"^\w+: \S+ um by \S+ um, (\S+) um2$", re.MULTILINE)
 
 # Kit library sections of each corner setting
@@ -180,36 +182,70 @@ def _square_side(capacitor):
 class Space:
     """The sizes that the search chooses, drawn on top of a base design."""
 
-    def __init__(self, base, table):
+    def __init__(self, base, table, fixed=None):
         self.base, self.table = base, table
+        self.fixed = dict(fixed or {})
+        self.named = set()
+
+    def _pick(self, trial, name, low=None, high=None, step=None, choices=None):
+        """The trial's value of a parameter, or its fixed value once checked against the same range."""
+        self.named.add(name)
+        if name not in self.fixed:
+            if choices is not None:
+                return trial.suggest_categorical(name, choices)
+            if isinstance(low, int) and isinstance(high, int) and step is None:
+                return trial.suggest_int(name, low, high)
+            return trial.suggest_float(name, low, high, step=step)
+        text = self.fixed[name]
+        if choices is not None:
+            if text not in choices:
+                raise SizerError(f"--fix {name}={text}: must be one of {', '.join(choices)}")
+            return text
+        try:
+            value = int(text) if isinstance(low, int) and step is None else float(text)
+        except ValueError:
+            raise SizerError(f"--fix {name}={text}: not a number") from None
+        if not low <= value <= high or (step and abs((value - low) / step - round((value - low) / step)) > 1e-6):
+            grid = f" in steps of {step:g}" if step else ""
+            raise SizerError(f"--fix {name}={text}: outside {low:g} to {high:g}{grid}")
+        return value
 
     def suggest(self, trial):
-        base = self.base
+        base, pick = self.base, lambda *args, **keys: self._pick(trial, *args, **keys)
         count = 2 * base.stages
-        diode = Mosfet(trial.suggest_float("diode_finger_width_um", 2.0, 50.0, step=0.5),
-                       trial.suggest_float("diode_length_um", 0.13, 0.30, step=0.005),
-                       trial.suggest_int("diode_fingers", 1, 8))
-        bodies = ("VSS",) + tuple(trial.suggest_categorical(f"d{index}_body", ("VSS", "anode"))
-                                  for index in range(2, count + 1))
-        stage = square_capacitor(trial.suggest_float("stage_ratio", STAGE_RATIO, 4 * STAGE_RATIO)
+        diode = Mosfet(pick("diode_finger_width_um", 2.0, 50.0, 0.5), pick("diode_length_um", 0.13, 0.30, 0.005),
+                       pick("diode_fingers", 1, 8))
+        bodies = ("VSS",) + tuple(pick(f"d{index}_body", choices=BODIES) for index in range(2, count + 1))
+        stage = square_capacitor(pick("stage_ratio", float(STAGE_RATIO), 4.0 * STAGE_RATIO)
                                  * node_farad(diode, self.table))
-        storage = trial.suggest_float("storage_side_um", 10.0, 72.5, step=0.5)
-        output = trial.suggest_float("output_side_um", 30.0, 72.5, step=0.5)
-        form = trial.suggest_categorical("limiter_form", FORMS)
-        device = Mosfet(trial.suggest_float("limiter_finger_width_um", 0.5, 20.0, step=0.1),
-                        trial.suggest_float("limiter_length_um", 0.13, 0.5, step=0.005),
-                        trial.suggest_int("limiter_fingers", 1, 4))
+        storage = pick("storage_side_um", 10.0, 72.5, 0.5)
+        output = pick("output_side_um", 30.0, 72.5, 0.5)
+        form = pick("limiter_form", choices=FORMS)
+        device = Mosfet(pick("limiter_finger_width_um", 0.5, 20.0, 0.1), pick("limiter_length_um", 0.13, 0.5, 0.005),
+                        pick("limiter_fingers", 1, 4))
         if form == "stack":
-            limiter = Limiter(form, device, count=trial.suggest_int("stack_count", 1, 4))
+            limiter = Limiter(form, device, count=pick("stack_count", 1, 4))
         else:
-            resistors = [RppdResistor(0.5, trial.suggest_float(f"{key}_length_um", 2.0, 60.0, step=0.5),
-                                      trial.suggest_int(f"{key}_bends", 0, 6)) for key in ("upper", "lower")]
+            resistors = [RppdResistor(0.5, pick(f"{key}_length_um", 2.0, 60.0, 0.5), pick(f"{key}_bends", 0, 6))
+                         for key in ("upper", "lower")]
             limiter = Limiter(form, device, *resistors)
         candidate = replace(base, diode=diode, bodies=bodies, stage_capacitor=stage,
                             storage_capacitor=MimCapacitor(storage, storage),
-                            output_capacitor=MimCapacitor(output, output, trial.suggest_int("output_units", 1, 4)),
+                            output_capacitor=MimCapacitor(output, output, pick("output_units", 1, 4)),
                             limiter=limiter, source="")
         return _rounded(candidate).check()
+
+    def check_fixed(self):
+        """Refuse a fixed value outside its range or of no parameter of the base design's sizes."""
+        import optuna
+
+        self.named.clear()
+        try:
+            self.suggest(optuna.trial.FixedTrial(self.params(self.base)))
+        except ValueError as error:
+            raise SizerError(f"--fix: the design to start from has no value for {error}") from None
+        if unknown := sorted(set(self.fixed) - self.named):
+            raise SizerError(f"--fix {unknown[0]}: not a parameter of the sizes of {self.base.name}")
 
     def params(self, rectifier):
         """The parameters that give a design, for enqueueing it as a trial."""
@@ -307,6 +343,17 @@ def bench_figures(log, deck, devices):
         place[key] = value
     if missing := [name for name in FIGURES if name not in figures]:
         raise SizerError(f"{deck}: no {', '.join(missing)}")
+
+    # Source amplitude, which is the RFIN amplitude because the bench's source has no resistance
+    amplitudes = SEARCH_LINE.findall(log)
+    if len(amplitudes) != 1:
+        raise SizerError(f"{deck}: {len(amplitudes)} search lines with the source amplitude, not one")
+    try:
+        figures["vp_v"] = float(amplitudes[0])
+    except ValueError:
+        raise SizerError(f"{deck}: vp = {amplitudes[0]!r} is not a number") from None
+    if not math.isfinite(figures["vp_v"]):
+        raise SizerError(f"{deck}: vp = {amplitudes[0]}")
     for name, values in peaks.items():
         if sorted(values) != sorted(devices):
             raise SizerError(f"{deck}: {name} printed for {', '.join(sorted(values)) or 'no device'}, "
@@ -339,12 +386,14 @@ def layout_area(rectifier, folder):
     return float(found[0])
 
 
-def run_points(rectifier, folder, specification, points, table, workers):
-    """Run the candidate's bench at each point, workers at a time, and return {point: figures}."""
+def run_points(rectifier, folder, specification, points, table, workers, cell=None, start=None):
+    """Run the candidate's bench at each point, workers at a time, and return {point: figures}.
+    The netlist is the schematic and the start table the model's unless cell or start name others."""
     folder.mkdir(parents=True, exist_ok=True)
-    cell = rectifier.write_schematic(folder / f"{rectifier.name}.spice")
-    start = folder / "start.sp"
-    start.write_text(start_table(rectifier, table))
+    cell = cell or rectifier.write_schematic(folder / f"{rectifier.name}.spice")
+    if start is None:
+        start = folder / "start.sp"
+        start.write_text(start_table(rectifier, table))
     body = BODY.read_text()
     decks = []
     for corner, pin_dbm, rload in points:
@@ -397,9 +446,11 @@ class Search:
     folder: Path
     workers: int = 1
     points: tuple = ()
+    fixed: dict = None
 
     def __post_init__(self):
-        self.space = Space(self.base, self.table)
+        self.space = Space(self.base, self.table, self.fixed)
+        self.space.check_fixed()
         self.points = tuple(self.specification.points(self.points or None))
 
     def evaluate(self, rectifier, folder):
@@ -486,8 +537,10 @@ def run_study(search, study, trials, seed):
     """Enqueue the base design once, then run a count of trials."""
     study.enqueue_trial(search.space.params(search.base), skip_if_exists=True)
     study.set_user_attr("seed", seed)
+    fixed = ", ".join(f"{name}={value}" for name, value in search.space.fixed.items())
     print(f"study {study.study_name}: {trials} trials of {search.base.name} at "
-          f"{len(search.points)} points, {search.workers} runs at a time", flush=True)
+          f"{len(search.points)} points, {search.workers} runs at a time"
+          f"{', fixed ' + fixed if fixed else ''}", flush=True)
     study.optimize(search.objective, n_trials=trials, catch=(TrialFailed,), callbacks=[progress])
     return study
 
@@ -511,6 +564,26 @@ def result_lines(search, trial):
     return lines
 
 
+def write_trials(search, study, path):
+    """One row per trial: its state, its parameters and the worst value and point of every row."""
+    trials = study.get_trials(deepcopy=False)
+    params = sorted({name for trial in trials for name in trial.params})
+    rows = [row.name for row in search.specification.rows]
+    columns = ["trial", "state", "feasible", *params] + [f"{name}{part}" for name in rows
+                                                         for part in ("", "_at")] + ["failure"]
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(columns)
+        for trial in trials:
+            worst = trial.user_attrs.get("worst", {})
+            line = [trial.number, trial.state.name, feasible(trial)] + [trial.params.get(name, "") for name in params]
+            for name in rows:
+                value, point, _ = worst.get(name, (None, None, None))
+                line += ["" if value is None else f"{value:.6g}", point or ""]
+            writer.writerow(line + [trial.user_attrs.get("failure") or trial.user_attrs.get("screened", "")])
+    print(f"wrote {path}", flush=True)
+
+
 def write_best(search, study, folder):
     """Write the best feasible trial's sizes, or the least violating trial's, and say which."""
     done = [trial for trial in study.get_trials(deepcopy=False) if trial.state.name == "COMPLETE"]
@@ -529,6 +602,8 @@ def write_best(search, study, folder):
     header = [f"Written by allstagesizer size: study {study.study_name}, trial {best.number}, seed {seed}, "
               f"{len(done)} completed trials, {len(good)} feasible."]
     header += ["Every judged row is met." if feasible_found else "No trial met every row; these sizes miss least."]
+    if search.space.fixed:
+        header.append("Fixed by the search: " + ", ".join(f"{key}={value}" for key, value in search.space.fixed.items()))
     header += [f"Not judged by the search: {name_} ({why})" for name_, why in search.specification.left_out]
     if best.user_attrs.get("unjudged"):
         header.append(f"Not run at the points of this study: {', '.join(best.user_attrs['unjudged'])}")

@@ -169,6 +169,45 @@ def test_random_candidates_are_legal_and_read_back():
         study.tell(trial, 0.0)
 
 
+
+def test_fixed_parameters_hold_in_every_trial():
+    fixed = {"limiter_form": "shunt_n1", "d3_body": "VSS", "diode_fingers": "3"}
+    space = Space(DICKSON2, TABLE, fixed)
+    space.check_fixed()
+    study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=4))
+    for _ in range(20):
+        trial = study.ask()
+        candidate = space.suggest(trial)
+        assert candidate.limiter.form == "shunt_n1" and candidate.bodies[2] == "VSS"
+        assert candidate.diode.fingers == 3
+        assert not set(fixed) & set(trial.params)
+        study.tell(trial, 0.0)
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("diode_fingers", "8", None),
+    ("diode_fingers", "9", "outside 1 to 8"),
+    ("diode_finger_width_um", "50", None),
+    ("diode_finger_width_um", "50.5", "outside 2 to 50"),
+    ("diode_finger_width_um", "2.25", "in steps of 0.5"),
+    ("diode_length_um", "0.13", None),
+    ("diode_length_um", "0.125", "outside 0.13 to 0.3"),
+    ("limiter_form", "stack", "no value for"),
+    ("limiter_form", "shunt", "must be one of"),
+    ("output_units", "two", "not a number"),
+    ("d9_body", "VSS", "not a parameter"),
+])
+def test_fixed_value_at_its_edges(name, value, words):
+    space = Space(DICKSON2, TABLE, {name: value})
+    if words is None:
+        space.check_fixed()
+        return
+    with pytest.raises(SizerError) as error:
+        space.check_fixed()
+    print(error.value)
+    assert words in str(error.value)
+
+
 # Corners and figures of one run
 
 @pytest.mark.parametrize("corner, lines", [
@@ -191,14 +230,15 @@ def test_corner_of_a_changed_body_fails():
 
 LOG = "\n".join([f"{name} = 1.5" for name in sizing.FIGURES]
                 + [f"{device}.{name} = {value}" for name in sizing.PEAKS
-                   for device, value in (("d1", 1.2), ("d2", 1.4), ("ml1", 0.9))]) + "\n"
+                   for device, value in (("d1", 1.2), ("d2", 1.4), ("ml1", 0.9))]
+                + ["s_search runs = 2 vp = 1.0523 extended = 0"]) + "\n"
 
 
 @pytest.mark.parametrize("devices", [["d1", "d2", "ml1"], ["ml1", "d2", "d1"]])
 def test_bench_figures_take_the_greatest_peak(devices):
     figures = bench_figures(LOG, "deck", devices)
     assert figures["vds_peak_v"] == 1.4 and figures["vds_peak_v_device"] == "d2"
-    assert figures["pce_pct"] == 1.5
+    assert figures["pce_pct"] == 1.5 and figures["vp_v"] == 1.0523
 
 
 @pytest.mark.parametrize("log, words", [
@@ -207,6 +247,10 @@ def test_bench_figures_take_the_greatest_peak(devices):
     (LOG.replace("pce_pct = 1.5", "pce_pct = nan"), "pce_pct = nan"),
     (LOG.replace("pce_pct = 1.5", "pce_pct = 1.2.3"), "not a number"),
     (LOG.replace("d2.vgs_peak_v = 1.4\n", ""), "vgs_peak_v printed for d1, ml1"),
+    (LOG.replace("s_search runs", "s_searched runs"), "0 search lines"),
+    (LOG + "s_search runs = 3 vp = 1.06 extended = 1\n", "2 search lines"),
+    (LOG.replace("vp = 1.0523", "vp = 1.05.2"), "not a number"),
+    (LOG.replace("vp = 1.0523", "vp = inf"), "vp = inf"),
 ])
 def test_bench_figures_of_a_garbled_log_fail(log, words):
     with pytest.raises(SizerError, match=words):
@@ -283,9 +327,34 @@ def test_same_seed_gives_the_same_trials(tmp_path):
     assert first == second
 
 
+
+def test_trials_table(tmp_path):
+    import csv
+
+    search = Search(DICKSON2, SPECIFICATION, TABLE, tmp_path, 1, (TT,))
+    study = optuna.create_study(direction="maximize")
+    worst = {row.name: [None, None, 0.0] for row in SPECIFICATION.rows}
+    worst["pce"] = [17.5, "tt/0/10000.0", -0.1]
+    distribution = optuna.distributions.IntDistribution(1, 8)
+    study.add_trial(optuna.trial.create_trial(params={"diode_fingers": 4}, distributions={"diode_fingers": distribution},
+                                              value=17.5, user_attrs={"worst": worst},
+                                              system_attrs={"constraints": [0.0]}))
+    study.add_trial(optuna.trial.create_trial(state=optuna.trial.TrialState.FAIL, user_attrs={"failure": "crashed"}))
+    path = tmp_path / "trials.csv"
+    sizing.write_trials(search, study, path)
+    with path.open() as stream:
+        rows = list(csv.DictReader(stream))
+    print(rows)
+    assert [row["state"] for row in rows] == ["COMPLETE", "FAIL"]
+    assert rows[0]["pce"] == "17.5" and rows[0]["pce_at"] == "tt/0/10000.0" and rows[0]["diode_fingers"] == "4"
+    assert rows[0]["feasible"] == "True" and rows[1]["feasible"] == "False"
+    assert rows[1]["failure"] == "crashed" and rows[1]["pce"] == ""
+
+
 # Command line
 
-@pytest.mark.parametrize("case", ["bad storage", "missing design", "zero trials", "no workers", "bad point"])
+@pytest.mark.parametrize("case", ["bad storage", "missing design", "zero trials", "no workers", "bad point",
+                                  "bad fix", "fix twice", "fix out of range"])
 def test_bad_command_exits_2(tmp_path, capsys, case):
     arguments = [str(DESIGN), "--trials", "1", "--folder", str(tmp_path / "run")]
     if case == "bad storage":
@@ -296,8 +365,14 @@ def test_bad_command_exits_2(tmp_path, capsys, case):
         arguments[2] = "0"
     elif case == "no workers":
         arguments += ["--workers", "0"]
-    else:
+    elif case == "bad point":
         arguments += ["--points", "tt:0"]
+    elif case == "bad fix":
+        arguments += ["--fix", "limiter_form"]
+    elif case == "fix twice":
+        arguments += ["--fix", "d2_body=VSS", "d2_body=anode"]
+    else:
+        arguments += ["--fix", "diode_fingers=0"]
     try:
         code = main(["size", *arguments])
     except SystemExit as error:
@@ -306,7 +381,7 @@ def test_bad_command_exits_2(tmp_path, capsys, case):
     print(f"{case}: exit {code}, {error[-1:]}")
     assert code == 2
     assert len(error) >= 1 and "Traceback" not in "\n".join(error)
-    if case != "bad point":
+    if case not in ("bad point", "bad fix"):
         assert len(error) == 1
 
 

@@ -39,6 +39,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `signoff sim signoff/dickson2.toml rect --schematic --corner tt` | the bench on the schematic, while you design |
 | `python3 -m allstagesizer.rules.wells designs/dickson2.toml build/gds/dickson2.gds` | one line for each diode in an isolated p-well, naming the nets of its n-well tie, its p-taps and the substrate; it fails when one is not on the diode's cathode, anode or VSS |
 | `python3 -m allstagesizer size designs/dickson2.toml --trials 100 --seed 1 --workers 8` | an optuna study of the sizes against batch ngspice in `build/size/dickson2/`, and the best feasible sizes in `build/size/dickson2/dickson2.toml` (doc/sizer.md) |
+| `python3 benches/corners.py designs/dickson2.toml --workers 8` | the rect bench on the schematic at every corner and condition of the specification, a table of the RFIN amplitude and the peaks of Vds, Vgs and the body-referenced voltages, and the worst value of each row; `--cell build/extracted/dickson2.spice` runs the extracted netlist |
 | `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each condition, from runs at tt |
 
 One `Rectifier` object, read from the design file, writes every view: the netlist, the bench lines and, through the KLayout run of `make gds`, the layout and the LEF. CI builds them all from the design files and fails when one differs from its committed copy.

@@ -17,6 +17,7 @@ On one machine, from the project's root:
 | `--study NAME` | Study name (default: the design's name). A study that exists is resumed |
 | `--folder PATH` | Run folder (default `build/size/NAME`). Each trial writes its design, netlist, layout and bench runs to `trial_NNNN/` |
 | `--limits PATH` | Specification (default `signoff/NAME.limits.toml`) |
+| `--fix NAME=VALUE ...` | Hold parameters of the space at one value each, such as `limiter_form=shunt_n1 d2_body=VSS`. A value outside the parameter's range, or a name that the design's sizes do not use, ends the command with exit code 2. The design that you start from is run with the fixed values in place |
 | `--points CORNER:PIN:RLOAD ...` | Run only these points, for a quick look. Rows at no point are then not judged, and the written file says so |
 
 The design file that you start from is enqueued as the first trial, so every study holds its starting point. Each finished trial prints one line with its worst PCE, whether it met every row, the count of trials and feasible trials so far and the best feasible PCE. A missing design file, a trial count below 1, a worker count below 1 or a storage that cannot be opened ends the command with one line and exit code 2.
@@ -75,7 +76,7 @@ When no trial meets every row, the command writes the trial with the least summe
 
 The written sizes are judged at the binding corners on the schematic only. Run the candidate at all five corners and sign it off before you commit it.
 
-You can read the whole study with optuna, for example:
+The command also writes `build/size/NAME/trials.csv`, one row per trial of the study with its state, its parameters, and the worst value and point of every row. You can read the whole study with optuna, for example:
 
     python3 -c "import optuna; s = optuna.load_study(study_name='dickson2', storage='sqlite:///build/size/dickson2/study.db'); print(s.trials_dataframe())"
 
