@@ -1,6 +1,6 @@
 * dickson2 DC figures for the hand calculation
 * The block's DC load at VOUT with RFIN grounded (limiter, divider and diode leakage),
-* and one lone diode of the chain's size for its forward drop.
+* and one lone 100 um diode, the chain's size in the first sizes, for its forward drop.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -36,12 +36,12 @@ First review
      - Stage capacitors at a tenth of their size cannot fail the PCE row, because the bench holds the absorbed power.
      - high
      - Planted anyway as the fault ``coupling_tenth``. The design is not weakened to catch it.
-     - The fault entry. It escapes on ``dickson2`` (worst PCE 17.9 % with and without it, at ff, where the source amplitude rises from 1.0 V to 1.7 V) and is listed in ``signoff/pending``.
+     - The fault entry. It escapes on ``dickson2``, listed in ``signoff/pending``. On the first sizes the worst PCE was 17.9 % with and without it (ff, where the source amplitude rose from 1.0 V to 1.7 V). On the sizes of the sizer it is 19.41 % with it against 18.26 % without (ff, 0.88 V to 1.50 V).
    * - 5
      - D2 with its gate on its source leaves a working doubler, and D4 on its source starves the block into a void run.
      - high
      - Four fault entries (D2 and D4, each for lvs and for the PCE row). The bench caps the amplitude and prints its figures at the last amplitude.
-     - The fault entries: lvs catches both, the PCE row catches D4 (at most 0.002 %), and D2 escapes the PCE row (19.4 % against 17.9 %), listed in ``signoff/pending``. The bench test ``test_starved_block_prints_at_cap``.
+     - The fault entries: lvs catches both, and the PCE row catches D4 (at most 0.006 %). On the first sizes D2 escaped the PCE row (19.4 % against 17.9 %). On the sizes of the sizer, with the shunt at n1, the PCE row catches it (12.58 % at ff against 18.26 %). The bench test ``test_starved_block_prints_at_cap``.
    * - 6
      - The amplitude search printed figures under names that sign-off judges.
      - medium
@@ -103,8 +103,8 @@ Second review
    * - 15
      - A limiter gated from VOUT clamps at a multiple of a threshold, which spreads between corners by more than the window that the PCE and stress rows leave.
      - high
-     - Still open. A schematic study moved the shunt to n1: at 16 um with its gate at 0.41 of VOUT it reached 14.8 % PCE at ff with the worst Vds at 1.500 V, against 17.9 % and 2.10 V for the committed form after extraction. The form at n1 is now in the generator's element table as ``shunt_n1``, but no sizes for it are searched yet.
-     - studies/limiter_n1/results.md, and the vds_peak and vgs_peak rows, open in ``signoff/pending``. Adding the form and searching it with the diodes and capacitors belongs to plan step 3 (``sizer:search``).
+     - Open for the Vds row. The sizer searched the shunt at n1, a stack at VOUT and the shunt at VOUT with every body on VSS, and no trial met PCE and the Vds row together. The committed sizes put the shunt at n1. After extraction they reach 18.26 % worst PCE with a peak Vds of 1.649 V and meet the Vgs row (1.649 V against 1.65 V), against 17.9 % and 2.10 V for the first sizes.
+     - The Sizer guide ("Re-sizing dickson2"), studies/limiter_n1/results.md, and the vds_peak row, open in ``signoff/pending`` as out of reach.
    * - 16
      - The Verilog-A model fitted at fixed available power from a 50 Ohm port is at least 6 dB off the specification's absorbed-power scale.
      - medium

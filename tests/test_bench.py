@@ -100,10 +100,13 @@ class Run:
 
 DICKSON2 = load(DESIGN)
 
+# The first sizes, which the bench cases and their hand figures were written for
+FIRST_SIZES = load(CASES / "dickson2_first.toml")
+
 
 def variant(form=None, stages=None, bodies=None):
-    """dickson2 with another limiter form, stage count or diode bodies."""
-    rectifier = DICKSON2
+    """The first sizes of dickson2 with another limiter form, stage count or diode bodies."""
+    rectifier = FIRST_SIZES
     if form:
         rectifier = dataclasses.replace(rectifier, limiter=dataclasses.replace(rectifier.limiter, form=form))
     if stages:
@@ -113,7 +116,7 @@ def variant(form=None, stages=None, bodies=None):
     return rectifier.check()
 
 
-def start_table(path, vp, vout=0, rectifier=DICKSON2, **nodes):
+def start_table(path, vp, vout=0, rectifier=FIRST_SIZES, **nodes):
     """One start row for every condition; inner nodes not given start at 0 V."""
     values = {"vp": vp, "vout": vout, **nodes}
     assert set(values) <= set(rectifier.start_names())
@@ -126,7 +129,7 @@ def drop_kit_lines(text):
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".lib ")) + "\n"
 
 
-def deck_text(folder, cell, start, params=None, body=None, rectifier=DICKSON2, kit=False, after=""):
+def deck_text(folder, cell, start, params=None, body=None, rectifier=FIRST_SIZES, kit=False, after=""):
     """The generated lines around a copy of the body, with the settings after every other line.
 
     Stand-in runs drop the kit lines of the body, as signoff does.
@@ -631,12 +634,12 @@ def test_output_resistance_follows_stages(stages, ohm):
 
 
 def test_run_length_of_a_generated_block(tmp_path):
-    # Four output units double the time constant of the committed block
-    rectifier = dataclasses.replace(DICKSON2, output_capacitor=dataclasses.replace(DICKSON2.output_capacitor, units=4))
+    # Four output units double the time constant of the first sizes
+    rectifier = dataclasses.replace(FIRST_SIZES, output_capacitor=dataclasses.replace(FIRST_SIZES.output_capacitor, units=4))
     start = start_table(tmp_path / "start.sp", vp=1.0)
     deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", start, {"runs_max": 1}, rectifier=rectifier)
     farad, ohm = re.search(r"^\.param cout=(\S+)p rout=(\S+)$", deck, re.MULTILINE).groups()
-    assert float(farad) * 1e-12 == pytest.approx(2 * DICKSON2.output_capacitor.farad, rel=1e-3)
+    assert float(farad) * 1e-12 == pytest.approx(2 * FIRST_SIZES.output_capacitor.farad, rel=1e-3)
     run = ngspice(tmp_path, deck)
     assert not run.errors
 
@@ -807,7 +810,7 @@ def test_refresh_refuses_bad_input(tmp_path, case):
     design, extra = tmp_path / "design.toml", []
     design.write_text(DESIGN.read_text())
     if case == "foreign key":
-        design.write_text(DESIGN.read_text().replace('form = "shunt_vout"', 'form = "shunt_vout"\ncount = 2'))
+        design.write_text((CASES / "dickson2_first.toml").read_text().replace('form = "shunt_vout"', 'form = "shunt_vout"\ncount = 2'))
     elif case == "missing design":
         design = tmp_path / "missing.toml"
     else:

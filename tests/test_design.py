@@ -17,11 +17,13 @@ from allstagesizer.rectifier import from_table
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
 CASES = ROOT / "tests" / "cases"
+# The first sizes, whose figures the hand calculation gives; the committed design moves with the sizer
+FIRST = CASES / "dickson2_first.toml"
 
 
 @pytest.fixture
 def table():
-    return tomllib.loads(DESIGN.read_text())
+    return tomllib.loads(FIRST.read_text())
 
 
 def changed(table, path, value):
@@ -43,7 +45,7 @@ def edited(table, changes):
 
 
 def test_design_loads():
-    rectifier = load(DESIGN)
+    rectifier = load(FIRST)
     assert rectifier.name == "dickson2"
     assert rectifier.chain == ["VSS", "n1", "n2", "n3", "VOUT"]
     assert rectifier.inner_nodes == ["n1", "n2", "n3", "lg"]
@@ -216,7 +218,7 @@ def test_limit_just_past_is_refused(table, past, words):
 
 def test_bad_input_writes_no_file(tmp_path):
     broken = tmp_path / "broken.toml"
-    broken.write_text(re.sub(r"finger_width_um = [0-9.]+", "finger_width_um = 0.25", DESIGN.read_text(), count=1))
+    broken.write_text(re.sub(r"finger_width_um = [0-9.]+", "finger_width_um = 0.25", FIRST.read_text(), count=1))
     assert main(["build", str(broken), "--cells", str(tmp_path / "cells")]) == 2
     assert not (tmp_path / "cells").exists()
 
@@ -380,7 +382,7 @@ def test_build_writes_a_rough_start_table(tmp_path):
 
 
 def test_schematic_has_every_device_once(tmp_path):
-    rectifier = load(DESIGN)
+    rectifier = load(FIRST)
     text = Path(rectifier.write_schematic(tmp_path / "x.spice")).read_text()
     lines = [line for line in text.splitlines() if line.startswith("X")]
 
@@ -483,7 +485,7 @@ def test_isolated_well_holds_the_block(table):
     # 4 fingers of 25 um at 0.13 um: Activ 4 * 0.13 + 2 * 0.34 + 3 * 0.38 = 2.34 um across the fingers
     well = from_table(changed(table, ("diode", "bodies"), ["VSS", "anode", "VSS", "VSS"])).elements()
     well = next(element.device for element in well if element.role == "well")
-    diode = load(DESIGN).diode
+    diode = load(FIRST).diode
     assert diode.activ_length_um == pytest.approx(2.34, abs=1e-9)
     assert well.length_um >= 2.34 + 2 * 1.05
     assert well.width_um >= 25.0 + 2 * 1.05
@@ -491,15 +493,15 @@ def test_isolated_well_holds_the_block(table):
 
 def test_capacitance_estimate_against_hand_figure():
     # 36 um square: 1296 um2 at 1.5 fF/um2 plus 144 um of edge at 0.04 fF/um
-    assert load(DESIGN).stage_capacitor.farad == pytest.approx(1.94976e-12, rel=1e-6)
+    assert load(FIRST).stage_capacitor.farad == pytest.approx(1.94976e-12, rel=1e-6)
 
 
 def test_output_resistance_against_hand_figure():
     # Two stages of 1/(2.45 GHz * 1.94976 pF) = 209.3 Ohm and two 100 um diodes of 645 Ohm
-    assert load(DESIGN).output_resistance_ohm == pytest.approx(2 * (209.33 + 2 * 645), rel=1e-4)
+    assert load(FIRST).output_resistance_ohm == pytest.approx(2 * (209.33 + 2 * 645), rel=1e-4)
 
 
 def test_divider_ratio_against_hand_figure():
     # 260 ohm/sq over 0.5 um, three segments of 50 um and two bends of 0.727 um, heads of 70 ohm each
-    upper = load(DESIGN).limiter.upper
+    upper = load(FIRST).limiter.upper
     assert upper.ohm == pytest.approx(260 * (150 + 2 * (2 / 1.85 * 0.506 + 0.18)) / 0.5 + 140, rel=1e-6)

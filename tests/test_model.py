@@ -13,8 +13,8 @@ from allstagesizer.model import (CONDITIONS, CURVE_GRIDS, TABLE, DiodeTable, Mod
                                  load_table, parse_table, start_text, worst, write_start)
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "dickson2.toml"
-CELL = ROOT / "cells" / "dickson2.spice"
+# The first sizes of dickson2: the model covers only the shunt at VOUT with every body on VSS
+DESIGN = ROOT / "tests" / "cases" / "dickson2_first.toml"
 BODY = ROOT / "benches" / "rect.sp"
 LIMITER_DECK = ROOT / "benches" / "limiter_dc.sp"
 
@@ -56,7 +56,7 @@ def rect_deck(work, rectifier, start, pin_dbm, rload):
     """The generated rect bench at tt on the schematic, starting from the model's table."""
     folder = work / f"rect_{pin_dbm:+g}dbm_{rload:g}"
     folder.mkdir(parents=True)
-    text = rectifier.bench_text(body=str(BODY), cell=str(CELL), start=str(start))
+    text = rectifier.bench_text(body=str(BODY), cell=str(work / "dickson2.spice"), start=str(start))
     deck = folder / "rect.sp"
     deck.write_text(with_params(text, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}"}))
     return deck
@@ -87,7 +87,7 @@ def limiter_deck(work):
     text = LIMITER_DECK.read_text()
     assert ".include ../cells/dickson2.spice" in text
     deck = folder / "limiter_dc.sp"
-    deck.write_text(text.replace(".include ../cells/dickson2.spice", f".include {CELL}"))
+    deck.write_text(text.replace(".include ../cells/dickson2.spice", f".include {work / 'dickson2.spice'}"))
     return deck
 
 
@@ -100,6 +100,7 @@ def limiter_figures(log):
 def bench(tmp_path_factory, rectifier, table):
     work = tmp_path_factory.mktemp("model_bench")
     start = write_start(work / "start.sp", rectifier, table, "tt")
+    rectifier.write_schematic(work / "dickson2.spice")
     print(f"running the rect bench at tt in {work}", flush=True)
     decks = [rect_deck(work, rectifier, start, 0, 10e3), rect_deck(work, rectifier, start, 3, 100e3),
              limiter_deck(work)]

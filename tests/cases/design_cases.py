@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 # Refused design files
-"""Write the design files that allstagesizer build must refuse, each designs/dickson2.toml with one change."""
+"""Write the design files that allstagesizer build must refuse, each the first sizes of dickson2 with one change."""
 
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCE = ROOT / "designs" / "dickson2.toml"
+SOURCE = Path(__file__).resolve().parent / "dickson2_first.toml"
 FOLDER = Path(__file__).resolve().parent
 NOTE = "written by tests/cases/design_cases.py"
 
@@ -68,8 +68,10 @@ def edited(lines, table, key, value):
 def case_files():
     """Every case file by name, as bytes."""
     source = SOURCE.read_text().splitlines()
-    if not source[0].startswith("# dickson2"):
-        raise ValueError(f"{SOURCE} does not begin with its title line")
+    title = next((index for index, line in enumerate(source) if line.startswith("# dickson2")), None)
+    if title is None:
+        raise ValueError(f"{SOURCE} holds no title line")
+    source = source[title:]
     files = {}
     for name, (holds, edits) in CASES.items():
         lines = source[1:]

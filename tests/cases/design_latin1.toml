@@ -1,5 +1,5 @@
 # dickson2 with one byte 0xE9 (café in Latin-1) in this comment, a file that is not UTF-8 (written by tests/cases/design_cases.py)
-# First sizes from the hand calculation in doc/hand_calculation.md
+# First sizes from the hand calculation (dickson2 first sizes)
 
 name = "dickson2"
 kit = "ihp-sg13g2"

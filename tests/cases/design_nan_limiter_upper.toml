@@ -1,5 +1,5 @@
 # dickson2 with width_um = nan in [limiter.upper], which build refuses (written by tests/cases/design_cases.py)
-# First sizes from the hand calculation in doc/hand_calculation.md
+# First sizes from the hand calculation (dickson2 first sizes)
 
 name = "dickson2"
 kit = "ihp-sg13g2"

@@ -2,7 +2,7 @@
 
 allstagesizer sizes and generates integrated Dickson RF-DC rectifiers on IHP SG13G2 (the kit `ihp-sg13g2` under `$PDK_ROOT`). A rectifier is described by its sizes in `designs/NAME.toml`. From that one description the tool writes the schematic netlist, the layout and the LEF, and the project signs the block off over corners and mismatch after extraction.
 
-The first block is `dickson2`, a two-stage rectifier with a limiter at its output, for a harvesting tag that shares its antenna between the radio and the rectifier.
+The first block is `dickson2`, a two-stage rectifier with a shunt limiter on its first stage node, for a harvesting tag that shares its antenna between the radio and the rectifier.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -22,7 +22,7 @@ Run the tests:
 
     make setup test
 
-`make setup` installs the package and its Python dependencies (jinja2, spicelib, pytest) with pip. `.ci/run` does all of the above from a clean tree, prints the open items of `signoff/pending` and the time of each stage, and fails when sign-off fails.
+`make setup` installs the package and its Python dependencies (jinja2, spicelib, optuna, pytest) with pip. `.ci/run` does all of the above from a clean tree, prints the open items of `signoff/pending` and the time of each stage, and fails when sign-off fails.
 
 ## The verdict
 

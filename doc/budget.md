@@ -8,7 +8,7 @@ The cost of signing off `dickson2` is set by the bench runs on the extracted net
 |---|---|---|---|
 | Extracted, diodes in 20 fingers, 5 pF output | tt, 0 dBm, 10 kOhm | 1 | 62 s |
 | Extracted, diodes in 4 fingers, 5 pF output | tt, 0 dBm, 10 kOhm | 1 | 5.7 s |
-| Extracted, diodes in 4 fingers, 12.3 pF output (committed) | tt, 0 dBm, 10 kOhm | 1 | 18 s |
+| Extracted, diodes in 4 fingers, 12.3 pF output (first sizes) | tt, 0 dBm, 10 kOhm | 1 | 18 s |
 
 Magic extracts every finger as its own device, so the 20-finger diodes gave 81 transistors and 915 resistors, and the 4-finger ones 17 transistors and about 260 resistors. The run length follows Cout times (RLoad parallel 3 kOhm), a lead of a few time constants and three windows of half a time constant, so the larger output capacitor lengthens every transient by 2.5 times.
 
@@ -21,7 +21,7 @@ Most runs need one or two transients. The start table (`benches/dickson2/start.s
 | `signoff run` on 2 cores | 4 fingers, 5 pF output | 668 s | 304 s | 16 min 13 s |
 | `signoff run` on 2 cores | 4 fingers, 12.3 pF output, lead of 4 time constants | 1155 s | not run whole | 19 min 39 s without faults |
 | `.ci/run` on a clean clone, empty HOME, 2 cores | 4 fingers, 12.3 pF output, lead of 4 time constants | 1216 s | 627 s | 30 min 44 s |
-| `.ci/run` on a clean clone, empty HOME, 2 cores | 4 fingers, 12.3 pF output, lead of 3 time constants (committed) | 860 s | 526 s | 23 min 7 s |
+| `.ci/run` on a clean clone, empty HOME, 2 cores | 4 fingers, 12.3 pF output, lead of 3 time constants (first sizes) | 860 s | 526 s | 23 min 7 s |
 
 DRC, LVS, extraction, the LEF and the lock take about 35 s together. In the second run the faults stopped early on a malformed row of the pending list, so only its spec time counts.
 
@@ -45,3 +45,7 @@ Every MOS now runs with `rfmode=1`, which makes each extracted transient about f
 | `.ci/run` on a clean clone of commit 8d446b9 (one ngspice runner, tests at every limit edge), empty HOME, 2 cores (`taskset -c 0,1`) | 1260 s | 1090 s | 2350 s, and 2575 s for the whole of `.ci/run`, 217 s of it tests |
 
 The first of these was over the 60 minutes of `.ci/run`. The third took 43 min 15 s in all (5 s to install, 4 s to build, 140 s of tests and 40 min 46 s of sign-off), within the 60 minutes of `.ci/run` but still over the 30 minutes that the plan gives the sign-off of `dickson2`. In it the build of the fault `d4_gate_on_source_lvs` failed, because the kit's PCell library writes and deletes a module of a fixed name in the temporary folder when KLayout loads it, and two builds at once broke each other. Every KLayout build now runs with a temporary folder of its own. The D4 PCE fault costs the most, 10 transients at every corner, because its output decays from the pre-charge and never settles.
+
+## The sizes of the sizer
+
+The sizes of the study `dickson2_n1` (Sizer, "Re-sizing dickson2") take longer to sign off than the first sizes. `signoff run signoff/dickson2.toml -j 8` on 8 cores took 41 minutes: 662 s for the 60 runs of the specification and 1668 s for the faults. Two own bench runs shared the cores for its last 3 minutes. The extracted netlist holds ML1 as four devices and the output capacitor as three units, and the tt run at -10 dBm, 100 kOhm needed 9 transients to settle when the start table was taken. The time of each fault was not kept.

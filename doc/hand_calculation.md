@@ -1,6 +1,6 @@
 # dickson2 first sizes
 
-`dickson2` is a two-stage Dickson rectifier: four diode-connected `sg13_lv_nmos` devices in a chain VSS, n1, n2, n3, VOUT, stage capacitors from RFIN to n1 and n3, a storage capacitor on n2 and an output capacitor on VOUT. A shunt `sg13_lv_nmos` at VOUT, with its gate on the tap lg of an `rppd` divider from VOUT, limits the output. The sizes below are in `designs/dickson2.toml`. They come from the hand calculation in this document and were then checked by simulation. Every simulated figure names its run.
+`dickson2` is a two-stage Dickson rectifier: four diode-connected `sg13_lv_nmos` devices in a chain VSS, n1, n2, n3, VOUT, stage capacitors from RFIN to n1 and n3, a storage capacitor on n2 and an output capacitor on VOUT. A shunt `sg13_lv_nmos` at VOUT, with its gate on the tap lg of an `rppd` divider from VOUT, limits the output. The sizes below come from the hand calculation in this document and were then checked by simulation. Every simulated figure names its run. They are kept as the test case `tests/cases/dickson2_first.toml`. The committed sizes in `designs/dickson2.toml` now come from the sizer, with the shunt at n1 (Sizer, "Re-sizing dickson2").
 
 | Element | Size | Value |
 |---|---|---|
@@ -57,7 +57,7 @@ The output ripple has two parts. The load draws 0.14 mA, which is a charge of 57
 
 ## Limiter
 
-Every rectifier of the project has a limiter, because the stress rows cannot be met without one (Design review of the first plan, finding 1). The committed form is a 1 um shunt at VOUT (`shunt_vout`) with its gate at 0.60 of VOUT. The divider draws 1.35 V / 197.6 kOhm = 6.8 uA at 0 dBm, 5 % of the load current. The table gives the block's DC load at VOUT with RFIN grounded (limiter, divider and leakage), from `benches/limiter_dc.sp` on the schematic:
+Every rectifier of the project has a limiter, because the stress rows cannot be met without one (Design review of the first plan, finding 1). The form of the first sizes is a 1 um shunt at VOUT (`shunt_vout`) with its gate at 0.60 of VOUT. The divider draws 1.35 V / 197.6 kOhm = 6.8 uA at 0 dBm, 5 % of the load current. The table gives the block's DC load at VOUT with RFIN grounded (limiter, divider and leakage), from `benches/limiter_dc.sp` on the schematic:
 
 | Corner | At 1.225 V (mA) | At 1.35 V (mA) | At 1.5 V (mA) |
 |---|---|---|---|
@@ -73,11 +73,11 @@ At 0 dBm the limiter already takes about as much current as the load, and PCE st
 
 | Attempt | Form | Worst PCE at 0 dBm, 10 kOhm | Worst stress at +3 dBm | Run |
 |---|---|---|---|---|
-| 1 | Shunt at VOUT, 1 um, gate at 0.60 of VOUT (committed) | 17.9 % (ff) | 2.10 V on ML1 (ss, 100 kOhm) | `signoff run`, extracted |
+| 1 | Shunt at VOUT, 1 um, gate at 0.60 of VOUT (first sizes) | 17.9 % (ff) | 2.10 V on ML1 (ss, 100 kOhm) | `signoff run`, extracted |
 | 2 | Stack of two diode-connected devices at VOUT, 4 um, with 60 um diodes | 15.5 % | 1.83 V | schematic sweep by a scratch script that was not kept |
 | 3 | Shunt at n1, 16 um, gate at 0.41 of VOUT | 14.8 % (ff) | 1.500 V on D3 (ss, 100 kOhm) | schematic, studies/limiter_n1/results.md |
 
-Attempt 3 comes within 0.2 % of PCE and a few millivolts of stress at the same point, so the stress rows are not shown out of reach. The clamp at n1 takes the excess power before it reaches the chain, so the diodes no longer carry the limiter's current, and D1 no longer follows Vout + 0.1 V as it does with the clamp at VOUT. What still binds is the spread of the clamp level between corners (Vout at 0 dBm is 1.217 V at ff and 1.327 V at ss for that point). Sizing the diodes, the stage capacitors and the shunt at n1 together is left to the sizer, and the stress rows stay open in `signoff/pending` with the figures of attempt 1.
+Attempt 3 comes within 0.2 % of PCE and a few millivolts of stress at the same point, so the stress rows are not shown out of reach. The clamp at n1 takes the excess power before it reaches the chain, so the diodes no longer carry the limiter's current, and D1 no longer follows Vout + 0.1 V as it does with the clamp at VOUT. What still binds is the spread of the clamp level between corners (Vout at 0 dBm is 1.217 V at ff and 1.327 V at ss for that point). Sizing the diodes, the stage capacitors and the shunt at n1 together was left to the sizer, whose three studies are in the Sizer guide ("Re-sizing dickson2").
 
 ## Area
 

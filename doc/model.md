@@ -29,13 +29,15 @@ The MIM capacitors and the rppd resistors enter at their typical values at every
     from allstagesizer import load
     from allstagesizer.model import estimate, estimate_corners, load_table, worst, write_start
 
-    rectifier = load("designs/dickson2.toml")
+    rectifier = load("tests/cases/dickson2_first.toml")
     table = load_table()
     result = estimate(rectifier, table, "tt", 0, 10e3)
     print(result.vout_v, result.pce_pct, result.most_stressed)
 
     corners = estimate_corners(rectifier, table, 3, 100e3)
     print(worst(corners, "reverse_peak_v"))
+
+The example loads the first sizes of `dickson2`, because the model covers only the shunt at VOUT with every body on VSS. The committed `dickson2` has its shunt at n1, and `estimate` refuses it with a `ModelError`.
 
 | Field of `Estimate` | Unit | Meaning |
 |---|---|---|
@@ -97,7 +99,7 @@ The deck holds three devices of two fingers, and steps them through 7 finger wid
 | `anode_f_per_um` | F/um | Capacitance at the anode with the cathode at 1.5 V, 2.45 GHz, at -1.5 to +0.5 V anode to cathode |
 | `across_f_per_um` | F/um | Anode-to-cathode capacitance at the same points |
 
-The table below gives the figures at the size of the `dickson2` diodes (25 um fingers, L = 0.13 um), from the committed table.
+The table below gives the figures at the size of the diodes of the first sizes of `dickson2` (25 um fingers, L = 0.13 um), from the committed table.
 
 | Corner | Vth (V) | D1 Vth (V) | Slope (mV/decade) | Series (Ohm um) | Leakage at 1 V (A/um) | Shift at 1 V source (mV) | Shift at 2 V source (mV) | Cathode C at 1 V (fF/um) | Anode C at -1 V (fF/um) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -46,7 +46,7 @@ Stress and low-power Vout are worst at the slow corners, because a slower device
 
 A trial whose layout cannot be drawn or whose bench crashes is recorded as failed, with the reason in its `failure` attribute, and the sampler does not read a value from it. A run that stops off its target power or unsettled still prints its figures, and its `on_target` or `settled` row then makes the trial infeasible.
 
-Where the kit's RF model makes ngspice crawl, a transient would run for hours. The bench stops any transient at 2048 time points a period (`points_cap`) and prints an error, so such a candidate fails in about a minute. The committed block takes about 180 points a period (ss, +3 dBm, 100 kOhm on the schematic).
+Where the kit's RF model makes ngspice crawl, a transient would run for hours. The bench stops any transient at 2048 time points a period (`points_cap`) and prints an error, so such a candidate fails in about a minute. The first sizes of `dickson2` take about 180 points a period (ss, +3 dBm, 100 kOhm on the schematic).
 
 ## The space
 
@@ -86,11 +86,92 @@ The first study of `dickson2` ran `python3 -m allstagesizer size designs/dickson
 
 | Trial | Form, bodies | Worst PCE | Rows missed (worst value) | Time |
 |---|---|---|---|---|
-| 0, the committed sizes | `shunt_vout`, all on VSS | 17.56 % (ff) | `vds_peak` 2.067 V, `vgs_peak` 1.872 V (ss, +3 dBm, 100 kOhm) | 57 s |
+| 0, the first sizes | `shunt_vout`, all on VSS | 17.56 % (ff) | `vds_peak` 2.067 V, `vgs_peak` 1.872 V (ss, +3 dBm, 100 kOhm) | 57 s |
 | 5 | `shunt_n1`, all on VSS | 33.86 % (ss) | `vds_peak` and `vgs_peak` 3.218 V, `on_target_low_power` 5.5 %, `settled_low_power` 8.4 % | 63 s |
 | 7 | `shunt_vout`, all on VSS | 34.06 % (ss) | `vds_peak` 6.484 V, `vgs_peak` 6.383 V, `area` 47142 um2, three bench-validity rows | 91 s |
 | 11 | `stack`, all on VSS | 2.00 % (ff) | `pce`, `vout_low_power` 0.367 V, `area` 43725 um2 | 89 s |
 
-No trial met every row, so the command wrote the least violating trial, trial 0, to `dickson2.infeasible.toml` and ended with exit code 1. The committed sizes miss only the two stress rows at the schematic, as they do after extraction. The two random candidates that reach 34 % PCE do so with a weak limiter, and their stress at +3 dBm is two to four times the 1.5 V limit. The stretch row of 30 % and the bounds of a clamp (about 27 % with bulk diodes, 36 % with isolated wells) are therefore not yet met by any candidate that also holds the stress rows.
+No trial met every row, so the command wrote the least violating trial, trial 0, to `dickson2.infeasible.toml` and ended with exit code 1. The first sizes miss only the two stress rows at the schematic, as they do after extraction. The two random candidates that reach 34 % PCE do so with a weak limiter, and their stress at +3 dBm is two to four times the 1.5 V limit. The stretch row of 30 % and the bounds of a clamp (about 27 % with bulk diodes, 36 % with isolated wells) are therefore not yet met by any candidate that also holds the stress rows.
 
-Every trial with a diode in an isolated p-well failed. Some of their transients abort after a few thousand time points and others crawl until the point cap, on the schematic with the kit's `isolbox` model, and the committed sizes with D2 to D4 isolated abort the same way at tt (`miss:isolated_bench` in `signoff/pending`). Two such trials held the study for 37 and 25 minutes before their last runs reached the cap. Until the isolated wells simulate, the search can only find sizes with every body on VSS. The bench of this study printed one message for both endings. It now says whether a transient aborted or stopped at the cap, which changes no figure.
+Every trial with a diode in an isolated p-well failed. Some of their transients abort after a few thousand time points and others crawl until the point cap, on the schematic with the kit's `isolbox` model, and the first sizes with D2 to D4 isolated abort the same way at tt (`miss:isolated_bench` in `signoff/pending`). Two such trials held the study for 37 and 25 minutes before their last runs reached the cap. Until the isolated wells simulate, the search can only find sizes with every body on VSS. The bench of this study printed one message for both endings. It now says whether a transient aborted or stopped at the cap, which changes no figure.
+
+## Re-sizing dickson2
+
+The committed sizes of `dickson2` are trial 16 of the study `dickson2_n1`, which held the shunt at n1 and every diode body on VSS and searched everything else. The study's start, command and trial table are in `studies/size_dickson2/`. It ran 60 trials with seed 1 and 10 bench runs at a time, at commit bba8180, in 98 minutes on 8 cores that it shared with two shorter studies for its first 42 minutes and with test runs for a few minutes. Every trial completed, and none met every row.
+
+Two earlier launches of the same study are not counted. The first started from a rough start table that put Vout at the square root of 0.2 P RLoad (3.2 V at +3 dBm, 100 kOhm), and its trial 0 ended off its target power at ss after ten transients. The output charges through the chain in tens of periods but discharges only through the load, which takes thousands at 100 kOhm, so the rough start now errs low (the square root of 0.1 P RLoad, at most 0.5 V a diode), and the same trial then settled in 7 transients. That launch was stopped after about ten trials. The second ran 59 trials in two processes that shared one study, and its run folder was lost when the machine was shut down. Its figures are not used here.
+
+The rows that bind are PCE at ff and peak Vds at ss, +3 dBm, 100 kOhm. The table gives the best worst-case PCE among the trials whose peak Vds stays under a bound, after each third of the study. It stopped moving after 40 trials.
+
+| Peak Vds at most | After 20 trials | After 40 trials | After 60 trials |
+|---|---|---|---|
+| 1.50 V | 13.73 % | 13.73 % | 13.73 % |
+| 1.55 V | 13.73 % | 15.97 % | 15.97 % |
+| 1.60 V | 16.10 % | 16.10 % | 16.10 % |
+| 1.70 V | 18.15 % | 18.15 % | 18.15 % |
+
+The 13.73 % at 1.5 V is the start (trial 0), and the 15.97 % at 1.55 V (trial 35, 1.530 V) misses the low-power rows. No trial reached 15 % at 1.5 V or less.
+
+When no trial is feasible, the committed sizes are taken by this rule: the trial with the least peak Vds among those that meet every other row, with its worst PCE at least 0.5 points above the 15 % row. The margin is there because the layout moves PCE, by 0.3 points at ff for the first sizes. Trial 44 has less Vds (1.562 V) but only 15.11 % PCE. Trial 16 gives 16.10 % at 1.575 V. It meets `vgs_peak` (at most 1.65 V) as well, because the Vgs of a diode-connected device equals its Vds.
+
+| Element | Size |
+|---|---|
+| D1 to D4 | 4 fingers of 25.5 um, L = 0.175 um |
+| C1, C3 (stage) | 39.92 um square, 2.40 pF, 14.2 times the two diodes on the node |
+| C2 (storage) | 41 um square, 2.53 pF |
+| COUT (output) | three units of 55 um square, 13.6 pF |
+| ML1 (shunt at n1) | 4 fingers of 3.7 um, L = 0.22 um |
+| RU, RL (divider) | 47 um with 2 bends and 15 um with 4 bends, gate at 0.354 of VOUT |
+
+On the schematic at all five corners (`python3 benches/corners.py designs/dickson2.toml --workers 7`, table in `studies/size_dickson2/corners_schematic.csv`):
+
+| Corner | PCE, 0 dBm, 10 kOhm (%) | Vout, -10 dBm, 100 kOhm (V) | Ripple, worst of four conditions (mV) | Peak Vds, +3 dBm (V) | Peak body voltage, +3 dBm (V) | RFIN amplitude, +3 dBm (V) |
+|---|---|---|---|---|---|---|
+| tt | 17.35 | 0.834 | 7.8 | 1.483 (D3) | 2.43 (D3, Vsb) | 1.040 |
+| ff | 16.10 | 0.791 | 8.4 | 1.395 (D3) | 2.29 (D3, Vsb) | 0.978 |
+| ss | 18.60 | 0.869 | 7.4 | 1.575 (D3) | 2.58 (D3, Vsb) | 1.107 |
+| hot | 17.91 | 0.815 | 7.7 | 1.503 (D3) | 2.49 (D3, Vsb) | 1.018 |
+| cold | 17.25 | 0.845 | 8.0 | 1.484 (D3) | 2.42 (D3, Vsb) | 1.064 |
+
+Peak Vgs equals peak Vds on every row, because every chain device has its gate on its drain. The peak Vds at +3 dBm is D3's at 100 kOhm and D1's at 10 kOhm (1.530 V at ss). Hot is over the row as well (1.503 V) and above cold, although the sizer judges stress at ss and cold only. Here ss is still the worst, so the study's worst figure stands. The body peak is the source of D3 (n3) against VSS, which is also the drain-to-body voltage of D4.
+
+After extraction (`signoff run signoff/dickson2.toml -j 8`, and `python3 benches/corners.py designs/dickson2.toml --cell build/extracted/dickson2.spice --start benches/dickson2/start.sp --workers 7` for the body peaks and amplitudes, table in `studies/size_dickson2/corners_extracted.csv`). The two runs gave the same figures for every row that both print.
+
+| Corner | PCE, 0 dBm, 10 kOhm (%) | Vout, -10 dBm, 100 kOhm (V) | Ripple, worst of four conditions (mV) | Peak Vds, +3 dBm (V) | Peak body voltage, +3 dBm (V) | RFIN amplitude, +3 dBm (V) |
+|---|---|---|---|---|---|---|
+| tt | 19.84 | 0.954 | 7.9 | 1.551 (D3) | 2.56 (D3, Vsb) | 1.084 |
+| ff | 18.26 | 0.892 | 8.4 | 1.464 (D3) | 2.42 (D3, Vsb) | 1.021 |
+| ss | 21.44 | 1.018 | 7.5 | 1.649 (D3) | 2.72 (D3, Vsb) | 1.155 |
+| hot | 20.08 | 0.904 | 7.7 | 1.569 (D3) | 2.61 (D3, Vsb) | 1.060 |
+| cold | 20.03 | 0.993 | 8.1 | 1.554 (D3) | 2.56 (D3, Vsb) | 1.109 |
+
+| Figure | First sizes, extracted | Sizes of the sizer, extracted |
+|---|---|---|
+| Worst PCE at 0 dBm, 10 kOhm | 17.9 % (ff) | 18.26 % (ff) |
+| PCE at tt | 19.2 % | 19.84 % |
+| Peak Vds, +3 dBm | 2.09 V (ML1) | 1.649 V (D3, ss, 100 kOhm) |
+| Peak Vgs, +3 dBm | 1.91 V (D1) | 1.649 V (D3, ss, 100 kOhm) |
+| Worst Monte Carlo sample (40 at tt) | 18.46 % | 19.58 % (sample 5) |
+| Area | 26400 um2 | 28905 um2 |
+| Peak body voltage, +3 dBm | not printed then | 2.72 V (Vsb of D3, ss, 100 kOhm) |
+| RFIN amplitude, +3 dBm | not printed then | 1.155 V (ss, 100 kOhm) |
+
+The block now meets every row but `vds_peak`, which misses by 0.149 V. The Vgs row passes by 1.4 mV, so it rests on the same D3 peak as the Vds row. The peak body voltage is the source of D3 against VSS and is well over the 1.6 V of the lv model card (Review of the first landing, finding 19), as it was for the first sizes. The RFIN amplitude at +3 dBm is what the off device of the antenna switch must hold, 1.155 V at ss. The worst PCE of 18.26 % is below the stretch row of 30 % and below the bound of about 27 % that the architecture gives a clamp with bulk diodes (allstagesizer architecture, "The design trade"). The 36 % bound with isolated wells cannot be approached while isolated wells neither simulate nor sign off.
+
+Extraction raised the worst PCE by 2.2 points and the peak Vds by 74 mV, against 0.3 points for the first sizes. The amplitude at ss, +3 dBm, 100 kOhm rose from 1.107 V to 1.155 V, so the clamp is weaker in the extracted netlist. Extraction writes ML1 as four devices of one finger instead of one device of four, with drawn junction areas, and the divider as `rppd` with `postsim=1`. Which of these weakens the clamp was not traced.
+
+### Three attempts at the stress rows
+
+| Attempt | Form, held fixed | Study | Trials | Least peak Vds with worst PCE of 15 % or more | Best worst PCE with peak Vds of 1.5 V or less |
+|---|---|---|---|---|---|
+| 1 | Shunt at n1 | `dickson2_n1`, every point | 60 | 1.530 V (trial 35, which misses the low-power rows), 1.562 V meeting every other row (trial 44) | 13.73 % (trial 0) |
+| 2 | Stack at VOUT | `dickson2_stack`, five points | 20, one failed at the point cap | 1.713 V (trial 0) | 6.21 % (trial 14) |
+| 3 | Shunt at VOUT | `dickson2_vout`, five points | 20 | 1.938 V (trial 4) | 10.18 % (trial 14) |
+
+The five points of attempts 2 and 3 are ff and hot at 0 dBm, 10 kOhm and ss and cold at +3 dBm, with ss at 10 kOhm as well. They hold the rows that bind and leave out the low-power rows. Every attempt kept the diode bodies on VSS. The fourth change that the architecture offers, D2 to D4 in isolated p-wells on their anodes, cannot be run. Every such transient aborts in ngspice (`miss:isolated_bench`), and signoff can neither compare nor extract an `isolbox` (`isolbox:lvs`, `isolbox:pex`).
+
+All three forms fail for one reason. The reverse peak of every chain diode is about twice the amplitude of its stage node less one forward drop (0.64 V for D3 at ss, +3 dBm, 100 kOhm), so the Vds row caps the RFIN amplitude at ss, +3 dBm near 1.07 V. At 0 dBm the block already needs 0.96 V at ss and 0.84 V at ff. With a fixed input resistance, twice the power would raise the amplitude by the square root of two, to 1.36 V at ss. Between 0 dBm and +3 dBm at ss the clamp must therefore take enough current to lower the input resistance by 38 %, while at ff and hot, 0 dBm it must still leave 15 % of the power to the load. Trial 16 lowers it by 34 % (0.961 V to 1.107 V).
+
+The clamp's gate follows VOUT through a fixed ratio, so its drive between the two points grows only by the ratio times the rise of VOUT. For trial 16 that is 0.354 times 1.268 V to 1.723 V (10 kOhm) or 1.995 V (100 kOhm), 0.16 V to 0.26 V. The threshold of the clamp is about 0.1 V higher at ss than at ff (dickson2 first sizes, "Limiter"), which leaves 0.06 V to 0.16 V of net drive, two thirds of a decade to two decades of subthreshold current. The shunt at VOUT adds VOUT itself across ML1, so its window is the 0.28 V between 1.225 V and 1.5 V of output. A stack of diode-connected devices spreads by the count times the threshold shift. The front of each study matches this: at 15 % PCE the shunt at n1 comes within 4 % of the Vds row, the stack within 14 % and the shunt at VOUT within 29 %. Attempts 2 and 3 ran a third of the trials of attempt 1, so their fronts are less explored.
+
+The Vds row stays open in `signoff/pending` as out of reach, with the best figures at the schematic and after extraction. A clamp whose gate is held by a reference rather than by a fixed fraction of VOUT, or isolated wells once they simulate and sign off, are what remains to try.
