@@ -135,7 +135,7 @@ On the schematic at all five corners (`python3 benches/corners.py designs/dickso
 
 Peak Vgs equals peak Vds on every row, because every chain device has its gate on its drain. The peak Vds at +3 dBm is D3's at 100 kOhm and D1's at 10 kOhm (1.530 V at ss). Hot is over the row as well (1.503 V) and above cold, although the sizer judges stress at ss and cold only. Here ss is still the worst, so the study's worst figure stands. The body peak is the source of D3 (n3) against VSS, which is also the drain-to-body voltage of D4.
 
-After extraction (`signoff run signoff/dickson2.toml -j 8`, and `python3 benches/corners.py designs/dickson2.toml --cell build/extracted/dickson2.spice --start benches/dickson2/start.sp --workers 7` for the body peaks and amplitudes, table in `studies/size_dickson2/corners_extracted.csv`). The two runs gave the same figures for every row that both print.
+After extraction, from `signoff run signoff/dickson2.toml -j 8` and, for the body peaks and amplitudes, `python3 benches/corners.py designs/dickson2.toml --cell build/extracted/dickson2.spice --start benches/dickson2/start.sp --workers 7` (table in `studies/size_dickson2/corners_extracted.csv`). The two runs gave the same figures for every row that both print.
 
 | Corner | PCE, 0 dBm, 10 kOhm (%) | Vout, -10 dBm, 100 kOhm (V) | Ripple, worst of four conditions (mV) | Peak Vds, +3 dBm (V) | Peak body voltage, +3 dBm (V) | RFIN amplitude, +3 dBm (V) |
 |---|---|---|---|---|---|---|
@@ -156,7 +156,7 @@ After extraction (`signoff run signoff/dickson2.toml -j 8`, and `python3 benches
 | Peak body voltage, +3 dBm | not printed then | 2.72 V (Vsb of D3, ss, 100 kOhm) |
 | RFIN amplitude, +3 dBm | not printed then | 1.155 V (ss, 100 kOhm) |
 
-The block now meets every row but `vds_peak`, which misses by 0.149 V. The Vgs row passes by 1.4 mV, so it rests on the same D3 peak as the Vds row. The peak body voltage is the source of D3 against VSS and is well over the 1.6 V of the lv model card (Review of the first landing, finding 19), as it was for the first sizes. The RFIN amplitude at +3 dBm is what the off device of the antenna switch must hold, 1.155 V at ss. The worst PCE of 18.26 % is below the stretch row of 30 % and below the bound of about 27 % that the architecture gives a clamp with bulk diodes (allstagesizer architecture, "The design trade"). The 36 % bound with isolated wells cannot be approached while isolated wells neither simulate nor sign off.
+The block now meets every row but `vds_peak`, which misses by 0.149 V, and the stretch row. The Vgs row passes by only 1.4 mV, on the same D3 peak as the Vds row. The peak body voltage is the source of D3 against VSS and is well over the 1.6 V of the lv model card (Review of the first landing, finding 19), as it was for the first sizes. The RFIN amplitude at +3 dBm is what the off device of the antenna switch must hold, 1.155 V at ss. The worst PCE of 18.26 % is below the stretch row of 30 % and below the bound of about 27 % that the architecture gives a clamp with bulk diodes (allstagesizer architecture, "The design trade"). The 36 % bound with isolated wells cannot be approached while isolated wells neither simulate nor sign off.
 
 Extraction raised the worst PCE by 2.2 points and the peak Vds by 74 mV, against 0.3 points for the first sizes. The amplitude at ss, +3 dBm, 100 kOhm rose from 1.107 V to 1.155 V, so the clamp is weaker in the extracted netlist. Extraction writes ML1 as four devices of one finger instead of one device of four, with drawn junction areas, and the divider as `rppd` with `postsim=1`. Which of these weakens the clamp was not traced.
 

@@ -10,4 +10,6 @@ The three sizer studies behind the committed sizes of `dickson2`. The Sizer guid
 
 The CSV files were written by `allstagesizer size` as `trials.csv` in each run folder and are copied here unchanged. Each holds one row per trial with its parameters and the worst value and point of every row. The first study ran in one process, so its sampler saw every earlier trial when it drew the next. It was not run a second time to show that it repeats. The two shorter studies ran beside it on the same cores.
 
+`corners_schematic.csv` and `corners_extracted.csv` hold trial 16, the committed sizes, at every corner and condition. `benches/corners.py` wrote them, on the schematic and on the extracted netlist, and they are copied here unchanged.
+
 `start_n1.toml` is the first sizes with the shunt moved to n1 at the nearest point of the limiter study (Limiter at n1, step 2: 16 um, divider ratio 0.41), drawn as 4 fingers of 4 um. `start_stack.toml` is the first sizes with a stack of two diode-connected 4 um devices at VOUT, the form of the hand calculation's second attempt.
