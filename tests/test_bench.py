@@ -101,7 +101,8 @@ class Run:
 DICKSON2 = load(DESIGN)
 
 # The first sizes, which the bench cases and their hand figures were written for
-FIRST_SIZES = load(CASES / "dickson2_first.toml")
+FIRST = CASES / "dickson2_first.toml"
+FIRST_SIZES = load(FIRST)
 
 
 def variant(form=None, stages=None, bodies=None):
@@ -635,7 +636,8 @@ def test_output_resistance_follows_stages(stages, ohm):
 
 def test_run_length_of_a_generated_block(tmp_path):
     # Four output units double the time constant of the first sizes
-    rectifier = dataclasses.replace(FIRST_SIZES, output_capacitor=dataclasses.replace(FIRST_SIZES.output_capacitor, units=4))
+    output = dataclasses.replace(FIRST_SIZES.output_capacitor, units=4)
+    rectifier = dataclasses.replace(FIRST_SIZES, output_capacitor=output)
     start = start_table(tmp_path / "start.sp", vp=1.0)
     deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", start, {"runs_max": 1}, rectifier=rectifier)
     farad, ohm = re.search(r"^\.param cout=(\S+)p rout=(\S+)$", deck, re.MULTILINE).groups()
@@ -810,7 +812,7 @@ def test_refresh_refuses_bad_input(tmp_path, case):
     design, extra = tmp_path / "design.toml", []
     design.write_text(DESIGN.read_text())
     if case == "foreign key":
-        design.write_text((CASES / "dickson2_first.toml").read_text().replace('form = "shunt_vout"', 'form = "shunt_vout"\ncount = 2'))
+        design.write_text(FIRST.read_text().replace('form = "shunt_vout"', 'form = "shunt_vout"\ncount = 2'))
     elif case == "missing design":
         design = tmp_path / "missing.toml"
     else:

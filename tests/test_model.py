@@ -52,11 +52,11 @@ def value(log, name):
     return number
 
 
-def rect_deck(work, rectifier, start, pin_dbm, rload):
+def rect_deck(work, rectifier, cell, start, pin_dbm, rload):
     """The generated rect bench at tt on the schematic, starting from the model's table."""
     folder = work / f"rect_{pin_dbm:+g}dbm_{rload:g}"
     folder.mkdir(parents=True)
-    text = rectifier.bench_text(body=str(BODY), cell=str(work / "dickson2.spice"), start=str(start))
+    text = rectifier.bench_text(body=str(BODY), cell=str(cell), start=str(start))
     deck = folder / "rect.sp"
     deck.write_text(with_params(text, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}"}))
     return deck
@@ -80,14 +80,14 @@ def rect_figures(log):
     }
 
 
-def limiter_deck(work):
+def limiter_deck(work, cell):
     """benches/limiter_dc.sp at tt on the schematic."""
     folder = work / "limiter_dc"
     folder.mkdir(parents=True)
     text = LIMITER_DECK.read_text()
     assert ".include ../cells/dickson2.spice" in text
     deck = folder / "limiter_dc.sp"
-    deck.write_text(text.replace(".include ../cells/dickson2.spice", f".include {work / 'dickson2.spice'}"))
+    deck.write_text(text.replace(".include ../cells/dickson2.spice", f".include {cell}"))
     return deck
 
 
@@ -100,10 +100,10 @@ def limiter_figures(log):
 def bench(tmp_path_factory, rectifier, table):
     work = tmp_path_factory.mktemp("model_bench")
     start = write_start(work / "start.sp", rectifier, table, "tt")
-    rectifier.write_schematic(work / "dickson2.spice")
+    cell = rectifier.write_schematic(work / "dickson2.spice")
     print(f"running the rect bench at tt in {work}", flush=True)
-    decks = [rect_deck(work, rectifier, start, 0, 10e3), rect_deck(work, rectifier, start, 3, 100e3),
-             limiter_deck(work)]
+    decks = [rect_deck(work, rectifier, cell, start, 0, 10e3), rect_deck(work, rectifier, cell, start, 3, 100e3),
+             limiter_deck(work, cell)]
     nominal, stress, limiter = (run.check().log for run in run_decks(decks, workers=2, kit=True))
     return {"nominal": rect_figures(nominal), "stress": rect_figures(stress), "limiter": limiter_figures(limiter)}
 

@@ -5,9 +5,8 @@
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-SOURCE = Path(__file__).resolve().parent / "dickson2_first.toml"
 FOLDER = Path(__file__).resolve().parent
+SOURCE = FOLDER / "dickson2_first.toml"
 NOTE = "written by tests/cases/design_cases.py"
 
 # Size keys that get inf and nan, one table each
