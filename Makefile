@@ -7,7 +7,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(wildcard allstagesizer/*.py allstagesizer/templates/*)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard allstagesizer/layout/*.py)
 
-.PHONY: all setup netlist gds lef test signoff characterise clean
+.PHONY: all setup netlist gds lef check test signoff characterise clean
 
 all: netlist gds
 
@@ -30,6 +30,12 @@ build/gds/%.gds build/lef/%.lef: designs/%.toml $(LAYOUT_SOURCES)
 # Refresh the committed LEF after a layout change
 lef: gds
 	cp $(DESIGNS:%=build/lef/%.lef) lef/
+
+# Run the own guard-ring, LU.b and wide-metal spacing checks on every built block
+check: gds
+	@status=0; for design in $(DESIGNS); do \
+		$(PYTHON) -m allstagesizer.rules.check designs/$$design.toml build/gds/$$design.gds || status=1; \
+	done; exit $$status
 
 setup:
 	$(PYTHON) -m pip install -q -e ".[test]"

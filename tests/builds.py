@@ -8,13 +8,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def build(folder, design):
-    """Run the layout build as make gds does, into the folder. Returns the result, the GDS and the LEF."""
+def build(folder, design, root=ROOT):
+    """Run the layout build of a project as make gds does, into the folder. Returns the result, the GDS and the LEF."""
     gds, lef = folder / "block.gds", folder / "block.lef"
     # The kit's PCell library writes a module of a fixed name in the temporary folder
     env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"),
                TMPDIR=str(folder))
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "allstagesizer/layout/build.py"),
+    result = subprocess.run(["klayout", "-zz", "-r", str(root / "allstagesizer/layout/build.py"),
                              "-rd", f"design={design}", "-rd", f"gds={gds}", "-rd", f"lef={lef}"],
                             env=env, capture_output=True, text=True, check=False)
     print(result.stdout + result.stderr)

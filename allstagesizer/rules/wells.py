@@ -3,26 +3,22 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from .. import SizeError, load
 from ..layout import tech
 from ..rectifier import PORTS
+from .layout import CheckError, read_gds
 
 DEVICE_LAYERS = ("Activ", "pSD", "GatPoly", "NWell", "nBuLay", "MIM")
 
-DERIVED = ("pwell", "ntap", "ptap", "nsd", "topvia")
+DERIVED = ("pwell", "ntap", "ptap", "nsd", "gate", "topvia")
 
 TIES = {"NWell": "n+ tie in the n-well ring", "isosub": "p-tap in the p-well", "bn": "substrate around the n-well"}
 
 # Width of the band outside an n-well ring where the substrate is probed, in database units
 BAND_DBU = 10
-
-
-class CheckError(RuntimeError):
-    """An input that the check cannot read, which fails the check."""
 
 
 @dataclass(frozen=True)
@@ -77,26 +73,11 @@ def layer_numbers():
     return {name: tech.LAYERS[name] for name in names}
 
 
-def read_gds(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: the GDS cannot be read ({error})") from None
-    tops = [cell.name for cell in layout.top_cells()]
-    if tops != [name]:
-        raise CheckError(f"{path}: the top cells are {', '.join(tops) or 'none'}, not the design's {name} alone")
-    return layout, layout.top_cell()
-
-
-def top_labels(layout, top, layers):
-    """Text labels on the metals of the top cell itself, as (metal, text, position)."""
+def top_labels(layout, top, texts):
+    """Text labels of the top cell itself on each metal's text layer, as (metal, text, position)."""
     found = []
-    for metal in tech.METALS:
-        index = layout.find_layer(layers[metal][0], tech.LABEL_DATATYPE)
+    for metal, (number, datatype) in texts.items():
+        index = layout.find_layer(number, datatype)
         if index is None:
             continue
         for shape in top.shapes(index).each():
@@ -121,9 +102,13 @@ def inside(polygon, dbu):
 
 
 class Extraction:
-    """Connectivity of the flattened block from the diffusions and wells up to TopMetal1."""
+    """Connectivity of the flattened block from the diffusions, wells and gates up to TopMetal1.
 
-    def __init__(self, layout, top, layers):
+    Every layer must hold shapes unless empty layers are allowed. Without the substrate, p-taps
+    join only through their contacts and metal.
+    """
+
+    def __init__(self, layout, top, layers, allow_empty=False, substrate=True):
         self.layout = layout
         self.labels = {}
         top.flatten(-1, True)
@@ -132,9 +117,9 @@ class Extraction:
         indexes = {}
         for name, (number, datatype) in layers.items():
             index = layout.find_layer(number, datatype)
-            if index is None or top.begin_shapes_rec(index).at_end():
+            if not allow_empty and (index is None or top.begin_shapes_rec(index).at_end()):
                 raise CheckError(f"the GDS has nothing on {name} ({number}/{datatype})")
-            indexes[name] = index
+            indexes[name] = index if index is not None else layout.layer(number, datatype)
         extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         chip = db.Region(top.bbox())
         self.flat = self._derive({name: db.Region(top.begin_shapes_rec(index)) for name, index in indexes.items()},
@@ -146,12 +131,13 @@ class Extraction:
 
         # Join the wells to their taps, and the taps up through the contacts and vias
         conductors = self.layers
-        for name in ("pwell", "NWell", "nBuLay", "ntap", "ptap", "nsd", "Cont", *tech.METALS):
+        for name in ("pwell", "NWell", "nBuLay", "ntap", "ptap", "nsd", "gate", "Cont", *tech.METALS):
             extractor.connect(conductors[name])
         extractor.connect(conductors["NWell"], conductors["nBuLay"])
         extractor.connect(conductors["NWell"], conductors["ntap"])
-        extractor.connect(conductors["pwell"], conductors["ptap"])
-        for name in ("ntap", "ptap", "nsd"):
+        if substrate:
+            extractor.connect(conductors["pwell"], conductors["ptap"])
+        for name in ("ntap", "ptap", "nsd", "gate"):
             extractor.connect(conductors[name], conductors["Cont"])
         extractor.connect(conductors["Cont"], conductors[tech.METALS[0]])
         for lower, upper in zip(tech.METALS, tech.METALS[1:]):
@@ -165,10 +151,11 @@ class Extraction:
 
     @staticmethod
     def _derive(layers, chip):
-        """Taps, source and drain, the p-type regions and the TopVia1 that joins Metal5.
+        """Taps, source and drain, MOS gates, the p-type regions and the TopVia1 that joins Metal5.
 
         The n-well tie is kept under the isolbox's Recog.diode, which the kit's LVS deck drops
-        from its taps. GatPoly is left out of the nets, so that the rppd bodies do not join their heads.
+        from its taps. Only the GatPoly that crosses Activ joins the nets, so that the rppd bodies
+        do not join their heads.
         """
         activ, implant, poly, nwell = layers["Activ"], layers["pSD"], layers["GatPoly"], layers["NWell"]
         found = dict(layers)
@@ -176,6 +163,7 @@ class Extraction:
         found["ntap"] = ((activ - implant) & nwell) - poly
         found["ptap"] = (activ & implant) - nwell - poly
         found["nsd"] = activ - implant - nwell - poly
+        found["gate"] = poly.interacting(activ)
         found["topvia"] = layers["TopVia1"] - layers["MIM"]
         return found
 
@@ -287,7 +275,7 @@ def _check(design, gds, result):
     pairs = owners(rectifier)
     layers = layer_numbers()
     layout, top = read_gds(gds, rectifier.name)
-    labels = top_labels(layout, top, layers)
+    labels = top_labels(layout, top, {metal: (layers[metal][0], tech.LABEL_DATATYPE) for metal in tech.METALS})
     result.cells = isolbox_cells(top)
 
     # Find the isolated p-wells by their nBuLay

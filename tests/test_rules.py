@@ -1,0 +1,378 @@
+# Own layout checks: guard rings, LU.b and wide-metal spacing
+
+import json
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from allstagesizer.layout import tech
+from allstagesizer.rules import guard, latchup, layout, metal
+from builds import build as build_layout, toml_text
+from cases import rule_layouts as cases
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "dickson2.toml"
+FAULTS = ROOT / "tests" / "faults"
+
+
+def report(result):
+    for line in result.lines:
+        print(line)
+    for failure in result.failures:
+        print(f"FAIL {failure}")
+
+
+def build(folder, design, root=ROOT):
+    result, gds, _ = build_layout(folder, design, root)
+    assert result.returncode == 0
+    return gds
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    print(f"building {DESIGN}")
+    return build(tmp_path_factory.mktemp("block"), DESIGN)
+
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    """A copy of the kit's layer table and rule table under a PDK_ROOT of its own, to edit."""
+    root = tmp_path / "kit"
+    for relative in (layout.LAYER_TABLE, layout.RULE_TABLE):
+        target = root / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(layout.kit_file(relative), target)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root
+
+
+def drop_layer(kit, name):
+    """Remove one layer from the copied layer table."""
+    table = kit / layout.LAYER_TABLE
+    text = table.read_text()
+    start = text.index(f"<name>{name}</name>")
+    opening, closing = text.rindex("<properties>", 0, start), text.index("</properties>", start)
+    table.write_text(text[:opening] + text[closing + len("</properties>"):])
+    print(f"dropped {name} from {table}")
+
+
+def drop_rule(kit, name):
+    table = kit / layout.RULE_TABLE
+    rules = json.loads(table.read_text())
+    del rules["drc_rules"][name]
+    table.write_text(json.dumps(rules))
+    print(f"dropped {name} from {table}")
+
+
+# The kit's tables
+
+def test_generator_layers_agree_with_the_kit():
+    table = layout.layer_table()
+    for name, numbers in tech.LAYERS.items():
+        assert table[f"{name}.drawing"] == numbers, name
+    for metal in tech.METALS:
+        number, _ = tech.LAYERS[metal]
+        assert table[f"{metal}.text"] == (number, tech.LABEL_DATATYPE)
+        assert table[f"{metal}.pin"] == (number, tech.PIN_DATATYPE)
+
+
+def test_kit_rules_by_name():
+    assert layout.kit_rule("LU.b") == 20.0
+    assert [layout.kit_rule(name) for name in ("M1.e", "M1.e_w", "M1.e_cr")] == [0.22, 0.3, 1.0]
+    assert [layout.kit_rule(name) for name in ("TM2.bR", "TM2.bR_w", "TM2.bR_cr")] == [5.0, 5.0, 50.0]
+
+
+def test_unset_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(layout.CheckError, match="PDK_ROOT"):
+        layout.layer_table()
+
+
+def test_garbled_layer_table_fails(kit):
+    (kit / layout.LAYER_TABLE).write_text("<layer-properties><properties>")
+    with pytest.raises(layout.CheckError, match="cannot be read"):
+        layout.layer_table()
+
+
+def test_layer_without_numbers_fails(kit):
+    table = kit / layout.LAYER_TABLE
+    table.write_text(table.read_text().replace("<source>1/0</source>", "<source>Activ</source>", 1))
+    with pytest.raises(layout.CheckError, match="not a layer/datatype pair"):
+        layout.layer_table()
+
+
+# LU.b
+
+@pytest.mark.parametrize("distance, passed", [(19.9, True), (20.0, True), (20.1, False)])
+def test_latchup_limit(tmp_path, distance, passed):
+    result = latchup.check(cases.latchup_beside(tmp_path, distance))
+    report(result)
+    assert result.passed is passed
+    assert result.farthest.farthest_um == pytest.approx(distance, abs=0.006)
+    if not passed:
+        assert "reaches 20.100 um from the nearest tie" in result.failures[0]
+
+
+def test_latchup_distance_against_hand_calculation(tmp_path):
+    # Far corner (10, 13) um against the tie's corner (1, 1) um: sqrt(9^2 + 12^2) = 15 um
+    result = latchup.check(cases.latchup_diagonal(tmp_path))
+    report(result)
+    assert result.passed
+    assert result.farthest.farthest_um == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("far_side", ["left", "right"])
+def test_latchup_reports_the_farthest_area(tmp_path, far_side):
+    result = latchup.check(cases.latchup_two_areas(tmp_path, far_side))
+    report(result)
+    assert sorted(round(area.farthest_um, 2) for area in result.areas) == [5.0, 12.0]
+    assert result.farthest.farthest_um == pytest.approx(12.0, abs=0.006)
+    assert "farthest N+ point 12.00" in result.lines[0]
+
+
+def test_latchup_needs_a_contacted_tie(tmp_path):
+    result = latchup.check(cases.latchup_untied(tmp_path))
+    report(result)
+    assert result.failures == ["substrate: 1 N+ areas and no contacted substrate tie"]
+
+
+def test_latchup_built_block_passes(block):
+    result = latchup.check(block, "dickson2")
+    report(result)
+    assert result.passed
+    assert len(result.areas) == 5
+    assert 0 < result.farthest.farthest_um < 20
+
+
+# Wide-metal spacing
+
+@pytest.mark.parametrize("metal_name, width, space, run, passed", [
+    # M1.e: 0.22 um beside lines wider than 0.3 um, run above 1 um
+    ("Metal1", 0.31, 0.22, 2.0, True),
+    ("Metal1", 0.31, 0.21, 2.0, False),
+    ("Metal1", 0.30, 0.21, 2.0, True),
+    ("Metal1", 0.31, 0.21, 1.0, True),
+    ("Metal1", 0.31, 0.21, 1.01, False),
+    # M1.f: 0.6 um beside lines wider than 10 um, run above 10 um
+    ("Metal1", 10.01, 0.60, 12.0, True),
+    ("Metal1", 10.01, 0.59, 12.0, False),
+    ("Metal1", 10.0, 0.59, 12.0, True),
+    ("Metal1", 10.01, 0.59, 10.0, True),
+    ("Metal1", 10.01, 0.59, 10.01, False),
+    # Mn.e and Mn.f on Metal2 to Metal5
+    ("Metal2", 0.40, 0.24, 2.0, True),
+    ("Metal2", 0.40, 0.23, 2.0, False),
+    ("Metal3", 0.39, 0.23, 2.0, True),
+    ("Metal5", 0.40, 0.23, 1.01, False),
+    ("Metal5", 0.40, 0.23, 1.0, True),
+    ("Metal3", 10.01, 0.59, 10.01, False),
+    ("Metal3", 10.01, 0.60, 10.01, True),
+    # TM2.bR: 5 um beside lines wider than 5 um, run above 50 um
+    ("TopMetal2", 5.01, 4.99, 50.01, False),
+    ("TopMetal2", 5.01, 5.0, 50.01, True),
+    ("TopMetal2", 5.0, 4.99, 50.01, True),
+    ("TopMetal2", 5.01, 4.99, 50.0, True),
+])
+def test_wide_metal_limits(tmp_path, metal_name, width, space, run, passed):
+    result = metal.check(cases.metal_pair(tmp_path, metal_name, width, space, run))
+    report(result)
+    assert result.passed is passed
+    if not passed:
+        assert all(failure.startswith(f"{metal_name} ") for failure in result.failures)
+        assert f"{space:.3f} um at" in result.failures[0]
+
+
+@pytest.mark.parametrize("below, above", [(0.35, 0.5), (0.5, 0.35)])
+def test_wide_metal_reports_the_least_space(tmp_path, below, above):
+    # Drawn at 0.35 um and 0.5 um beside a 1 um line, so the least space is 0.35 um
+    result = metal.check(cases.metal_two_neighbours(tmp_path, "Metal2", below, above))
+    report(result)
+    assert result.passed
+    (rule,) = [rule for rule in result.rules if (rule.metal, rule.name) == ("Metal2", "Mn.e")]
+    assert rule.least_um == pytest.approx(0.35, abs=1e-6)
+    assert rule.violations == 0
+
+
+def test_wide_metal_built_block_passes(block):
+    result = metal.check(block, "dickson2")
+    report(result)
+    assert result.passed
+    assert len(result.lines) == len(metal.RULES)
+    assert "TopMetal2 TM2.bR: no TopMetal2 shapes" in result.lines
+
+
+def test_wide_metal_missing_rule_fails(kit, tmp_path):
+    drop_rule(kit, "Mn_f_cr")
+    result = metal.check(cases.metal_pair(tmp_path, "Metal1", 0.31, 0.22, 2.0))
+    report(result)
+    assert not result.passed and "no value in um for Mn.f_cr" in result.failures[0]
+
+
+# Guard rings
+
+def test_closed_ring_passes(tmp_path):
+    result = guard.check(cases.guarded(tmp_path, "closed"))
+    report(result)
+    assert result.passed
+    assert result.lines == ["the MOS at (0.00, 0.00) um: 1 gates, ring at (-1.50, -1.50) um on VSS with 4 contacts, "
+                            "1.000 um from the Activ"]
+
+
+@pytest.mark.parametrize("gaps", [(1.0, 2.0, 3.0, 2.5), (3.0, 2.5, 1.2, 2.0)])
+def test_ring_space_against_hand_calculation(tmp_path, gaps):
+    # The nearest side of the ring sets the space, whichever side it is
+    result = guard.check(cases.guarded(tmp_path, "offset", gaps=gaps))
+    report(result)
+    assert result.passed
+    (space,) = result.spaces.values()
+    assert space == pytest.approx(min(gaps), abs=1e-6)
+
+
+@pytest.mark.parametrize("name, options, problem", [
+    ("cut", {"cut": "right"}, "no closed ring of Activ, pSD and Metal1 encloses it"),
+    ("cut_top", {"cut": "top"}, "no closed ring of Activ, pSD and Metal1 encloses it"),
+    ("nsd", {"implant": None}, "no closed ring of Activ, pSD and Metal1 encloses it"),
+    ("metal2", {"metal": "Metal2"}, "no closed ring of Activ, pSD and Metal1 encloses it"),
+    ("bare", {"contacts": False}, "its Activ is not contacted to its Metal1"),
+    ("n1", {"net": "n1"}, "it is on n1, expected VSS"),
+])
+def test_broken_ring_fails(tmp_path, name, options, problem):
+    result = guard.check(cases.guarded(tmp_path, name, **options))
+    report(result)
+    assert not result.passed
+    assert any(failure.startswith("the MOS at (0.00, 0.00) um") and failure.endswith(problem)
+               for failure in result.failures)
+
+
+def test_device_without_ring_fails(tmp_path):
+    result = guard.check(cases.unguarded(tmp_path))
+    report(result)
+    assert result.failures == ["the MOS at (0.00, 0.00) um: no closed ring of Activ, pSD and Metal1 encloses it"]
+
+
+def test_ring_tied_only_through_the_substrate_fails(tmp_path):
+    result = guard.check(cases.substrate_only(tmp_path))
+    report(result)
+    assert result.failures == ["the MOS at (0.00, 0.00) um: its guard ring at (-1.50, -1.50) um: "
+                               "it is on an unlabelled net, expected VSS"]
+
+
+@pytest.mark.parametrize("contacted, passed", [("inner", True), ("outer", False)])
+def test_innermost_ring_is_judged(tmp_path, contacted, passed):
+    result = guard.check(cases.nested(tmp_path, contacted))
+    report(result)
+    assert result.passed is passed
+    assert result.spaces["the MOS at (0.00, 0.00) um"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_built_block_names_every_device(block):
+    result = guard.check(block, DESIGN)
+    report(result)
+    assert result.passed
+    assert [device.name for device in result.devices] == ["D1", "D2", "D3", "D4", "ML1"]
+    assert all(" on VSS with " in line for line in result.lines)
+
+
+def test_isolated_diodes_have_rings_on_their_anodes(tmp_path):
+    table = tomllib.loads(DESIGN.read_text())
+    table["diode"]["bodies"] = ["VSS", "anode", "anode", "anode"]
+    design = tmp_path / "isolated.toml"
+    design.write_text(toml_text(table))
+    result = guard.check(build(tmp_path, design), design)
+    report(result)
+    assert result.passed
+    rings = {device.name: device.body for device in result.devices}
+    assert rings == {"D1": "VSS", "D2": "n1", "D3": "n2", "D4": "n3", "ML1": "VSS"}
+
+
+def test_missing_ring_in_the_generator_fails(tmp_path):
+    """The deliberate test bug of tests/faults/guard_ring_d2.patch, applied to a copy of the project."""
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "allstagesizer", copy / "allstagesizer", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "designs", copy / "designs")
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "guard_ring_d2.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    print(applied.stdout + applied.stderr)
+    assert applied.returncode == 0
+
+    gds = build(tmp_path, copy / "designs" / "dickson2.toml", copy)
+
+    result = guard.check(gds, DESIGN)
+    report(result)
+    assert [failure.split(":")[0] for failure in result.failures] == ["D2 at (52.89, 34.42) um"]
+    assert "no closed ring" in result.failures[0]
+
+
+# Inputs that cannot be read
+
+CHECKS = {
+    "guard": lambda gds: guard.check(gds),
+    "latchup": lambda gds: latchup.check(gds),
+    "metal": lambda gds: metal.check(gds),
+}
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_missing_gds_fails(tmp_path, check):
+    result = CHECKS[check](tmp_path / "absent.gds")
+    report(result)
+    assert result.failures == [f"{tmp_path / 'absent.gds'}: no such GDS file"]
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_garbled_gds_fails(tmp_path, check):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    result = CHECKS[check](garbled)
+    report(result)
+    assert not result.passed and "the GDS cannot be read" in result.failures[0]
+
+
+@pytest.mark.parametrize("check, dropped", [("guard", "Metal3.drawing"), ("latchup", "nBuLay.drawing"),
+                                            ("metal", "TopMetal2.drawing")])
+def test_layer_missing_from_the_kit_table_fails(kit, tmp_path, block, check, dropped):
+    drop_layer(kit, dropped)
+    result = CHECKS[check](block)
+    report(result)
+    assert not result.passed and f"has no {dropped}" in result.failures[0]
+
+
+def test_top_cell_of_another_design_fails(block, tmp_path):
+    other = tmp_path / "other.toml"
+    other.write_text(DESIGN.read_text().replace('name = "dickson2"', 'name = "other"'))
+    result = guard.check(block, other)
+    report(result)
+    assert result.failures == [f"{block}: the top cells are dickson2, not the design's other alone"]
+
+
+def test_garbled_design_fails(block, tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(DESIGN.read_text().replace("stages = 2", "stages = ["))
+    result = guard.check(block, garbled)
+    report(result)
+    assert not result.passed and str(garbled) in result.failures[0]
+
+
+def test_command_line(block, tmp_path):
+    command = [sys.executable, "-m", "allstagesizer.rules.check", str(DESIGN)]
+    passed = subprocess.run([*command, str(block)], cwd=ROOT, capture_output=True, text=True)
+    print(passed.stdout + passed.stderr)
+    assert passed.returncode == 0
+    assert passed.stdout.count("\n  passed\n") == 3
+    assert passed.stdout.splitlines()[-1] == "dickson2: every own layout check passed"
+
+    failed = subprocess.run([*command, str(tmp_path / "absent.gds")], cwd=ROOT, capture_output=True, text=True)
+    print(failed.stdout + failed.stderr)
+    assert failed.returncode == 1
+    assert failed.stdout.count("no such GDS file") == 3
+
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(DESIGN.read_text().replace("stages = 2", "stages = ["))
+    refused = subprocess.run([sys.executable, "-m", "allstagesizer.rules.check", str(garbled), str(block)],
+                             cwd=ROOT, capture_output=True, text=True)
+    print(refused.stdout + refused.stderr)
+    assert refused.returncode == 1 and "FAIL" in refused.stdout

@@ -22,7 +22,7 @@ Run the tests:
 
     make setup test
 
-`make setup` installs the package and its Python dependencies (jinja2, spicelib, optuna, pytest) with pip. `.ci/run` does all of the above from a clean tree, prints the open items of `signoff/pending` and the time of each stage, and fails when sign-off fails.
+`make setup` installs the package and its Python dependencies (jinja2, spicelib, optuna, pytest) with pip. `.ci/run` does all of the above from a clean tree, runs `make check` on the built layouts, prints the open items of `signoff/pending` and the time of each stage, and fails when a layout check or sign-off fails.
 
 ## The verdict
 
@@ -37,6 +37,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make lef` | copies the built LEF to `lef/dickson2.lef`, which is committed |
 | `signoff run signoff/dickson2.toml` | the sign-off report in `build/signoff/dickson2/` |
 | `signoff sim signoff/dickson2.toml rect --schematic --corner tt` | the bench on the schematic, while you design |
+| `make check` | the own layout checks on every built block: a guard ring around every MOS, LU.b and the spacing beside wide metal, with a short report per block (doc/layout_checks.md) |
 | `python3 -m allstagesizer.rules.wells designs/dickson2.toml build/gds/dickson2.gds` | one line for each diode in an isolated p-well, naming the nets of its n-well tie, its p-taps and the substrate; it fails when one is not on the diode's cathode, anode or VSS |
 | `python3 -m allstagesizer size designs/dickson2.toml --trials 100 --seed 1 --workers 8` | an optuna study of the sizes against batch ngspice in `build/size/dickson2/`, and the best feasible sizes in `build/size/dickson2/dickson2.toml` (doc/sizer.md) |
 | `python3 benches/corners.py designs/dickson2.toml --workers 8` | the rect bench on the schematic at every corner and condition of the specification, a table of the RFIN amplitude and the peaks of Vds, Vgs and the body-referenced voltages, and the worst value of each row; `--cell build/extracted/dickson2.spice` runs the extracted netlist |
@@ -91,5 +92,6 @@ Commit the design file, the generated netlist, the bench lines, the LEF and the 
 | `doc/budget.md` | Measured run times of the bench and of sign-off |
 | `doc/model.md` | The analytic model, the diode characterisation that it reads and its agreement with ngspice |
 | `doc/sizer.md` | How you run the search on one machine or several, its space and constraints, and how you read its result |
+| `doc/layout_checks.md` | The own layout checks of a built block (guard rings, LU.b, wide-metal spacing) and how you read their report |
 | `doc/design_review.rst` | The findings of both design reviews, each with its fix and the test or run that covers it |
 | `studies/limiter_n1/results.md` | Schematic study of a limiter at n1 in place of VOUT |
