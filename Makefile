@@ -7,7 +7,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(wildcard allstagesizer/*.py allstagesizer/templates/*)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard allstagesizer/layout/*.py)
 
-.PHONY: all setup netlist gds lef check test signoff characterise clean
+.PHONY: all setup netlist gds lef check test signoff characterise montecarlo crossings search_vs_random clean
 
 all: netlist gds
 
@@ -46,6 +46,47 @@ test:
 
 signoff: all
 	signoff run signoff/dickson2.toml
+
+# Runs outside CI on the extracted netlist, one ngspice thread a run
+SAMPLES ?= 300
+SEED ?= 1
+WORKERS ?= $(shell nproc)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/$*.toml
+
+# Mismatch samples at tt, 0 dBm and 10 kOhm, seeds SEED to SEED + SAMPLES - 1
+montecarlo: $(DESIGNS:%=build/extracted/%.spice)
+	@for design in $(DESIGNS); do \
+		$(PYTHON) benches/montecarlo.py designs/$$design.toml --samples $(SAMPLES) --seed $(SEED) \
+			--csv studies/montecarlo/$$design.csv \
+			--workers $(WORKERS) || exit 1; \
+	done
+
+# Every condition of the specification at the corner crossings
+crossings: $(DESIGNS:%=build/extracted/%.spice)
+	@for design in $(DESIGNS); do \
+		$(PYTHON) benches/corners.py designs/$$design.toml --cell build/extracted/$$design.spice \
+			--start benches/$$design/start.sp --corners studies/crossings/corners.toml --workers $(WORKERS) \
+			--folder build/crossings/$$design --csv studies/crossings/$$design.csv || exit 1; \
+	done
+
+# The sizer's space of dickson2 with TPE and with random sampling, every study at once, one run each
+TRIALS ?= 25
+SEEDS ?= 1 2 3 4 5
+SEARCH_POINTS ?= ff:0:10e3 hot:0:10e3 ss:3:10e3 ss:3:100e3 cold:3:100e3
+SEARCH_FIXED ?= limiter_form=shunt_n1 d2_body=VSS d3_body=VSS d4_body=VSS
+search_vs_random: netlist
+	mkdir -p build/search_vs_random
+	@pids=""; for sampler in tpe random; do for seed in $(SEEDS); do \
+		echo "study $${sampler}_$$seed: $(TRIALS) trials, log in build/search_vs_random/$${sampler}_$$seed.log"; \
+		( $(PYTHON) -m allstagesizer size designs/dickson2.toml --trials $(TRIALS) --seed $$seed \
+			--sampler $$sampler --study $${sampler}_$$seed --folder build/search_vs_random/$${sampler}_$$seed \
+			--points $(SEARCH_POINTS) --fix $(SEARCH_FIXED) > build/search_vs_random/$${sampler}_$$seed.log 2>&1; \
+			test $$? -le 1 ) & pids="$$pids $$!"; \
+	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(PYTHON) studies/search_vs_random/compare.py build/search_vs_random --except vds_peak \
+		--points $(words $(SEARCH_POINTS)) --csv studies/search_vs_random/runs.csv
 
 # Rewrite the diode table and its plot, which the analytic model reads
 characterise:

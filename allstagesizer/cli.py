@@ -82,7 +82,7 @@ def size(arguments):
                         fixes)
         if arguments.storage is None:
             folder.mkdir(parents=True, exist_ok=True)
-        study = open_study(arguments.study or base.name, storage, arguments.seed)
+        study = open_study(arguments.study or base.name, storage, arguments.seed, arguments.sampler)
     except (SizerError, ModelError) as error:
         raise SizeError(str(error)) from None
 
@@ -107,6 +107,8 @@ def main(argv=None):
     sizing.add_argument("design", help="the design to start from, such as designs/dickson2.toml")
     sizing.add_argument("--trials", type=int, required=True, help="trials that this command runs")
     sizing.add_argument("--seed", type=int, default=1, help="seed of the sampler (default: 1)")
+    sizing.add_argument("--sampler", choices=("tpe", "random"), default="tpe",
+                        help="optuna's TPE sampler, or its random sampler for a baseline (default: tpe)")
     sizing.add_argument("--workers", type=int, default=1, help="bench runs at once, one ngspice thread each")
     sizing.add_argument("--storage", help="optuna storage URL (default: SQLite in the run folder)")
     sizing.add_argument("--study", help="study name (default: the design's name)")

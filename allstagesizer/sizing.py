@@ -306,9 +306,13 @@ def corner_body(corner, text):
     passives = [PASSIVE_SECTIONS.get(corner.get(key)) for key in ("cap", "res")]
     if None in passives:
         raise SizerError(f"corner {corner.get('name')}: cap or res must be bcs or wcs")
-    lines = (f".lib cornerMOSlv.lib {MOS_SECTIONS[process]}\n.temp {corner['temp']}",
-             f".lib cornerCAP.lib cap_{passives[0]}", f".lib cornerRES.lib res_{passives[1]}",
-             f".lib cornerDIO.lib {DIODE_SECTIONS[process]}")
+    return with_sections(text, (f".lib cornerMOSlv.lib {MOS_SECTIONS[process]}\n.temp {corner['temp']}",
+                                f".lib cornerCAP.lib cap_{passives[0]}", f".lib cornerRES.lib res_{passives[1]}",
+                                f".lib cornerDIO.lib {DIODE_SECTIONS[process]}"))
+
+
+def with_sections(text, lines):
+    """The bench body with each of the kit's typical sections replaced by its lines."""
     for old, new in zip(KIT_LINES, lines):
         if text.count(old) != 1:
             raise SizerError(f"{BODY.name} holds '{old}' {text.count(old)} times, not once")
@@ -515,11 +519,16 @@ def progress(study, trial):
     print(f"trial {trial.number}: {state} | {len(trials)} trials, {len(good)} feasible, {summary}", flush=True)
 
 
-def open_study(name, storage, seed):
+SAMPLERS = ("tpe", "random")
+
+
+def open_study(name, storage, seed, sampler="tpe"):
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.ERROR)
-    sampler = optuna.samplers.TPESampler(seed=seed)
+    if sampler not in SAMPLERS:
+        raise SizerError(f"no sampler {sampler!r}; choose one of {', '.join(SAMPLERS)}")
+    sampler = optuna.samplers.TPESampler(seed=seed) if sampler == "tpe" else optuna.samplers.RandomSampler(seed=seed)
 
     # Try again where another worker created the same tables or study at the same moment
     for attempt in range(STUDY_ATTEMPTS):

@@ -100,10 +100,11 @@ def kit_setup(folder):
     shutil.copy(Path(root) / KIT / "libs.tech/ngspice/.spiceinit", Path(folder) / ".spiceinit")
 
 
-def run_decks(decks, workers=1, kit=False, timeout=TIMEOUT_S):
+def run_decks(decks, workers=1, kit=False, timeout=TIMEOUT_S, finished=None):
     """Run decks, each in its own folder, a number of workers at a time, and return their runs in order.
 
     A deck runs as a numbered copy in its folder (rect_1.sp beside rect.sp), which writes its log beside it.
+    finished, when given, is called with the run folder as each run ends, for progress.
     """
     decks = [Path(deck).resolve() for deck in decks]
     folders = [deck.parent for deck in decks]
@@ -116,7 +117,11 @@ def run_decks(decks, workers=1, kit=False, timeout=TIMEOUT_S):
             kit_setup(deck.parent)
 
     runner = SimRunner(simulator=BatchNgspice, parallel_sims=workers, timeout=timeout)
-    tasks = [runner.run(deck, timeout=timeout) for deck in decks]
+    callback = None
+    if finished is not None:
+        def callback(raw_file, log_file):
+            finished(Path(log_file).parent)
+    tasks = [runner.run(deck, timeout=timeout, callback=callback, callback_on_error=True) for deck in decks]
     runner.wait_completion()
     runs = []
     for deck, task in zip(decks, tasks):

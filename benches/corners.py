@@ -5,6 +5,7 @@ import argparse
 import csv
 import os
 import sys
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -35,6 +36,23 @@ def point(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not corner:pin_dbm:rload") from None
 
 
+def read_corners(path):
+    """The [[corner]] tables of a TOML file by name, each with a process, a temperature and its passives."""
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizerError(f"{path}: not a readable corner file ({error})") from None
+    corners = {}
+    for corner in table.get("corner", []):
+        name = corner.get("name")
+        if not isinstance(name, str) or name in corners or not {"process", "temp"} <= set(corner):
+            raise SizerError(f"{path}: every corner needs a name of its own, a process and a temp")
+        corners[name] = corner
+    if not corners:
+        raise SizerError(f"{path}: no [[corner]] table")
+    return corners
+
+
 def table_lines(rows):
     """A Markdown table of the stress and body peaks at each point, with the RFIN amplitude."""
     head = ("Corner", "Condition", "RFIN amplitude (V)", "Vout (V)", "PCE (%)", "Peak Vds (V)", "Peak Vgs (V)",
@@ -54,6 +72,8 @@ def main(argv=None):
                                                   "(default: the schematic that the design gives)")
     parser.add_argument("--start", type=Path, help="start table (default: the model's, or a rough one)")
     parser.add_argument("--limits", type=Path, help="specification (default: signoff/NAME.limits.toml)")
+    parser.add_argument("--corners", type=Path, help="TOML of [[corner]] tables to run in place of the "
+                                                     "specification's, such as studies/crossings/corners.toml")
     parser.add_argument("--points", type=point, nargs="+", help="only these corner:pin_dbm:rload points")
     parser.add_argument("--workers", type=int, default=1, help="bench runs at once, one ngspice thread each")
     parser.add_argument("--folder", type=Path, help="run folder (default: build/corners/NAME)")
@@ -63,6 +83,8 @@ def main(argv=None):
     try:
         rectifier = load(arguments.design)
         specification = load_specification(arguments.limits or ROOT / "signoff" / f"{rectifier.name}.limits.toml")
+        if arguments.corners:
+            specification = replace(specification, corners=read_corners(arguments.corners))
         for path in (arguments.cell, arguments.start):
             if path is not None and not path.is_file():
                 raise SizerError(f"no file at {path}")

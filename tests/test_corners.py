@@ -77,3 +77,53 @@ def test_peaks_and_amplitude_against_a_second_measure(tmp_path):
     assert float(row["vp_v"]) == pytest.approx(float(fundamental.group(1)), rel=0.01)
     assert d4_vsb == pytest.approx(top, abs=5e-3)
     assert float(row["vsb_peak_v"]) >= d4_vsb
+
+
+def test_crossings_file():
+    corners = CORNERS.read_corners(ROOT / "studies" / "crossings" / "corners.toml")
+    print(corners)
+    assert {name: (corner["process"], corner["temp"], corner["res"], corner["cap"])
+            for name, corner in corners.items()} == {
+        "ss_cold": ("ss", -40, "wcs", "wcs"), "ff_hot": ("ff", 125, "bcs", "bcs"),
+        "ff_wcs": ("ff", 27, "wcs", "wcs"), "ss_bcs": ("ss", 27, "bcs", "bcs")}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "not a readable corner file"),
+    ("", "no [[corner]] table"),
+    ('[[corner]]\nname = "a"\nprocess = "ss"\n', "a process and a temp"),
+    ('[[corner]]\nname = "a"\nprocess = "ss"\ntemp = 0\n[[corner]]\nname = "a"\nprocess = "ff"\ntemp = 0\n',
+     "a name of its own"),
+    ("[[corner]\n", "not a readable corner file"),
+])
+def test_bad_corner_file_fails(tmp_path, capsys, text, words):
+    path = tmp_path / "corners.toml"
+    if text is not None:
+        path.write_text(text)
+    code = CORNERS.main([str(DESIGN), "--corners", str(path), "--folder", str(tmp_path / "run")])
+    error = capsys.readouterr().err.strip()
+    print(error)
+    assert code == 1 and words in error
+
+
+def test_point_off_the_corner_file_fails(tmp_path, capsys):
+    code = CORNERS.main([str(DESIGN), "--corners", str(ROOT / "studies" / "crossings" / "corners.toml"),
+                         "--points", "tt:0:10e3", "--folder", str(tmp_path / "run")])
+    error = capsys.readouterr().err.strip()
+    print(error)
+    assert code == 1 and "unknown corner 'tt'" in error
+
+
+def test_garbled_ngspice_line_fails(tmp_path, capsys, monkeypatch):
+    from allstagesizer import sizing
+    from allstagesizer.spice import Run
+
+    def garbled(decks, workers, kit):
+        return [Run(deck, "pce_pct = 19.5\nvout_v = 1.4O\n") for deck in decks]
+
+    monkeypatch.setattr(sizing, "run_decks", garbled)
+    code = CORNERS.main([str(DESIGN), "--corners", str(ROOT / "studies" / "crossings" / "corners.toml"),
+                         "--points", "ss_cold:0:10e3", "--folder", str(tmp_path / "run")])
+    error = capsys.readouterr().err.strip()
+    print(error)
+    assert code == 1 and "vout_v = '1.4O' is not a number" in error

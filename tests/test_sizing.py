@@ -327,6 +327,16 @@ def test_same_seed_gives_the_same_trials(tmp_path):
     assert first == second
 
 
+@pytest.mark.parametrize("name, kind", [("tpe", "TPESampler"), ("random", "RandomSampler")])
+def test_sampler_by_name(tmp_path, name, kind):
+    study = sizing.open_study("chosen", f"sqlite:///{tmp_path / 'study.db'}", 3, name)
+    assert type(study.sampler).__name__ == kind
+
+
+def test_unknown_sampler_fails(tmp_path):
+    with pytest.raises(SizerError, match="no sampler 'grid'"):
+        sizing.open_study("chosen", f"sqlite:///{tmp_path / 'study.db'}", 3, "grid")
+
 
 def test_trials_table(tmp_path):
     import csv

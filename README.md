@@ -37,10 +37,13 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make lef` | copies the built LEF to `lef/dickson2.lef`, which is committed |
 | `signoff run signoff/dickson2.toml` | the sign-off report in `build/signoff/dickson2/` |
 | `signoff sim signoff/dickson2.toml rect --schematic --corner tt` | the bench on the schematic, while you design |
-| `make check` | the own layout checks on every built block: a guard ring around every MOS, LU.b and the spacing beside wide metal, with a short report per block (doc/layout_checks.md) |
+| `make check` | the own layout checks on every built block: a guard ring around every MOS, LU.b and the spacing beside wide metal, with a short report per block (Own layout checks) |
 | `python3 -m allstagesizer.rules.wells designs/dickson2.toml build/gds/dickson2.gds` | one line for each diode in an isolated p-well, naming the nets of its n-well tie, its p-taps and the substrate; it fails when one is not on the diode's cathode, anode or VSS |
-| `python3 -m allstagesizer size designs/dickson2.toml --trials 100 --seed 1 --workers 8` | an optuna study of the sizes against batch ngspice in `build/size/dickson2/`, and the best feasible sizes in `build/size/dickson2/dickson2.toml` (doc/sizer.md) |
+| `python3 -m allstagesizer size designs/dickson2.toml --trials 100 --seed 1 --workers 8` | an optuna study of the sizes against batch ngspice in `build/size/dickson2/`, and the best feasible sizes in `build/size/dickson2/dickson2.toml` (Sizer guide) |
 | `python3 benches/corners.py designs/dickson2.toml --workers 8` | the rect bench on the schematic at every corner and condition of the specification, a table of the RFIN amplitude and the peaks of Vds, Vgs and the body-referenced voltages, and the worst value of each row; `--cell build/extracted/dickson2.spice` runs the extracted netlist |
+| `make montecarlo SAMPLES=300 SEED=1` | the rect bench over the kit's mismatch at tt, 0 dBm and 10 kOhm on the extracted netlist, one seed a sample from SEED up, its table in `studies/montecarlo/dickson2.csv`, and the worst sample, the mean, the standard deviation and the count below the row's 12 % (Monte Carlo of dickson2) |
+| `make crossings` | every condition of the specification on the extracted netlist at the corner crossings of `studies/crossings/corners.toml`, with the worst value of each row (Corner crossings of dickson2) |
+| `make search_vs_random TRIALS=25 SEEDS="1 2 3 4 5"` | sizer studies with optuna's TPE and random samplers, one a seed, all at once, and their comparison (Search against random sampling) |
 | `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each condition, from runs at tt |
 
 One `Rectifier` object, read from the design file, writes every view: the netlist, the bench lines and, through the KLayout run of `make gds`, the layout and the LEF. CI builds them all from the design files and fails when one differs from its committed copy.
@@ -93,5 +96,8 @@ Commit the design file, the generated netlist, the bench lines, the LEF and the 
 | `doc/model.md` | The analytic model, the diode characterisation that it reads and its agreement with ngspice |
 | `doc/sizer.md` | How you run the search on one machine or several, its space and constraints, and how you read its result |
 | `doc/layout_checks.md` | The own layout checks of a built block (guard rings, LU.b, wide-metal spacing) and how you read their report |
+| `doc/montecarlo.md` | The long Monte Carlo of `dickson2` and its agreement with signoff's samples |
 | `doc/design_review.rst` | The findings of both design reviews, each with its fix and the test or run that covers it |
 | `studies/limiter_n1/results.md` | Schematic study of a limiter at n1 in place of VOUT |
+| `studies/crossings/results.md` | `dickson2` on its extracted netlist at the corner crossings |
+| `studies/search_vs_random/results.md` | The sizer with TPE against random sampling over five seeds |

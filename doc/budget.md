@@ -51,3 +51,13 @@ The first of these was over the 60 minutes of `.ci/run`. The third took 43 min 1
 The sizes of the study `dickson2_n1` (Sizer, "Re-sizing dickson2") take longer to sign off than the first sizes. `signoff run signoff/dickson2.toml -j 8` on 8 cores took 41 minutes: 662 s for the 60 runs of the specification and 1668 s for the faults. Two own bench runs shared the cores for its last 3 minutes. The extracted netlist holds ML1 as four devices and the output capacitor as three units, and the tt run at -10 dBm, 100 kOhm needed 9 transients to settle when the start table was taken. The time of each fault was not kept.
 
 `.ci/run` on a clean clone of commit 814db75 with an empty HOME, on all 8 cores, exited 0 in 2710 s (45 min 10 s): 5 s to install, 3 s to build, 361 s of tests and 2341 s of sign-off, of which 652 s were the specification and 1688 s the faults. That is within the 60 minutes of `.ci/run`, but the sign-off is 9 minutes over the 30 minutes that the plan gives the sign-off of `dickson2`.
+
+`.ci/run` on a clean clone of commit f1ea47f (the own layout checks) with an empty HOME, on all 8 cores, exited 0 in 2721 s: 3 s to build, 1 s for `make check`, 417 s of tests and 2295 s of sign-off, of which 684 s were the specification and 1609 s the faults.
+
+## Runs outside CI
+
+| Run | Cores | Time |
+|---|---|---|
+| `make montecarlo SAMPLES=300 SEED=1 WORKERS=8`, 300 extracted runs at tt, 0 dBm, 10 kOhm | 8 | 1423 s, about 38 s a run |
+| `make crossings WORKERS=8`, 16 extracted runs at four crossings | 8 | 402 s |
+| `make search_vs_random TRIALS=25`, ten studies of 5 schematic runs a trial, one ngspice thread each, all at once | 8 | 54 to 88 min for nine studies; `random_1` was stopped after 91 min at 18 trials |

@@ -12,6 +12,7 @@ On one machine, from the project's root:
 |---|---|
 | `--trials N` | Trials that this command runs, 1 or more |
 | `--seed S` | Seed of the sampler (default 1). The same seed, design and trial count give the same trials |
+| `--sampler tpe` or `--sampler random` | optuna's TPE sampler (the default), or its random sampler as a baseline. TPE draws its first ten trials at random, with the same draws as the random sampler of the same seed (Search against random sampling) |
 | `--workers K` | Bench runs at once within a trial, each on one ngspice thread in its own folder. A trial runs 10 benches, so up to 10 workers help |
 | `--storage URL` | optuna storage. The default is SQLite in the run folder, `build/size/NAME/study.db` |
 | `--study NAME` | Study name (default: the design's name). A study that exists is resumed |

@@ -1,0 +1,30 @@
+# Corner crossings of dickson2
+
+The specification holds `dickson2` at five corners: tt, ff with bcs passives and ss with wcs passives at 27 C, and tt at 125 C and at -40 C. Its ranges also cross where none of the five lies. This study runs every condition of the specification once on the extracted netlist at four such crossings, listed in `corners.toml`:
+
+| Crossing | Transistors | Passives | Temperature |
+|---|---|---|---|
+| ss_cold | ss | wcs | -40 C |
+| ff_hot | ff | bcs | 125 C |
+| ff_wcs | ff | wcs | 27 C |
+| ss_bcs | ss | bcs | 27 C |
+
+It was made with
+
+    make crossings WORKERS=8
+
+which runs `benches/corners.py` with `--corners studies/crossings/corners.toml` on `build/extracted/dickson2.spice` and the committed start table. The 16 runs took 6 min 42 s on 8 cores, in the work tree of the commit that added this report, with the sizes of trial 16 of study `dickson2_n1`. Every run is in `dickson2.csv`.
+
+## Result
+
+| Row | Limit | Worst at the five corners | Worst at the crossings |
+|---|---|---|---|
+| pce | at least 15 % | 18.27 % (ff) | 18.39 % (ff_wcs) |
+| vout_low_power | at least 0.4 V | 0.892 V (ff) | 0.841 V (ff_hot) |
+| ripple | at most 20 mV | 7.09 mV (ff) | 8.13 mV (ss_bcs) |
+| vds_peak | at most 1.5 V | 1.649 V (ss, +3 dBm, 100 kOhm) | 1.652 V (ss_cold, +3 dBm, 100 kOhm) |
+| vgs_peak | at most 1.65 V | 1.649 V (ss) | 1.652 V (ss_cold), missed |
+
+The figures at the five corners are those of the CI run of `signoff run signoff/dickson2.toml` on the commit that added the own layout checks. The power and settling rows of the bench were met at every crossing.
+
+Slow and cold is the worst crossing for stress, as ss is at the five corners, and its worst peak is on D3 at +3 dBm into 100 kOhm, as at ss. The Vgs row, which the five corners meet by 1.4 mV, misses by 2 mV at ss_cold, and ss_bcs comes within 5 mV of it. The block was not mended for this. The Vgs peak of D3 is its Vds peak, because its gate is on its drain, and the Vds row is already out of reach at ss after three recorded attempts (Sizer guide, "Three attempts at the stress rows"). No re-sizing for the 2 mV of the Vgs row was tried. Both misses stand in `signoff/pending` under `corners:crossings`, and ss_cold is not a corner of the specification. The lowest PCE stays at ff with bcs passives, and ff with wcs passives comes 0.12 points above it.
