@@ -6,6 +6,10 @@
 * Source and amplitude search
 .param f_rf=2.45e9 vp_cap=3 vp_floor=0.01 runs_max=10 pabs_tol=0.005 slope_start=4.5 gain_start=1.5
 
+* The stress rows are judged at stress_dbm and above, so there the search lands only at or
+* above the target power, so that no stress figure is taken below its stated power
+.param stress_dbm=3
+
 * Run length in time constants of Cout and (RLoad parallel Rout). A lead of one time
 * constant is enough because every run starts from a stored or settled state, and a
 * run left unsettled is extended.
@@ -21,6 +25,10 @@
 
 * Settling estimate and harmonics
 .param settle_floor=1e-6 settle_noise=2e-5 settle_vmin=0.01 settle_stuck=1000 harmonics=32
+
+* Largest ratio of successive window differences from which a restart node's drift is
+* extrapolated. Nearer 1 the sum of the rest amplifies the noise of the window means.
+.param drift_ratio=0.95
 
 * KLU solves an extracted netlist about 30 % faster than the default sparse solver
 .option klu
@@ -54,6 +62,7 @@ RLOAD vout 0 {rload}
 .csparam vp_floor={vp_floor}
 .csparam runs_max={runs_max}
 .csparam pabs_tol={pabs_tol}
+.csparam stress_dbm={stress_dbm}
 .csparam slope_start={slope_start}
 .csparam gain_start={gain_start}
 .csparam cout={cout}
@@ -69,6 +78,7 @@ RLOAD vout 0 {rload}
 .csparam settle_vmin={settle_vmin}
 .csparam settle_stuck={settle_stuck}
 .csparam harmonics={harmonics}
+.csparam drift_ratio={drift_ratio}
 .csparam vp_start={vp_start}
 
 .control
@@ -117,6 +127,10 @@ if (settle_floor <= 0) | (settle_noise < settle_floor) | (settle_vmin <= 0) | (s
   echo Error: the settling estimate needs settle_floor above 0 and at most settle_noise, settle_vmin above 0 and settle_stuck of 1 or more
   let bad = 1
 end
+if (drift_ratio < 0) | (drift_ratio >= 1)
+  echo Error: drift_ratio must lie from 0 to below 1
+  let bad = 1
+end
 
 * Count the restart nodes of the block
 let restart_count = 0
@@ -136,8 +150,13 @@ end
 
 if bad = 0
 
-* Derive the run length
+* Derive the band of landings and the run length
 let p_target = 1e-3*10^(pin_dbm/10)
+let rel_low = -pabs_tol
+if pin_dbm > stress_dbm - 0.01
+  let rel_low = 0
+end
+let p_aim = p_target*(1 + (rel_low + pabs_tol)/2)
 let t_rf = 1/f_rf
 let tau = cout*rload*rout/(rload + rout)
 let n_window = ceil(window_tau*tau/t_rf)
@@ -156,8 +175,48 @@ end
 
 if bad = 0
 
+* Take the start table's entry for this corner and condition where it has one
+let start_entry = -1
+if $?start_width
+  let s_temp = 27
+  if $?temp
+    let s_temp = $temp
+  end
+  let s_width = $start_width
+  let s_count = floor(length(start_entries)/s_width)
+  if (s_width <> 5 + restart_count) | (s_count*s_width <> length(start_entries))
+    echo Error: the start table needs entries of vp and $&restart_count nodes
+    let bad = 1
+  end
+  let s_index = 0
+  while (bad = 0) & (s_index < s_count)
+    let s_base = s_index*s_width
+    if (abs(start_entries[s_base] - start_key) < 1e-6) & (abs(start_entries[s_base + 1] - s_temp) < 0.01) & (abs(start_entries[s_base + 2] - pin_dbm) < 0.01) & (abs(start_entries[s_base + 3]/rload - 1) < 0.001)
+      let start_entry = s_index
+    end
+    let s_index = s_index + 1
+  end
+end
+if start_entry >= 0
+  let s_base = start_entry*s_width
+  let start_vp = start_entries[s_base + 4]
+  let start_ends = start_entries[s_base + 5, s_base + 4 + restart_count]
+  if (start_vp < vp_floor) | (start_vp > vp_cap)
+    echo Error: entry $&start_entry of the start table lies outside vp_floor to vp_cap
+    let bad = 1
+  end
+end
+end
+
+if bad = 0
+
 * Set up the search in log amplitude and log power
 let vp = vp_start
+if start_entry >= 0
+  let vp = start_vp
+  let ends = start_ends
+end
+echo s_first entry = $&start_entry vp = $&vp
 let x_cap = ln(vp_cap)
 let x_floor = ln(vp_floor)
 let have_lo = 0
@@ -171,6 +230,7 @@ let x_prev = 0
 let f_prev = 0
 let runs = 0
 let extended = 0
+let long_extended = 0
 let extending = 0
 let settle_pct = 0
 let vout_gain = 0
@@ -180,9 +240,11 @@ let searching = 1
 
 while searching = 1
 
-  * Start later runs from the last settled nodes
+  * Start from the table's entry, and later runs from the last settled nodes
   if runs > 0
     destroy $run_plot
+  end
+  if (runs > 0) | (start_entry >= 0)
     alterparam vp = $&vp
     let index = 0
     foreach name $restart_params
@@ -220,6 +282,7 @@ while searching = 1
   let s_at_v = vector(4)
   let s_at_p = vector(4)
   let s_at_k = vector(4)
+  let s_at_f = vector(4)
   let s_j = 0
   while s_j < 3
     let s_tb = time[s_last] - (3 - s_j)*t_window
@@ -229,6 +292,7 @@ while searching = 1
     let s_at_v[s_j] = s_int_v[s_k] + (s_int_v[s_k + 1] - s_int_v[s_k])*s_frac
     let s_at_p[s_j] = s_int_p[s_k] + (s_int_p[s_k + 1] - s_int_p[s_k])*s_frac
     let s_at_k[s_j] = s_k + 1
+    let s_at_f[s_j] = s_frac
     let s_j = s_j + 1
   end
   let s_at_v[3] = s_int_v[s_last]
@@ -277,11 +341,36 @@ while searching = 1
   end
   let s_settle_pct = 100*s_rest/s_ref
 
-  * Read the end value of every restart node
+  * Read the end value of every restart node, and the drift that its window means still
+  * predict. A node that charges or decays as an exponential keeps a constant ratio r of
+  * window differences. The rest of its last mean is their geometric sum, and the rest of
+  * its end value is -r ln(r)/(1 - r) times that. Elsewhere a node has no drift.
   let s_ends = vector(restart_count)
+  let s_drifts = vector(restart_count)
   let s_index = 0
   foreach node $restart_nodes
+    let s_int_n = integ(v($node))
+    let s_at_n = vector(4)
+    let s_j = 0
+    while s_j < 3
+      let s_k = s_at_k[s_j] - 1
+      let s_at_n[s_j] = s_int_n[s_k] + (s_int_n[s_k + 1] - s_int_n[s_k])*s_at_f[s_j]
+      let s_j = s_j + 1
+    end
+    let s_at_n[3] = s_int_n[s_last]
+    let s_e1 = (s_at_n[2] - 2*s_at_n[1] + s_at_n[0])/t_window
+    let s_e2 = (s_at_n[3] - 2*s_at_n[2] + s_at_n[1])/t_window
+    let s_ref_n = abs(s_at_n[3] - s_at_n[2])/t_window
+    if s_ref_n < settle_vmin
+      let s_ref_n = settle_vmin
+    end
+    let s_drift = 0
+    if (abs(s_e1) > settle_noise*s_ref_n) & (s_e1*s_e2 > 0) & (abs(s_e2) < drift_ratio*abs(s_e1))
+      let s_r = s_e2/s_e1
+      let s_drift = s_e2*s_r/(1 - s_r)*(-s_r*ln(s_r)/(1 - s_r))
+    end
     let s_ends[s_index] = v($node)[s_last]
+    let s_drifts[s_index] = s_drift
     let s_index = s_index + 1
   end
 
@@ -290,23 +379,26 @@ while searching = 1
   let runs = runs + 1
   let pabs = {$run_plot}.s_pabs + 0
   let settle_pct = {$run_plot}.s_settle_pct + 0
-  let ends = {$run_plot}.s_ends
+  let ends = {$run_plot}.s_ends + {$run_plot}.s_drifts
   let vout_end = ends[0]
+  let vout_seen = {$run_plot}.s_ends[0]
+  let vout_drift = {$run_plot}.s_drifts[0]
   let x = ln(vp)
-  echo s_run $&runs vp = $&vp periods = $&periods pabs = $&pabs vout = $&vout_end settle = $&settle_pct
+  echo s_run $&runs vp = $&vp periods = $&periods pabs = $&pabs vout = $&vout_seen settle = $&settle_pct drift = $&vout_drift
   let fx = -30
   if pabs > 0
-    let fx = ln(pabs/p_target)
+    let fx = ln(pabs/p_aim)
   end
   let periods = n_run
   if extending = 1
     let extending = 0
-    let extended = 1
+    let extended = extended + 1
   end
 
   * Stop on target, at the run count, or at either amplitude bound
   let on_target = 0
-  if abs(pabs/p_target - 1) < pabs_tol
+  let rel = pabs/p_target - 1
+  if (rel > -pabs_tol) & (rel >= rel_low) & (rel < pabs_tol)
     let on_target = 1
     let searching = 0
   end
@@ -320,14 +412,22 @@ while searching = 1
     let searching = 0
   end
 
-  * Extend an on-target run that has not settled, once. The extension is a fresh
-  * transient from the run's own end nodes with a lead of extend_periods, and it
-  * counts against runs_max. If it lands off target the search goes on from there.
-  if (on_target = 1) & (settle_pct > settle_limit) & (extended = 0) & (runs < runs_max) & (extend_periods > 0)
-    echo s_extend $&extend_periods periods from run $&runs
+  * Extend an on-target run that has not settled. The extension is a fresh transient
+  * at the same amplitude from the run's own end nodes moved by their drift. A run of
+  * the usual length comes first, and one with a lead of extend_periods follows only
+  * if that is still unsettled. Each counts against runs_max. If one lands off target
+  * the search goes on from there.
+  if (on_target = 1) & (settle_pct > settle_limit) & (long_extended = 0) & (runs < runs_max) & (extend_periods > 0)
     let extending = 1
-    let periods = n_extend
     let searching = 1
+    if extended = 0
+      echo s_extend $&n_run periods from run $&runs
+      let periods = n_run
+    else
+      echo s_extend $&extend_periods periods from run $&runs
+      let periods = n_extend
+      let long_extended = 1
+    end
   end
 
   if (searching = 1) & (extending = 0)
@@ -417,8 +517,8 @@ while searching = 1
     let vp = exp(x_next)
 
     * Pre-charge from the bracket's settled nodes, else from a settled last run's nodes
-    * scaled to the next amplitude, else from the last run's own nodes, which are still
-    * on their way. The nodes follow Vp to the power of the gain, seen between the last
+    * scaled to the next amplitude, else from the last run's own nodes moved by their
+    * drift. The nodes follow Vp to the power of the gain, seen between the last
     * settled runs, or 1.5 at first, as Vout = 2n (Vp - Vd) gives for Vp near three diode
     * drops. A run that starts near its new state reads its power nearly settled, which
     * saves runs of the search.

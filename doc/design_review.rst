@@ -3,7 +3,7 @@ Design review findings
 
 The plan of allstagesizer went through two design reviews before design work, and the first landing was read again after it. The first hunted three kinds of failure (ordinary operation, limits and errors, budgets), and the second read the plan and the specification again. This table is the project's own record of every finding. It gives the case that failed, its severity, the fix or the reason for none, and the test or run that now covers it. Where the covering part is not built yet, the step of the plan's order of work that builds it is named, and a row of ``signoff/pending`` holds the item open.
 
-Findings 1 to 11 come from the first review, as written up in its report. Findings 12 to 16 come from the second review, and findings 17 to 21 from the review of the first landing. Each of those was checked against the design as it now stands, with the shortest run that shows it where a run was possible.
+Findings 1 to 11 come from the first review, as written up in its report. Findings 12 to 16 come from the second review, findings 17 to 21 from the review of the first landing, and findings 22 to 25 from a review of the changed plan. Each of findings 12 to 21 was checked against the design as it now stands, with the shortest run that shows it where a run was possible.
 
 First review
 ------------
@@ -148,3 +148,38 @@ Review of the first landing
      - medium
      - Every bad input to ``allstagesizer build`` (a size of ``inf`` or ``nan``, a name that is not a string, a file that is not UTF-8, a folder, limiter keys of another form, unknown keys) ends with one line that names the file and the key, exit code 2 and no file written. The bench test that held with a 24.6 % power error now asserts what it means. Every limit of the design file, the bench's settings and the model has a case just inside and one just past it, and a missing, repeated or unparsed figure fails. The copies of the code that ran ngspice are replaced by one runner on spicelib (``allstagesizer/spice.py``), which raises an error naming the deck when a run crashes or times out.
      - ``test_refused_case_file`` (one case file under ``tests/cases`` for each bad input), ``test_refused_case_without_traceback``, ``test_limit_just_inside_is_taken`` and ``test_limit_just_past_is_refused`` in ``tests/test_design.py``. ``test_setting_just_past_a_limit_fails``, ``test_input_at_a_limit_is_taken``, ``test_slow_block_settles_over_the_search`` and ``test_refresh_refuses_garbled_figures`` in ``tests/test_bench.py``. ``test_characterisation_check_at_its_edge``, ``test_size_at_each_edge_of_the_table`` and ``test_garbled_table_fails`` in ``tests/test_model.py``. ``tests/test_spice.py`` for the runner.
+
+Review of the budget, the fourth limiter attempt, the variants and the sweeps
+-----------------------------------------------------------------------------
+
+Findings 22 to 25 come from a review of the changed plan, from the budget of the sign-off to the load sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The sizer's space lets each diode sit in an isolated p-well, which looks better on the schematic (15.5 % at ff and 1.48 V at ss against 1.649 V with bulk diodes). A study left free picks the wells for the fourth attempt or for ``dickson3``, and that block then fails lvs, because signoff refuses the ``isolbox``. The figures that chose the wells come from a model written for reverse bias only.
+     - high
+     - Every study of a block that is signed off holds every body on VSS while the ``isolbox`` rows of ``signoff/pending`` stand. Isolated wells stay a schematic study for the body-to-gate variant.
+     - The ``--fix`` of each recorded study command in the Sizer guide. The sizer's refusal of a design file with an isolated well for a block that has a sign-off configuration, with its test, is built with the fourth attempt at the Vds row (plan step 5, "dickson2's Vds row, fourth attempt: a limiter that switches within the window").
+   * - 23
+     - A sweep table judged stale by file age. A clean clone gives every file the checkout time and CI rebuilds the netlists before the tests, so such a test fails on every landing, while a table made from an old checkout passes.
+     - medium
+     - Each sweep table records a digest of the design file, the committed netlist and the bench deck that made it, and a test computes them again.
+     - Not built. The staleness test, with a changed design file as its failing case, comes with the load sweeps (plan step 6, "RLoad sweeps of the three blocks and the four trends of the reference measurements", and the ``trend:`` rows).
+   * - 24
+     - The Vgs row passed by 1.4 mV (D3, whose Vgs peak is its Vds peak, 1.6486 V against 1.65 V), while the search took any landing within 0.5 % of 2 mW and the stress peak moves by roughly 6 mV across that band. A new start table could land the same block lower or higher and flip the row.
+     - medium
+     - At +3 dBm (``stress_dbm`` of the bench) the search takes only a landing at or above the target power, within its tolerance, and aims at the middle of that band. The on_target rows are unchanged.
+     - ``test_stress_landing_stays_at_or_above_target`` and ``test_stress_landing_edges`` in ``tests/test_bench.py``, and the sign-off run of ``.ci/run``, which judges the Vgs row again on such landings.
+   * - 25
+     - A fixed small count of transients cannot tell a starved fault from a slow healthy search. A cap of five would cut healthy searches that need six to ten runs, as 23 runs at 100 kOhm did after a change of sizes.
+     - medium
+     - A run is starved only when one transient at the amplitude cap absorbs less than the target, because absorbed power rises with amplitude. The search then stops and prints its figures, which fail the on_target row. Every other search keeps its ten runs and the extension of an unsettled run, and the start table holds a measured entry for every corner and condition. The D4 fault turned out not to be starved on the extracted block (9.3 mW at the 3 V cap at ff). Its runs were slow because its output decays from the pre-charge through the load and never read as settled, so every run now restarts from its nodes moved by the drift that their window means predict, and an unsettled landing is first run again for the usual length before the long extension.
+     - ``test_starved_block_stops_after_its_run_at_the_cap`` and ``test_slow_healthy_search_lands_within_ten_runs`` in ``tests/test_bench.py``, and the fault ``d4_gate_on_source_pce`` in the sign-off run.

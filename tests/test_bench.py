@@ -11,7 +11,8 @@ import pytest
 from allstagesizer import load
 from allstagesizer import spice
 from allstagesizer.spice import ERROR_LINE, NgspiceError, with_lines, with_params
-from allstagesizer.starts import CONDITIONS, start_text
+from allstagesizer.sizing import corner_body
+from allstagesizer.starts import CONDITIONS, CORNER_KEY, CornerStart, kit_key, start_text
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "rect.sp"
@@ -127,7 +128,13 @@ def start_table(path, vp, vout=0, rectifier=FIRST_SIZES, **nodes):
 
 
 def drop_kit_lines(text):
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".lib ")) + "\n"
+    """The body without the kit, as signoff drops it, and with a corner key of no corner.
+
+    A start table with corner entries reads the kit's key, so a deck without the kit gets
+    one of its own that matches no entry, and the table's rows stay in use.
+    """
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".lib ")]
+    return "\n".join([f".param {CORNER_KEY}=0", *lines]) + "\n"
 
 
 def deck_text(folder, cell, start, params=None, body=None, rectifier=FIRST_SIZES, kit=False, after=""):
@@ -153,10 +160,10 @@ def ngspice_pair(decks, kit=False):
     return [Run(run.log, run) for run in spice.run_decks(decks, workers=2, kit=kit)]
 
 
-def failed_run(folder, deck):
+def failed_run(folder, deck, kit=False):
     """A run that ngspice refuses, by its error lines or its exit code."""
     try:
-        return ngspice(folder, deck)
+        return ngspice(folder, deck, kit=kit)
     except NgspiceError as error:
         print(f"ngspice refused the deck: {error}")
         return Run(error.log)
@@ -443,19 +450,89 @@ def test_search_converges_on_steep_power(tmp_path):
     assert vp == pytest.approx(low, rel=1e-3)
 
 
-def test_starved_block_prints_at_cap(tmp_path):
+RUN_LINE = re.compile(r"^s_run (\d+) vp = (\S+) periods = \S+ pabs = (\S+) ", re.MULTILINE)
+
+
+def search_runs(run):
+    """The (amplitude, absorbed power) of every transient of the search, in order."""
+    found = RUN_LINE.findall(run.log)
+    assert [int(index) for index, _, _ in found] == list(range(1, len(found) + 1))
+    return [(number(vp, "vp"), number(pabs, "pabs")) for _, vp, pabs in found]
+
+
+def test_starved_block_stops_after_its_run_at_the_cap(tmp_path):
     start = start_table(tmp_path / "start.sp", vp=1.0)
     run = run_deck(tmp_path, CASES / "rect_starved.spice", start, RUN_LENGTH)
     assert not run.errors
     runs, vp = run.search()
 
-    # 3 V into 100 kOhm absorbs 45 uW
+    # Steps of at most a factor of 2 in amplitude take 1 V to the 3 V cap at the third run.
+    # 3 V into 100 kOhm absorbs 45 uW, less than the target, so no lower amplitude can reach it.
+    steps = search_runs(run)
+    print(f"starved: {steps}")
+    assert [vp for vp, _ in steps][-1] == pytest.approx(3.0, rel=1e-6)
+    assert all(vp < 3.0 * (1 - 1e-6) for vp, _ in steps[:-1])
+    assert runs == len(steps) == 3
     assert vp == pytest.approx(3.0, rel=1e-6)
-    assert runs < 10
     assert run.figure("pabs_uw") == pytest.approx(45.0, rel=3e-3)
     assert run.figure("pabs_error_pct") == pytest.approx(100 * (45e-6 / 1e-3 - 1), abs=0.05)
     for name in FIGURES:
         assert len(run.lines[name]) == 1, name
+
+
+# Landing band of the search: at stress_dbm and above only at or above the target
+
+SEARCH_TOL = RUN_LENGTH["pabs_tol"]
+
+
+def rc_input_run(folder, pin_dbm, share, **params):
+    """The RC stand-in from an amplitude that absorbs share times the target, Vp^2/2 kOhm."""
+    target = 1e-3 * 10 ** (pin_dbm / 10)
+    start = start_table(folder / "start.sp", vp=math.sqrt(2e3 * target * share))
+    return run_deck(folder, CASES / "rect_rc_input.spice", start, dict(RUN_LENGTH, pin_dbm=pin_dbm, **params))
+
+
+# Shares of the target just inside and just past each edge of the band
+LANDING_EDGES = {
+    "+3 dBm just below the target": (3, 0.9995, False),
+    "+3 dBm just above the target": (3, 1.0005, True),
+    "+3 dBm just inside the tolerance": (3, 1 + SEARCH_TOL - 0.0005, True),
+    "+3 dBm just past the tolerance": (3, 1 + SEARCH_TOL + 0.0005, False),
+    "0 dBm just below the target": (0, 0.9995, True),
+    "0 dBm just past the tolerance below": (0, 1 - SEARCH_TOL - 0.0005, False),
+    "just under stress_dbm, below the target": (2.98, 0.9995, True),
+}
+
+
+@pytest.mark.parametrize("case", LANDING_EDGES)
+def test_stress_landing_edges(tmp_path, case):
+    pin_dbm, share, first_taken = LANDING_EDGES[case]
+    run = rc_input_run(tmp_path, pin_dbm, share)
+    assert not run.errors
+    runs, _ = run.search()
+    error = run.figure("pabs_error_pct")
+    print(f"{case}: {runs} transients, power error {error:.4g} %")
+    assert (runs == 1) == first_taken
+    assert abs(error) < 100 * SEARCH_TOL
+    if pin_dbm >= 3:
+        assert error >= 0
+
+
+@pytest.mark.parametrize("pin_dbm", [3, 0])
+def test_stress_landing_stays_at_or_above_target(tmp_path, pin_dbm):
+    # The steep stand-in from far below, where the last step of the search comes from below
+    start = start_table(tmp_path / "start.sp", vp=0.5)
+    run = run_deck(tmp_path, CASES / "rect_steep.spice", start, dict(RUN_LENGTH, pin_dbm=pin_dbm, rload="10e3"))
+    assert not run.errors
+    steps = search_runs(run)
+    target = 1e-3 * 10 ** (pin_dbm / 10)
+    error = run.figure("pabs_error_pct")
+    print(f"{pin_dbm:+g} dBm: {len(steps)} transients, shares {[round(p / target, 5) for _, p in steps]}")
+    assert abs(error) < 100 * SEARCH_TOL
+    assert steps[-1][1] == pytest.approx(target * (1 + error / 100), rel=1e-4)
+    if pin_dbm == 3:
+        assert error >= 0
+        assert all(power < target for _, power in steps[:-1] if abs(power / target - 1) < SEARCH_TOL)
 
 
 # Slow blocks and the extension of an unsettled run
@@ -492,11 +569,13 @@ def test_fast_block_needs_no_extension(tmp_path):
     assert run.search()[1] == pytest.approx(SETTLED_VP, rel=0.005)
 
 
-def test_slow_block_settles_over_the_search(tmp_path):
+def test_slow_healthy_search_lands_within_ten_runs(tmp_path):
     # A time constant of 100 ns against the 11.5 ns of the bench's cout and rout. Each run
-    # restarts from the last one's nodes and no bracket is taken from an unsettled run.
+    # restarts from the last one's nodes and no bracket is taken from an unsettled run. The
+    # search needs more than five transients, so a fixed count of five would cut it short.
     run = run_memory(tmp_path, 20e-12)
-    assert run.search()[0] <= 10
+    runs = run.search()[0]
+    assert 5 < runs <= 10
     assert on_target(run)
     assert settled(run)
     assert run.search()[1] == pytest.approx(SETTLED_VP, rel=0.005)
@@ -548,24 +627,90 @@ def run_periods(run):
     return [int(float(value)) for value in re.findall(r"^s_run \d+ vp = \S+ periods = (\S+)", run.log, re.MULTILINE)]
 
 
+DRIFT_RATIO = float(re.search(r"drift_ratio=(\S+)", BODY.read_text()).group(1))
+
+
 def check_charge(run, case_cout, extended):
-    """The figures of the charge stand-in, by hand: Vout = 1 - exp(-t/tau) from 0 V, tau = Cout (10k || 10k)."""
+    """The figures of the charge stand-in, by hand: Vout = 1 - exp(-t/tau) from 0 V, tau = Cout (10k || 10k).
+
+    An extension first runs for the usual length from the end of the first run moved by its drift.
+    Where the ratio of the window differences, exp(-window/tau), is under drift_ratio, that start is
+    the final 1 V, because the charge is an exponential, and the run settles. Above it the drift is
+    nil, the run goes on from the end value, and a run with a lead of extend_periods follows.
+    """
     tau = case_cout * 5e3
     t_end, window = window_times(10e3)
     first = round(t_end / PERIOD)
+    predicted = math.exp(-window / tau) < DRIFT_RATIO
+    longer = EXTEND_PERIODS + 3 * round(window / PERIOD)
+    expected = [first] if not extended else [first, first] if predicted else [first, first, longer]
     periods = run_periods(run)
-    assert periods == ([first, EXTEND_PERIODS + 3 * round(window / PERIOD)] if extended else [first])
+    assert periods == expected
     last, rest_pct = charge_rest_pct(tau, 0, first)
-    if extended:
-        last, rest_pct = charge_rest_pct(tau, 1 - math.exp(-t_end / tau), periods[1])
+    if extended and predicted:
+        last, rest_pct = charge_rest_pct(tau, 1, first)
+    elif extended:
+        last, rest_pct = charge_rest_pct(tau, 1 - math.exp(-2 * t_end / tau), longer)
 
-    # The bench reports no less than its floor
+    # The bench reports no less than its floor. An extension from 1 V ends within the noise of
+    # the window means, which the floor covers.
     rest_pct = max(rest_pct, 100 * RUN_LENGTH["settle_floor"])
     print(f"Cout {case_cout:g}: {periods} periods, hand {rest_pct:.6g} %, bench {run.figure('settle_error_pct'):.6g} %")
-    assert run.extended() == int(extended)
+    assert run.extended() == len(expected) - 1
     assert on_target(run)
     assert run.figure("vout_v") == pytest.approx(last, rel=1e-4)
-    assert run.figure("settle_error_pct") == pytest.approx(rest_pct, rel=0.02)
+    if extended and predicted:
+        assert run.figure("settle_error_pct") <= 10 * rest_pct
+    else:
+        assert run.figure("settle_error_pct") == pytest.approx(rest_pct, rel=0.02)
+
+
+DRIFT_LINE = re.compile(r"^s_run 1 vp = \S+ periods = \S+ pabs = \S+ vout = (\S+) settle = \S+ drift = (\S+)$",
+                        re.MULTILINE)
+
+
+def test_extension_runs_longer_where_the_drift_misled(tmp_path):
+    # VOUT's fast charge is predicted, but n1 pulls it on for microseconds, so the extension of
+    # the usual length from the moved nodes is still unsettled and the long one follows
+    start = start_table(tmp_path / "start.sp", vp=1.0)
+    run = run_deck(tmp_path, CASES / "rect_two_charges.spice", start, dict(RUN_LENGTH, case_cout="10p"))
+    assert not run.errors
+    run.report("two charges")
+    _, window = window_times(10e3)
+    first = run_periods(run)[0]
+    assert run_periods(run) == [first, first, EXTEND_PERIODS + 3 * round(window / PERIOD)]
+    assert run.extended() == 2
+    assert on_target(run)
+
+
+@pytest.mark.parametrize("case_cout, predicted", [(2.4e-12, True), (10e-12, True), (200e-12, False)])
+def test_drift_of_an_rc_charge(tmp_path, case_cout, predicted):
+    # One run of the charge from 0 V: its end value plus the drift is the final 1 V by hand, where
+    # exp(-window/tau) lies under drift_ratio, and the drift is nil above it
+    tau = case_cout * 5e3
+    _, window = window_times(10e3)
+    run = run_charge(tmp_path, case_cout, runs_max=1)
+    found = DRIFT_LINE.findall(run.log)
+    assert len(found) == 1
+    vout, drift = (number(value, "s_run") for value in found[0])
+    ratio = math.exp(-window / tau)
+    print(f"Cout {case_cout:g}: ratio {ratio:.4f}, end {vout:.6g} V, drift {drift:.4g} V")
+    assert (ratio < DRIFT_RATIO) == predicted
+    if predicted:
+        assert vout + drift == pytest.approx(1.0, abs=2e-4)
+        assert drift > 0
+    else:
+        assert drift == 0
+
+
+@pytest.mark.parametrize("ratio, taken", [(0.9999, True), (1, False), (0, True), (-0.01, False)])
+def test_drift_ratio_at_its_limits(tmp_path, ratio, taken):
+    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", start_table(tmp_path / "start.sp", vp=1.4),
+                     dict(RUN_LENGTH, runs_max=1, drift_ratio=ratio))
+    if taken:
+        assert not ngspice(tmp_path, deck).errors
+    else:
+        refused(failed_run(tmp_path, deck), "drift_ratio must lie from 0 to below 1")
 
 
 @pytest.fixture(scope="module")
@@ -674,7 +819,7 @@ STARTS = [[1.1, 1.4, 0.5, 0.7, 1.1, 0.84], [0.8, 1.0, 0.3, 0.5, 0.8, 0.6],
 def test_start_table_selects_condition(tmp_path, pin_dbm, rload, row):
     refresh = load_refresh()
     table = tmp_path / "start.sp"
-    table.write_text(refresh.table_text(DICKSON2, STARTS, "cells/dickson2.spice"))
+    table.write_text(refresh.table_text(DICKSON2, [CornerStart("tt", 1.208, 27, STARTS)], "cells/dickson2.spice"))
     run = run_deck(tmp_path, CASES / "rect_rc_input.spice", table,
                    dict(RUN_LENGTH, pin_dbm=pin_dbm, rload=f"{rload:g}", runs_max=1))
     assert not run.errors
@@ -711,19 +856,157 @@ def stored_rows(text):
     return rows
 
 
+def stored_entries(text):
+    """The corner entries of a start table, as lists of numbers."""
+    block = re.search(r"^compose start_entries values\n((?:\+ .*\n)+)", text, re.MULTILINE)
+    assert block, "no corner entries"
+    return [[float(value.strip("()")) for value in line[2:].split()] for line in block.group(1).splitlines()]
+
+
+def check_sources_start(pin_dbm, values):
+    """Start values of the sources stand-in: Vp = sqrt(P 1000 Ohm), the nodes at their offsets."""
+    assert values[0] == pytest.approx(math.sqrt(1e-3 * 10 ** (pin_dbm / 10) * 1e3), rel=3e-3)
+    for value, volts in zip(values[1:], (1.0, 0.3, 0.9, 1.2, 0.55), strict=True):
+        assert value == pytest.approx(volts, abs=1e-5), pin_dbm
+
+
 def test_refresh_writes_every_node(tmp_path):
-    # The sources stand-in absorbs the target at Vp = sqrt(P 1000 Ohm) and its nodes end at their offsets
     refresh = load_refresh()
     table = tmp_path / "start.sp"
-    code = refresh.main([str(DESIGN), "--cell", str(CASES / "rect_sources.spice"), "--table", str(table)])
+    code = refresh.main([str(DESIGN), "--cell", str(CASES / "rect_sources.spice"), "--table", str(table),
+                         "--workers", "4"])
     assert code == 0
-    rows = stored_rows(table.read_text())
+    text = table.read_text()
+    rows = stored_rows(text)
     for (pin_dbm, _), row in zip(CONDITIONS, rows):
         print(f"{pin_dbm:+g} dBm: {row}")
         assert list(row) == DICKSON2.start_names()
-        assert row["vp"] == pytest.approx(math.sqrt(1e-3 * 10 ** (pin_dbm / 10) * 1e3), rel=3e-3)
-        for name, volts in (("vout", 1.0), ("n1", 0.3), ("n2", 0.9), ("n3", 1.2), ("lg", 0.55)):
-            assert row[name] == pytest.approx(volts, abs=1e-5), (pin_dbm, name)
+        check_sources_start(pin_dbm, list(row.values()))
+
+    # One entry per corner and condition, keyed by the kit's section and the temperature
+    corners = [("tt", 27), ("ff", 27), ("ss", 27), ("tt", 125), ("tt", -40)]
+    entries = stored_entries(text)
+    assert len(entries) == len(corners) * len(CONDITIONS)
+    for index, entry in enumerate(entries):
+        process, temp = corners[index // len(CONDITIONS)]
+        pin_dbm, rload = CONDITIONS[index % len(CONDITIONS)]
+        assert entry[:4] == [pytest.approx(kit_key(process), abs=1e-6), temp, pin_dbm, rload]
+        check_sources_start(pin_dbm, entry[4:])
+
+
+# Corner entries of the start table, on the kit's sections. The stand-in absorbs Vp^2/2 kOhm, and
+# each entry starts from its own amplitude, so the first run tells which entry was taken.
+ENTRY_VP = {"tt": 1.11, "ff": 1.22, "ss": 1.33, "cold": 1.44}
+ENTRY_CORNERS = {"tt": ("tt", 27), "ff": ("ff", 27), "ss": ("ss", 27), "hot": ("tt", 125), "cold": ("tt", -40)}
+
+
+def entry_table(path, names=None, order=("tt", "ff", "ss", "cold")):
+    names = names or DICKSON2.start_names()
+    corners = []
+    for name in order:
+        process, temp = ENTRY_CORNERS[name]
+        rows = [[ENTRY_VP[name] + 0.01 * index] + [0.1] * (len(names) - 1) for index in range(len(CONDITIONS))]
+        corners.append(CornerStart(name, kit_key(process), temp, rows))
+    rows = [[1.05 + 0.01 * index] + [0.1] * (len(names) - 1) for index in range(len(CONDITIONS))]
+    path.write_text(start_text(names, rows, ["Entries of a test."], corners))
+    return path
+
+
+def corner_run(folder, corner, table, section=None, **params):
+    process, temp = ENTRY_CORNERS[corner]
+    text = corner_body({"name": corner, "process": process, "temp": temp}, BODY.read_text())
+    if section:
+        text = text.replace(f"cornerMOSlv.lib mos_{process}", f"cornerMOSlv.lib {section}")
+    deck = deck_text(folder, CASES / "rect_rc_input.spice", table, dict(RUN_LENGTH, runs_max=1, **params),
+                     body=text, kit=True)
+    return ngspice(folder, deck, kit=True)
+
+
+ENTRY_CASES = {
+    "tt": ("tt", None, 0, 1.11),
+    "ff": ("ff", None, 0, 1.22),
+    "ss at -10 dBm": ("ss", None, 1, 1.34),
+    "cold at +3 dBm": ("cold", None, 2, 1.46),
+    "hot, which has no entry": ("hot", None, 0, 1.05),
+    "tt mismatch sample": ("tt", "mos_tt_mismatch", 3, 1.14),
+}
+
+
+@pytest.mark.parametrize("case", ENTRY_CASES)
+def test_start_table_takes_the_entry_of_its_corner(tmp_path, case):
+    corner, section, condition, expected = ENTRY_CASES[case]
+    pin_dbm, rload = CONDITIONS[condition]
+    run = corner_run(tmp_path, corner, entry_table(tmp_path / "start.sp"), section,
+                     pin_dbm=pin_dbm, rload=f"{rload:g}")
+    assert not run.errors, run.errors[:2]
+    print(f"{case}: first vp {run.first_amplitude()} V")
+    assert run.first_amplitude() == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_entry_order_does_not_matter(tmp_path, order):
+    run = corner_run(tmp_path, "ss", entry_table(tmp_path / "start.sp", order=order))
+    assert run.first_amplitude() == pytest.approx(ENTRY_VP["ss"], rel=1e-6)
+
+
+ENTRY_FAULTS = {
+    "an entry a value short": (lambda text: re.sub(r"^(\+ .*) \S+$", r"\1", text, count=1, flags=re.MULTILINE),
+                               "the start table needs entries"),
+    "a width of another block": (lambda text: text.replace("set start_width = 10", "set start_width = 9"),
+                                 "the start table needs entries"),
+    "an amplitude past the cap": (lambda text: text.replace(" 1.11 ", " 3.01 ", 1), "lies outside vp_floor to vp_cap"),
+}
+
+
+@pytest.mark.parametrize("case", ENTRY_FAULTS)
+def test_garbled_entries_fail(tmp_path, case):
+    change, words = ENTRY_FAULTS[case]
+    table = entry_table(tmp_path / "start.sp")
+    table.write_text(change(table.read_text()))
+    process, temp = ENTRY_CORNERS["tt"]
+    text = corner_body({"name": "tt", "process": process, "temp": temp}, BODY.read_text())
+    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", table, dict(RUN_LENGTH, runs_max=1), body=text, kit=True)
+    refused(failed_run(tmp_path, deck, kit=True), words)
+
+
+def test_two_entries_of_one_corner_are_refused():
+    rows = [[1.0, 1.0]] * len(CONDITIONS)
+    corners = [CornerStart("tt", 1.208, 27, rows), CornerStart("typical", 1.208, 27, rows)]
+    with pytest.raises(ValueError, match="typical has the key and temperature of another corner"):
+        start_text(["vp", "vout"], rows, [], corners)
+
+
+KIT_SECTION = """.LIB mos_tt
+  .param sg13g2_lv_nmos_vfbo   = 1.0
+  .param sg13g2_lv_nmos_ctl    = {value}
+.ENDL mos_tt
+"""
+
+
+@pytest.mark.parametrize("text, words", [
+    (KIT_SECTION.format(value="1.2080"), None),
+    (KIT_SECTION.format(value="1.2.3"), "is not a number"),
+    (KIT_SECTION.format(value="1.2080").replace("mos_tt", "mos_ss"), "no section mos_tt"),
+    (KIT_SECTION.format(value="1.2080").replace("  .param sg13g2_lv_nmos_ctl", "* ctl"), "0 times, not once"),
+    (KIT_SECTION.format(value="1.2080").replace(".ENDL", "  .param sg13g2_lv_nmos_ctl = 1.3\n.ENDL"),
+     "2 times, not once"),
+    (None, "not readable"),
+], ids=["good", "garbled", "no section", "no key", "key twice", "no file"])
+def test_kit_key(tmp_path, text, words):
+    if text is not None:
+        path = tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    if words is None:
+        assert kit_key("tt", tmp_path) == 1.208
+        return
+    with pytest.raises(ValueError, match=words):
+        kit_key("tt", tmp_path)
+
+
+def test_kit_keys_tell_the_corners_apart():
+    # Read from the kit: ctl of the lv NMOS is 1.2080 at tt, 1.4310 at ff and 0.4939 at ss
+    assert [kit_key(process) for process in ("tt", "ff", "ss")] == [1.208, 1.431, 0.4939]
 
 
 @pytest.mark.parametrize("case", ["rect_starved", "rect_ramp"])
@@ -1024,7 +1307,11 @@ RESTART_LISTS = {
 @pytest.mark.parametrize("case", RESTART_LISTS)
 def test_restart_lists_at_their_limits(tmp_path, case):
     params, nodes, is_taken = RESTART_LISTS[case]
-    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", TABLE, {**RUN_LENGTH, "runs_max": 2, "pabs_tol": "1e-9"})
+
+    # The rows of the committed table alone, because its corner entries hold the five nodes of dickson2
+    table = tmp_path / "start.sp"
+    table.write_text(TABLE.read_text().split("\n* Entries of each corner")[0] + "\n")
+    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", table, {**RUN_LENGTH, "runs_max": 2, "pabs_tol": "1e-9"})
     for name, entries in (("restart_params", params), ("restart_nodes", nodes)):
         deck, count = re.subn(rf"^set {name} = \(.*\)$", f"set {name} = ( {entries} )", deck, flags=re.MULTILINE)
         assert count == 1, name

@@ -22,7 +22,7 @@ Run the tests:
 
     make setup test
 
-`make setup` installs the package and its Python dependencies (jinja2, spicelib, optuna, pytest) with pip. `.ci/run` does all of the above from a clean tree, runs `make check` on the built layouts, prints the open items of `signoff/pending` and the time of each stage, and fails when a layout check or sign-off fails.
+`make setup` installs the package and its Python dependencies (jinja2, spicelib, optuna, pytest) with pip. `.ci/run` does all of the above from a clean tree and runs `make check` on the built layouts. It then signs off every configuration in `signoff/` at once, each `signoff run` with an equal share of the cores and its log in `build/ci/NAME.log`. It prints the open items of `signoff/pending`, the time of each stage and each block's verdict and time, and it fails when a layout check or any sign-off fails.
 
 ## The verdict
 
@@ -44,7 +44,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make montecarlo SAMPLES=300 SEED=1` | the rect bench over the kit's mismatch at tt, 0 dBm and 10 kOhm on the extracted netlist, one seed a sample from SEED up, its table in `studies/montecarlo/dickson2.csv`, and the worst sample, the mean, the standard deviation and the count below the row's 12 % (Monte Carlo of dickson2) |
 | `make crossings` | every condition of the specification on the extracted netlist at the corner crossings of `studies/crossings/corners.toml`, with the worst value of each row (Corner crossings of dickson2) |
 | `make search_vs_random TRIALS=25 SEEDS="1 2 3 4 5"` | sizer studies with optuna's TPE and random samplers, one a seed, all at once, and their comparison (Search against random sampling) |
-| `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each condition, from runs at tt |
+| `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice --workers 8` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each corner and condition of the specification, from runs at every corner |
 
 One `Rectifier` object, read from the design file, writes every view: the netlist, the bench lines and, through the KLayout run of `make gds`, the layout and the LEF. CI builds them all from the design files and fails when one differs from its committed copy.
 
@@ -69,7 +69,7 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 
 ### The bench
 
-`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target, and a run that has not settled is run once more from its own end state for 1000 periods. It prints each figure once, after the search:
+`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
 
 | Figure | Meaning |
 |---|---|
@@ -79,7 +79,7 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 | `dN.vds_peak_v`, `dN.vgs_peak_v` | Peak abs(Vds), and the larger of peak abs(Vgs) and abs(Vgd), of every MOS (`d1`, `ml1` and so on) |
 | `dN.vsb_peak_v`, `dN.vdb_peak_v`, `dN.vgb_peak_v` | Body-referenced peaks of every MOS, which the lv model card limits to 1.6 V. The specification has no row for them, so signoff judges none |
 
-`benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist.
+`benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist at every corner and condition of the specification. The bench takes the entry of its own corner, which it knows by the kit's `sg13g2_lv_nmos_ctl` of the MOS section and by the temperature. A mismatch sample at tt takes the tt entry, and a corner without an entry (a crossing, say) takes the tt values of its condition. A run at a corner of the specification then starts at its own answer, and a mismatch sample near it.
 
 ### Running ngspice
 
