@@ -6,8 +6,8 @@
 * Source and amplitude search
 .param f_rf=2.45e9 vp_cap=3 vp_floor=0.01 runs_max=10 pabs_tol=0.005 slope_start=4.5 gain_start=1.5
 
-* The stress rows are judged at stress_dbm and above, so there the search lands only at or
-* above the target power, so that no stress figure is taken below its stated power
+* At stress_dbm and above, where the stress rows are judged, the search takes only a landing
+* at or above the target power, because a stress peak taken below its power reads low
 .param stress_dbm=3
 
 * Run length in time constants of Cout and (RLoad parallel Rout). A lead of one time

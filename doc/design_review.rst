@@ -177,7 +177,7 @@ Findings 22 to 25 come from a review of the changed plan, from the budget of the
      - The Vgs row passed by 1.4 mV (D3, whose Vgs peak is its Vds peak, 1.6486 V against 1.65 V), while the search took any landing within 0.5 % of 2 mW and the stress peak moves by roughly 6 mV across that band. A new start table could land the same block lower or higher and flip the row.
      - medium
      - At +3 dBm (``stress_dbm`` of the bench) the search takes only a landing at or above the target power, within its tolerance, and aims at the middle of that band. The on_target rows are unchanged.
-     - ``test_stress_landing_stays_at_or_above_target`` and ``test_stress_landing_edges`` in ``tests/test_bench.py``, and the sign-off run of ``.ci/run``, which judges the Vgs row again on such landings.
+     - ``test_stress_landing_stays_at_or_above_target`` and ``test_stress_landing_edges`` in ``tests/test_bench.py``, and the sign-off run of ``.ci/run``, which judges the Vgs row again on such landings. In the CI run of commit 2c22ed2 D3's peak landed 0.28 % above the target at 1.6496 V and met the Vgs row by 0.36 mV. It moves by about 3.8 mV for 1 % of power, so a landing above about +0.37 % would miss the row (Run times, "Run-to-run spread").
    * - 25
      - A fixed small count of transients cannot tell a starved fault from a slow healthy search. A cap of five would cut healthy searches that need six to ten runs, as 23 runs at 100 kOhm did after a change of sizes.
      - medium

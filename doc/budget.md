@@ -1,8 +1,71 @@
 # Run times
 
-The cost of signing off `dickson2` is set by the bench runs on the extracted netlist. The specification has four conditions at five corners and 40 mismatch samples at tt, which is 60 runs of the rect bench (`benches/dickson2/rect.sp`), and the fault entries add five runs for each PCE fault. Every figure below was measured on this machine, with ngspice on one thread per run, and the whole runs pinned to 2 cores (`taskset -c 0,1 signoff run signoff/dickson2.toml -j 2`) while other work ran on the remaining cores.
+The cost of signing off `dickson2` is set by the bench runs on the extracted netlist. The specification has four conditions at five corners and 40 mismatch samples at tt, which is 60 runs of the rect bench (`benches/dickson2/rect.sp`). signoff runs them on every core that it is given. It then plants the six faults at once, each in a copy of its own with an equal share of the cores (`-j 8` gives each fault one core), so the three faults of the PCE row each run their five corners one after another. Every figure below was measured on this machine, with ngspice on one thread per run.
 
-## One bench run
+## Sign-off of dickson2 on 8 cores
+
+| Run | Whole `.ci/run` | Tests | Specification | Faults | Sign-off |
+|---|---|---|---|---|---|
+| Last green CI runs before the start table per corner (commits 814db75 and f1ea47f, and the closing notes) | 2440 to 2839 s | 339 to 417 s | 594 to 684 s | 1499 to 1767 s | 2295 to 2341 s |
+| `signoff run -j 6` on a clone of bd64fcf, with 2 to 3 own runs on the other cores | not run | not run | 770 s | 1718 s | 2488 s |
+| `.ci/run` on a clean clone of 2c22ed2, empty HOME, 8 cores | 1598 s | 477 s | 275 s | 833 s | 1109 s |
+| `.ci/run` on a clean clone of 2c22ed2, empty HOME, 2 cores (`taskset -c 0,1`) | 3147 s | 520 s | 1142 s | 1470 s | 2614 s |
+
+The sign-off of `dickson2` now takes 18.5 minutes on 8 cores, within the 20 minutes that the plan gives it, and `.ci/run` 52.5 minutes on 2 cores. Both CI runs gave the same value for every item of the specification. The tests run on one core whatever the machine has, and at 477 s they are over the 6 minutes that the plan gives them. DRC, LVS, extraction, the LEF and the lock take about 12 s of it. The faults take three quarters, and their time is the time of the slowest fault:
+
+| Fault | Transients, bd64fcf | bd64fcf, 6 cores | Transients, 2c22ed2 | 2c22ed2, 8 cores | 2c22ed2, 2 cores |
+|---|---|---|---|---|---|
+| `d4_gate_on_source_pce` | 47, of them 2 extensions of 1000 periods | 1717 s | 29, 5 or 6 a corner, one extension of 1000 periods (tt) | 833 s | 974 s |
+| `coupling_tenth` | 21 | 845 s | 20, 4 a corner | 759 s | 829 s |
+| `d2_gate_on_source_pce` | 18 | 498 s | 20, 4 a corner | 514 s | 635 s |
+| `spacing_cut` | | 19 s | | 17 s | 22 s |
+| `d4_gate_on_source_lvs`, `d2_gate_on_source_lvs` | | 5 s each | | 4 s each | 5 s each |
+
+The fault times were read from the first and last file that signoff wrote in each fault's folder. The faults hold the sign-off up, not the specification. The D4 and `coupling_tenth` faults need 1.5 to 2.2 V of amplitude at 0 dBm where the sound block needs 0.88 to 1.0 V, so each corner takes four transients or more from the sound block's start, and `coupling_tenth` runs 314 periods a transient against 189, because its smaller stage capacitors raise the output resistance that its generated bench lines estimate (5934 Ohm against 2870 Ohm). During the 14 minutes of the faults at most three of the eight cores are busy.
+
+## Where the transients went
+
+Counted from the run logs of the two sign-offs above:
+
+| Runs | Transients, bd64fcf | Transients, 2c22ed2 |
+|---|---|---|
+| The 20 runs at the corners of the specification | 1 at tt, 3 to 8 elsewhere, three of them extended | 1 each |
+| The 40 mismatch samples | 1 (17 samples) or 2 (23) | 1 (19 samples) or 2 (21) |
+| D4 on its source, PCE, a corner | 8 to 10 | 5 or 6 |
+
+Two causes made the long searches.
+
+- The runs at -10 dBm, 100 kOhm run 235 periods, set from Cout times RLoad parallel 2.87 kOhm. At that power the diodes conduct little, and Vout settles with nearly Cout times 100 kOhm, about 1.4 us or 3300 periods. Away from tt each run started from the pre-charge of tt, carried Vout a few percent of the way, and read its power off by as much. The start table now holds an entry for every corner and condition, measured on the extracted netlist at that corner, and each run starts at its own answer.
+- The D4 fault is not starved. At the 3 V cap it absorbed 9.3 mW at ff and 8.1 mW at tt in the sign-off of bd64fcf. With D4 off, Vout decays from the sound block's pre-charge through the load with a time constant of about 334 periods, so every run of 189 periods read as unsettled, none could bound the search, and the landing went to the extension of 1000 periods. Each run now restarts from its nodes moved by the drift that their last three window means still predict, which takes the decay in one run, and an unsettled landing is run once more for the usual length before the long extension.
+
+The stop of a starved search was already in the bench: a transient at the amplitude cap that absorbs less than the target ends the search, which prints its figures and fails the on_target row. No fault of `dickson2` reaches it, and `test_starved_block_stops_after_its_run_at_the_cap` holds it to stopping after that one run.
+
+## Run-to-run spread
+
+Two runs of the same block differ by where the search lands in its band (0.5 % either side of the target power, and 0 to +0.5 % at +3 dBm) and by the remaining settling error. Between the sign-off of bd64fcf and that of 2c22ed2, with the same extracted netlist, the figures of the specification moved by at most:
+
+| Figure | Largest change | Change against the change of the landing |
+|---|---|---|
+| PCE at the five corners | 0.083 % of its value | -0.27 to -0.41 times |
+| PCE of the mismatch samples | 0.181 % of its value | -0.29 to -0.39 times |
+| Vout at -10 dBm, 100 kOhm | 0.194 % | +0.27 to +0.32 times, and +1.66 at ff, where bd64fcf left 0.13 % of settling |
+| Ripple | 0.023 % | -0.15 to +0.14 times |
+| Absorbed power over the power of the harmonics | 0.003 % | |
+| Peak Vds and Vgs at +3 dBm | 0.214 % | the landing moved up by 0.1 to 0.45 % |
+
+A landing anywhere in the band therefore moves PCE by up to about 0.4 % of its value and Vout by up to 0.3 %, plus at most the 0.2 % of unsettled output that the settled rows allow. Every change above lies within that, so no figure of the sound design other than the +3 dBm peaks changed beyond the spread of its landing. The on_target and settled figures are themselves the landing and the settling error. Both stayed within their rows (power error -0.50 % to +0.46 %, settling error at most 0.017 %). Two runs of one deck under different load also differ, by up to 1e-3 % of absorbed power (the trial sign-off before 2c22ed2 against the CI run).
+
+The stress peaks now land at or above the target, from +0.11 % (cold, 100 kOhm) to +0.46 % (tt, 10 kOhm). D3's peak at ss, +3 dBm, 100 kOhm rose from 1.6486 V to 1.6496 V for a landing 0.28 % above the target, about 3.8 mV for 1 % of power. The Vgs row (1.65 V) is met by 0.36 mV in this run. A landing in the top quarter of the band, above about +0.37 %, would miss it, so a new start table or new sizes can still flip this row.
+
+## Two sign-offs at once
+
+`.ci/run` starts `signoff run` on every configuration in `signoff/` at once, each with an equal share of the cores. signoff writes its reports and extracted netlists under `build/signoff/NAME`, and builds each fault in a copy of the project in a new folder under `/var/tmp` (`signoff-` and a random suffix), whose `make all` writes only inside that copy. Two runs at once were tried on a clone of 2c22ed2, with `signoff/dickson2.toml` and a copy of it named `dickson2_twin`, each with `-j 3` on cores 2 to 7 while the 2-core CI run used cores 0 and 1. Both gave the same extracted netlist, the same value for every item of the specification, and the same verdict for every fault, each fault in a folder of its own. The copy failed where `dickson2` was open, because the rows of `signoff/pending` name `dickson2`. The runs took 1783 s and 1818 s (specification 733 s, faults 1050 s and 1083 s).
+
+## Earlier measurements
+
+The tables below were measured before the start table held an entry per corner, with the whole runs pinned to 2 cores (`taskset -c 0,1 signoff run signoff/dickson2.toml -j 2`) while other work ran on the remaining cores, unless a row says otherwise.
+
+### One bench run
 
 | Netlist | Condition | Transients | Time |
 |---|---|---|---|
@@ -12,9 +75,9 @@ The cost of signing off `dickson2` is set by the bench runs on the extracted net
 
 Magic extracts every finger as its own device, so the 20-finger diodes gave 81 transistors and 915 resistors, and the 4-finger ones 17 transistors and about 260 resistors. The run length follows Cout times (RLoad parallel 3 kOhm), a lead of a few time constants and three windows of half a time constant, so the larger output capacitor lengthens every transient by 2.5 times.
 
-Most runs need one or two transients. The start table (`benches/dickson2/start.sp`) is taken on the extracted netlist at tt, so the tt runs usually meet the 0.5 % search tolerance at once, and the mismatch samples and the other corners need a second or third transient.
+Most runs needed one or two transients. The start table (`benches/dickson2/start.sp`) was then taken on the extracted netlist at tt alone, so the tt runs usually met the 0.5 % search tolerance at once, and the mismatch samples and the other corners needed a second or third transient.
 
-## Whole sign-off
+### Whole sign-off
 
 | Run | Design | Spec (60 runs) | Faults | Whole sign-off |
 |---|---|---|---|---|
@@ -27,7 +90,7 @@ DRC, LVS, extraction, the LEF and the lock take about 35 s together. In the seco
 
 With a lead of four time constants the whole of `.ci/run` took 31 min 37 s on 2 cores (11 s to install, 5 s to build, 37 s of tests and 30 min 44 s of sign-off), and the sign-off alone was 44 s over the 30 minutes that the plan gives it. The faults take a third of it, because the starved D4 fault searches up to six transients at every corner and the two escaping faults four. The settled rows of that run stayed at or below 0.0012 %, against 0.2 %, with a lead of four time constants. The lead was therefore cut to three, which leaves the remaining error about 2.7 times larger and shortens every transient by about 18 %. The next CI run then took 23 min 39 s in all (7 s to install, 4 s to build, 21 s of tests and 23 min 7 s of sign-off), and its largest settling figure was 0.0062 % (cold, -10 dBm, 100 kOhm). The plan allows 60 minutes for the whole of `.ci/run` and 30 minutes for the sign-off of `dickson2`.
 
-## Under the kit's RF model
+### Under the kit's RF model
 
 Every MOS now runs with `rfmode=1`, which makes each extracted transient about five times slower (7.5 s against 42 s at tt, 0 dBm, 10 kOhm, one thread, doc/hand_calculation.md, "Diodes"). The RF model also collapses ngspice's time step at 64 points a period where a MOS conducts hard in reverse, which the D4 fault does, so the largest step is now 1/128 period. That step costs nothing measurable, because the RF model's own truncation error already holds the step near it (26.1 s against 26.3 s for one transient of 175 periods at tt, run side by side). The bench wins back part of the cost in three ways:
 
@@ -46,7 +109,7 @@ Every MOS now runs with `rfmode=1`, which makes each extracted transient about f
 
 The first of these was over the 60 minutes of `.ci/run`. The third took 43 min 15 s in all (5 s to install, 4 s to build, 140 s of tests and 40 min 46 s of sign-off), within the 60 minutes of `.ci/run` but still over the 30 minutes that the plan gives the sign-off of `dickson2`. In it the build of the fault `d4_gate_on_source_lvs` failed, because the kit's PCell library writes and deletes a module of a fixed name in the temporary folder when KLayout loads it, and two builds at once broke each other. Every KLayout build now runs with a temporary folder of its own. The D4 PCE fault costs the most, 10 transients at every corner, because its output decays from the pre-charge and never settles.
 
-## The sizes of the sizer
+### The sizes of the sizer
 
 The sizes of the study `dickson2_n1` (Sizer, "Re-sizing dickson2") take longer to sign off than the first sizes. `signoff run signoff/dickson2.toml -j 8` on 8 cores took 41 minutes: 662 s for the 60 runs of the specification and 1668 s for the faults. Two own bench runs shared the cores for its last 3 minutes. The extracted netlist holds ML1 as four devices and the output capacitor as three units, and the tt run at -10 dBm, 100 kOhm needed 9 transients to settle when the start table was taken. The time of each fault was not kept.
 
