@@ -99,7 +99,7 @@ def start_text(names, rows, header, corners=()):
         for index in reversed(range(len(CONDITIONS))):
             choice = f"start_{index} ? {rows[index][column]:.6g} : {choice}"
         params.append((name, choice))
-    entries = [(corner.name, [corner.key, corner.temp, pin_dbm, rload, *row])
+    entries = [[corner.key, corner.temp, pin_dbm, rload, *row]
                for corner in corners for (pin_dbm, rload), row in zip(CONDITIONS, corner.rows)]
     return TEMPLATES.get_template("start.sp.j2").render(
         header=header, conditions=list(enumerate(CONDITIONS)), scale_first=CONDITIONS[0][1],

@@ -841,6 +841,8 @@ def test_committed_start_table(tmp_path):
     (["vout", "vp", "n1"], [[1, 1, 1]] * 4, "begins with vp and vout"),
     (["vp", "vout", "n1"], [[1, 1, 1]] * 3, "4 rows of 3 values"),
     (["vp", "vout", "n1"], [[1, 1, 1]] * 3 + [[1, 1]], "4 rows of 3 values"),
+    (["vp", "vout", "n1"], [[1, 1, 1]] * 3 + [[1, float("nan"), 1]], "finite numbers only"),
+    (["vp", "vout", "n1"], [[1, 1, 1]] * 3 + [[1, "1", 1]], "finite numbers only"),
 ])
 def test_bad_start_rows_fail(names, rows, words):
     with pytest.raises(ValueError, match=words):

@@ -25,7 +25,7 @@
 set start_width = {{ width }}
 * corner: {{ corner_key }}, temperature, pin_dbm, rload, {{ names | join(', ') }}
 compose start_entries values
-{% for corner, values in entries %}
+{% for values in entries %}
 + {% for value in values %}{{ value | entry }}{{ ' ' if not loop.last }}{% endfor %}
 
 {% endfor %}
