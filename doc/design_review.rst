@@ -41,7 +41,7 @@ First review
      - D2 with its gate on its source leaves a working doubler, and D4 on its source starves the block into a void run.
      - high
      - Four fault entries (D2 and D4, each for lvs and for the PCE row). The bench caps the amplitude and prints its figures at the last amplitude.
-     - The fault entries: lvs catches both, and the PCE row catches D4 (at most 0.006 %). On the first sizes D2 escaped the PCE row (19.4 % against 17.9 %). On the sizes of the sizer, with the shunt at n1, the PCE row catches it (12.58 % at ff against 18.26 %). The bench test ``test_starved_block_prints_at_cap``.
+     - The fault entries: lvs catches both, and the PCE row catches D4 (at most 0.006 %). On the first sizes D2 escaped the PCE row (19.4 % against 17.9 %). On the sizes of the sizer, with the shunt at n1, the PCE row catches it (12.58 % at ff against 18.26 %). The bench test ``test_starved_block_stops_after_its_run_at_the_cap``.
    * - 6
      - The amplitude search printed figures under names that sign-off judges.
      - medium
@@ -51,7 +51,7 @@ First review
      - A window-to-window settling test passed outputs that were still moving.
      - high
      - The remaining error is extrapolated from three equal windows, the period count follows Cout times (RLoad parallel Rout), and the settled rows hold every condition.
-     - ``test_settling_of_rc_charge`` against a hand-calculated RC charge, ``test_ramp_is_not_settled``, ``test_swing_is_not_settled``, ``test_slow_block_is_settled_or_flagged`` and the settled rows.
+     - ``test_settling_of_rc_charge`` against a hand-calculated RC charge, ``test_ramp_is_not_settled``, ``test_swing_is_not_settled``, ``test_slow_block_is_not_settled_without_extension``, ``test_slower_block_prints_its_figures_unsettled`` and the settled rows.
    * - 8
      - Load sweeps at a fixed absorbed power cannot reach open circuit.
      - high
@@ -147,7 +147,7 @@ Review of the first landing
      - Bad inputs end in a traceback, limiter keys of another form were dropped, and some tests could not fail.
      - medium
      - Every bad input to ``allstagesizer build`` (a size of ``inf`` or ``nan``, a name that is not a string, a file that is not UTF-8, a folder, limiter keys of another form, unknown keys) ends with one line that names the file and the key, exit code 2 and no file written. The bench test that held with a 24.6 % power error now asserts what it means. Every limit of the design file, the bench's settings and the model has a case just inside and one just past it, and a missing, repeated or unparsed figure fails. The copies of the code that ran ngspice are replaced by one runner on spicelib (``allstagesizer/spice.py``), which raises an error naming the deck when a run crashes or times out.
-     - ``test_refused_case_file`` (one case file under ``tests/cases`` for each bad input), ``test_refused_case_without_traceback``, ``test_limit_just_inside_is_taken`` and ``test_limit_just_past_is_refused`` in ``tests/test_design.py``. ``test_setting_just_past_a_limit_fails``, ``test_input_at_a_limit_is_taken``, ``test_slow_block_settles_over_the_search`` and ``test_refresh_refuses_garbled_figures`` in ``tests/test_bench.py``. ``test_characterisation_check_at_its_edge``, ``test_size_at_each_edge_of_the_table`` and ``test_garbled_table_fails`` in ``tests/test_model.py``. ``tests/test_spice.py`` for the runner.
+     - ``test_refused_case_file`` (one case file under ``tests/cases`` for each bad input), ``test_refused_case_without_traceback``, ``test_limit_just_inside_is_taken`` and ``test_limit_just_past_is_refused`` in ``tests/test_design.py``. ``test_setting_just_past_a_limit_fails``, ``test_input_at_a_limit_is_taken``, ``test_slow_healthy_search_lands_within_ten_runs`` and ``test_refresh_refuses_garbled_figures`` in ``tests/test_bench.py``. ``test_characterisation_check_at_its_edge``, ``test_size_at_each_edge_of_the_table`` and ``test_garbled_table_fails`` in ``tests/test_model.py``. ``tests/test_spice.py`` for the runner.
 
 Review of the budget, the fourth limiter attempt, the variants and the sweeps
 -----------------------------------------------------------------------------
