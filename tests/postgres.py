@@ -7,6 +7,7 @@ import shutil
 import socket
 import stat
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 from urllib.parse import quote
@@ -72,18 +73,12 @@ def database_url(socket_folder, port, database=DATABASE):
             f"?host={quote(str(socket_folder), safe='/')}&port={port}")
 
 
-def open_path(folder, uid):
-    """Give the search bit to every ancestor of folder that the server user can't enter; return the old modes."""
-    changed = []
+def closed_parents(folder, uid):
+    """Ancestors of folder that the server user can't enter."""
     if uid == os.geteuid():
-        return changed
-    for parent in reversed(Path(folder).parents):
-        mode = parent.stat().st_mode
-        if parent.stat().st_uid == uid or mode & stat.S_IXOTH:
-            continue
-        parent.chmod(stat.S_IMODE(mode) | stat.S_IXOTH)
-        changed.append((parent, stat.S_IMODE(mode)))
-    return changed
+        return []
+    return [parent for parent in Path(folder).parents
+            if parent.stat().st_uid != uid and not parent.stat().st_mode & stat.S_IXOTH]
 
 
 def log_tail(log, lines=40):
@@ -126,26 +121,35 @@ def stop(server, as_owner, bin_folder, data, log):
 
 
 @pytest.fixture(scope="module")
-def postgres_url(tmp_path_factory):
+def postgres_url():
     """URL of a database on a PostgreSQL server of this module's own, reached through a Unix socket only."""
     started = time.monotonic()
     bin_folder = server_bin()
     as_owner, uid, gid = server_user()
-    base = tmp_path_factory.mktemp("postgres")
+
+    # Keep the server out of pytest's base folder
+    # Another pytest session resets that folder to mode 0700, which would lock the server user out of its
+    # own files, so the server gets a folder of its own in the system's temporary folder.
+    base = Path(tempfile.mkdtemp(prefix="allstagesizer-postgres-"))
     data = base / "data"
     socket_folder = base / "socket"
     log = base / "server.log"
     port = free_port()
     if len(str(socket_folder / f".s.PGSQL.{port}")) > SOCKET_PATH_MAX:
+        shutil.rmtree(base)
         pytest.fail(f"the socket path in {socket_folder} is longer than {SOCKET_PATH_MAX} characters; "
-                    f"give pytest a shorter --basetemp", pytrace=False)
+                    f"set TMPDIR to a shorter folder", pytrace=False)
+    closed = closed_parents(base, uid)
+    if closed:
+        shutil.rmtree(base)
+        pytest.fail(f"the server user {SUPERUSER} can't enter {', '.join(map(str, closed))}; "
+                    f"set TMPDIR to a folder that every user can enter", pytrace=False)
 
     # Hand the folders to the server user
     for folder in (data, socket_folder):
         folder.mkdir(mode=0o700)
     for path in (base, data, socket_folder):
         os.chown(path, uid, gid)
-    opened = open_path(base, uid)
 
     try:
         # Make the cluster
@@ -192,6 +196,7 @@ def postgres_url(tmp_path_factory):
             stop(server, as_owner, bin_folder, data, log)
 
     finally:
-        # Restore the folder modes
-        for parent, mode in opened:
-            parent.chmod(mode)
+        # Remove the server's folder
+        shutil.rmtree(base, ignore_errors=True)
+        if base.exists():
+            pytest.fail(f"the server's folder {base} could not be removed", pytrace=False)

@@ -1495,8 +1495,9 @@ def test_isolated_wells_run_through_the_bench(tmp_path):
     start = tmp_path / "start.sp"
     start.write_text(start_text(rectifier.start_names(), rectifier.start_rows(), ["Rough start."]))
     run = failed_run(tmp_path, deck_text(tmp_path, cell, start, {"pin_dbm": 0, "rload": "10e3"},
-                                         rectifier=rectifier, kit=True))
-    print(f"isolated D2 to D4: errors {run.errors[:2]}")
+                                         rectifier=rectifier, kit=True), kit=True)
+    stopped = re.search(r"Timestep too small.*", run.log)
+    print(f"isolated D2 to D4: errors {run.errors[:2]}, ngspice: {stopped.group(0) if stopped else 'no step failure'}")
     assert not run.errors
     assert abs(run.figure("pabs_error_pct")) <= 1
 

@@ -1,15 +1,17 @@
 # Optuna studies shared through PostgreSQL
 
+import os
 import subprocess
 import sys
 import time
 from pathlib import Path
+from urllib.parse import parse_qs, urlsplit
 
 import optuna
 import pytest
 import sqlalchemy.exc
 
-from postgres import database_url, free_port, postgres_url  # noqa: F401
+from postgres import closed_parents, database_url, free_port, postgres_url  # noqa: F401
 
 CASES = Path(__file__).resolve().parent / "cases"
 WORKER = CASES / "study_worker.py"
@@ -77,3 +79,26 @@ def test_no_server_fails_fast(tmp_path):
     print(f"failed in {elapsed:.2f} s: {message}", flush=True)
     assert str(socket_folder) in message
     assert elapsed < NO_SERVER_LIMIT_S
+
+
+def test_server_folder_outside_pytest_base(postgres_url, tmp_path_factory):
+    # Another pytest session resets pytest's base folder to mode 0700, so the server must not live there
+    socket_folder = Path(parse_qs(urlsplit(postgres_url).query)["host"][0])
+    base = tmp_path_factory.getbasetemp().resolve()
+    print(f"server socket in {socket_folder}, pytest's base folder {base}", flush=True)
+    assert socket_folder.is_dir()
+    assert base not in socket_folder.resolve().parents
+
+
+def test_closed_parent_is_named(tmp_path):
+    # A user other than the owner can't enter a folder of mode 0700, and can enter one of 0711
+    other = os.geteuid() + 1
+    closed = tmp_path / "closed"
+    inner = closed / "inner"
+    inner.mkdir(parents=True)
+    closed.chmod(0o700)
+    print(f"uid {other}, closed parents {closed_parents(inner, other)}", flush=True)
+    assert closed in closed_parents(inner, other)
+    closed.chmod(0o711)
+    assert closed not in closed_parents(inner, other)
+    assert closed_parents(inner, os.geteuid()) == []
