@@ -100,14 +100,19 @@ def read_table(path):
     with path.open(newline="") as stream:
         reader = csv.DictReader(stream)
         if reader.fieldnames is None or list(reader.fieldnames) != list(COLUMNS):
-            raise MonteCarloError(f"{path}: the header is not {','.join(COLUMNS)}")
+            missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
+            raise MonteCarloError(f"{path}: the header is not {','.join(COLUMNS)}"
+                                  + (f" (no {', '.join(missing)})" if missing else ""))
         rows = []
         for number, record in enumerate(reader, start=2):
             try:
-                rows.append({"sample": int(record["sample"]), "seed": int(record["seed"]),
-                             **{name: float(record[name]) for name in COLUMNS[2:]}})
+                row = {"sample": int(record["sample"]), "seed": int(record["seed"]),
+                       **{name: float(record[name]) for name in COLUMNS[2:]}}
             except (TypeError, ValueError):
                 raise MonteCarloError(f"{path}: line {number} is garbled") from None
+            if infinite := [name for name in COLUMNS[2:] if not math.isfinite(row[name])]:
+                raise MonteCarloError(f"{path}: line {number} has no finite {', '.join(infinite)}")
+            rows.append(row)
     if not rows:
         raise MonteCarloError(f"{path}: no samples")
     return rows

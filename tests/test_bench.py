@@ -1,7 +1,6 @@
 # rect bench on stand-ins and on generated blocks
 
 import dataclasses
-import importlib.util
 import math
 import re
 from pathlib import Path
@@ -13,6 +12,7 @@ from allstagesizer import spice
 from allstagesizer.spice import ERROR_LINE, NgspiceError, with_lines, with_params
 from allstagesizer.sizing import corner_body
 from allstagesizer.starts import CONDITIONS, CORNER_KEY, CornerStart, kit_key, start_text
+from scripts import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "rect.sp"
@@ -804,10 +804,7 @@ def test_run_length_of_a_generated_block(tmp_path):
 # Start table
 
 def load_refresh():
-    spec = importlib.util.spec_from_file_location("refresh_start", ROOT / "benches" / "refresh_start.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(ROOT / "benches" / "refresh_start.py", "refresh_start")
 
 
 STARTS = [[1.1, 1.4, 0.5, 0.7, 1.1, 0.84], [0.8, 1.0, 0.3, 0.5, 0.8, 0.6],

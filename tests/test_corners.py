@@ -1,24 +1,16 @@
 # Corner runs of the rect bench
 
 import csv
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
+from scripts import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
-
-
-def load_corners():
-    spec = importlib.util.spec_from_file_location("corners", ROOT / "benches" / "corners.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-CORNERS = load_corners()
+CORNERS = load_script(ROOT / "benches" / "corners.py", "corners")
 
 
 def test_conditions_of_the_specification():

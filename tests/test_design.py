@@ -1,7 +1,6 @@
 # Design file and schematic writer
 
 import copy
-import importlib.util
 import re
 import subprocess
 import sys
@@ -13,6 +12,7 @@ import pytest
 from allstagesizer import SizeError, load
 from allstagesizer.cli import main
 from allstagesizer.rectifier import from_table
+from scripts import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
@@ -298,9 +298,7 @@ def test_every_case_file_is_listed():
 
 
 def test_case_files_are_generated():
-    spec = importlib.util.spec_from_file_location("design_cases", CASES / "design_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_script(CASES / "design_cases.py", "design_cases")
     for name, data in module.case_files().items():
         assert (CASES / name).read_bytes() == data, f"{name} differs from tests/cases/design_cases.py"
 

@@ -1,26 +1,17 @@
 # Mismatch samples of the rect bench
 
 import csv
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from allstagesizer.spice import Run
+from scripts import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
 LIMITS = ROOT / "signoff" / "dickson2.limits.toml"
-
-
-def load_script():
-    spec = importlib.util.spec_from_file_location("montecarlo", ROOT / "benches" / "montecarlo.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-MONTECARLO = load_script()
+MONTECARLO = load_script(ROOT / "benches" / "montecarlo.py", "montecarlo")
 
 
 def sample(number, pce):
@@ -57,6 +48,35 @@ def test_worst_sample_in_both_orders(values, worst):
 @pytest.mark.parametrize("value, below", [(12.0, 0), (11.99, 1)])
 def test_count_below_the_limit(value, below):
     assert MONTECARLO.summarise([sample(1, 19.0), sample(2, value)], 12.0).below == below
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_summary_refuses_a_pce_that_is_not_finite(value):
+    with pytest.raises(MONTECARLO.MonteCarloError, match="no finite PCE") as refused:
+        MONTECARLO.summarise([sample(1, 19.0), sample(2, value)], 12.0)
+    print(f"PCE {value}: {refused.value}")
+
+
+@pytest.mark.parametrize("column, text", [("pce_pct", "nan"), ("pce_pct", "inf"), ("vout_v", "nan"),
+                                          ("settle_error_pct", "-inf")])
+def test_table_with_a_figure_that_is_not_finite_fails(tmp_path, capsys, column, text):
+    rows = [sample(1, 18.0), sample(2, 20.0)]
+    rows[1][column] = text
+    table = write(tmp_path / "samples.csv", rows)
+    code = MONTECARLO.main([str(DESIGN), "--table", str(table)])
+    error = capsys.readouterr().err.strip()
+    print(f"{column} = {text}: exit {code}, {error}")
+    assert code == 1 and f"line 3 has no finite {column}" in error
+
+
+def test_table_without_the_first_figure_fails(tmp_path, capsys):
+    table = tmp_path / "samples.csv"
+    names = [name for name in MONTECARLO.COLUMNS if name != "pce_pct"]
+    table.write_text(",".join(names) + "\n1,1,1.4,9.0,0.1,0.01\n2,2,1.4,9.0,0.1,0.01\n")
+    code = MONTECARLO.main([str(DESIGN), "--table", str(table)])
+    error = capsys.readouterr().err.strip()
+    print(f"no pce_pct column: exit {code}, {error}")
+    assert code == 1 and "(no pce_pct)" in error and "Traceback" not in error
 
 
 def test_table_round_trip(tmp_path, capsys):
@@ -119,6 +139,50 @@ def test_garbled_ngspice_line_fails(tmp_path, capsys, monkeypatch):
     print(captured.out + captured.err)
     assert code == 1 and "ripple_mv = nan" in captured.err
     assert "2 of 2 samples run" in captured.out
+
+
+def fake_samples(monkeypatch, figures):
+    """Stand in for ngspice and the bench figures, and keep the seed that each deck's body sets."""
+    seeds = {}
+
+    def fake_runs(decks, workers, kit, finished):
+        for deck in decks:
+            body = (deck.parent / "body.sp").read_text()
+            seeds[deck.parent.name] = int(body.split(".option seed=", 1)[1].split()[0])
+            finished(deck.parent)
+        return [Run(deck, "") for deck in decks]
+
+    monkeypatch.setattr(MONTECARLO, "run_decks", fake_runs)
+    monkeypatch.setattr(MONTECARLO, "bench_figures", lambda log, deck, devices: dict(figures))
+    return seeds
+
+
+@pytest.mark.parametrize("first, seeds", [(1, [1, 2, 3]), (7, [7, 8, 9])])
+def test_seed_of_each_sample(tmp_path, capsys, monkeypatch, first, seeds):
+    # Sample 1 runs seed SEED and each next sample one more, as signoff seeds its own samples from 1
+    figures = {name: value for name, value in sample(0, 19.0).items() if name not in ("sample", "seed")}
+    written = fake_samples(monkeypatch, figures)
+    table = tmp_path / "samples.csv"
+    code = MONTECARLO.main([str(DESIGN), "--cell", str(ROOT / "cells" / "dickson2.spice"), "--samples", "3",
+                            "--seed", str(first), "--folder", str(tmp_path / "run"), "--csv", str(table)])
+    capsys.readouterr()
+    with table.open() as stream:
+        rows = [(int(row["sample"]), int(row["seed"])) for row in csv.DictReader(stream)]
+    print(f"--seed {first}: decks {written}, table {rows}")
+    assert code == 0
+    assert written == {f"sample_{number:04d}": seed for number, seed in enumerate(seeds, start=1)}
+    assert rows == list(enumerate(seeds, start=1))
+
+
+@pytest.mark.parametrize("missing", [MONTECARLO.COLUMNS[2], MONTECARLO.COLUMNS[-1]])
+def test_run_without_a_figure_fails(tmp_path, capsys, monkeypatch, missing):
+    figures = {name: value for name, value in sample(0, 19.0).items() if name not in ("sample", "seed", missing)}
+    fake_samples(monkeypatch, figures)
+    code = MONTECARLO.main([str(DESIGN), "--cell", str(ROOT / "cells" / "dickson2.spice"), "--samples", "2",
+                            "--folder", str(tmp_path / "run")])
+    error = capsys.readouterr().err.strip()
+    print(f"no {missing}: exit {code}, {error}")
+    assert code == 1 and f"printed no {missing}" in error
 
 
 def test_mismatch_body():

@@ -7,6 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from allstagesizer.layout import tech
@@ -105,6 +106,33 @@ def test_layer_without_numbers_fails(kit):
         layout.layer_table()
 
 
+def test_kit_tables_are_parsed_once_per_file(kit):
+    layout.parsed_rules.cache_clear()
+    layout.parsed_layers.cache_clear()
+    for _ in range(3):
+        layout.kit_rule("LU.b")
+        layout.kit_layers(["Activ", "Metal1"])
+    rules, layers = layout.parsed_rules.cache_info(), layout.parsed_layers.cache_info()
+    print(f"rule table parsed {rules.misses} times, layer table {layers.misses} times, in 3 reads")
+    assert (rules.misses, layers.misses) == (1, 1)
+
+    # Garble both tables after they were parsed
+    (kit / layout.RULE_TABLE).write_text("{")
+    (kit / layout.LAYER_TABLE).write_text("<layer-properties><properties>")
+    with pytest.raises(layout.CheckError, match="holds no drc_rules table"):
+        layout.kit_rule("LU.b")
+    with pytest.raises(layout.CheckError, match="cannot be read"):
+        layout.kit_layers(["Activ"])
+
+    # Remove them
+    (kit / layout.RULE_TABLE).unlink()
+    (kit / layout.LAYER_TABLE).unlink()
+    with pytest.raises(layout.CheckError, match="rule table .* is missing"):
+        layout.kit_rule("LU.b")
+    with pytest.raises(layout.CheckError, match="layer table .* is missing"):
+        layout.kit_layers(["Activ"])
+
+
 # LU.b
 
 @pytest.mark.parametrize("distance, passed", [(19.9, True), (20.0, True), (20.1, False)])
@@ -146,6 +174,64 @@ def test_latchup_built_block_passes(block):
     assert result.passed
     assert len(result.areas) == 5
     assert 0 < result.farthest.farthest_um < 20
+
+
+@pytest.mark.parametrize("well", ["crossing", "abutting"])
+def test_latchup_nwell_is_no_tie(tmp_path, well):
+    """An N+ area 2 um beside bare p+ that touches an n-well, and 40 um from the one contacted tie.
+
+    The well holds the only contact near the N+ area: on the p+ that crosses into it, or on an
+    n-tap inside it beside bare p+ that abuts it. Neither well nor bare p+ ties the substrate.
+    """
+    drawing = cases.Drawing()
+    cases.tie(drawing, 0.0, 0.0, 1.0, 5.0)
+    drawing.box("NWell", 30.0, -1.0, 36.0, 6.0)
+    if well == "crossing":
+        drawing.box("Activ", 34.0, 0.0, 38.0, 5.0)
+        drawing.box("pSD", 33.9, -0.1, 38.1, 5.1)
+        drawing.box("Cont", 34.5, 2.42, 34.66, 2.58)
+    else:
+        drawing.box("Activ", 31.0, 0.0, 35.0, 5.0)
+        drawing.box("Cont", 32.92, 2.42, 33.08, 2.58)
+        cases.tie(drawing, 36.0, 0.0, 38.0, 5.0, contacts=False)
+    drawing.box("Activ", 39.0, 0.0, 41.0, 5.0)
+    result = latchup.check(drawing.write(tmp_path / f"latchup_well_{well}.gds"))
+    report(result)
+    assert result.farthest.farthest_um == pytest.approx(40.0, abs=0.006)
+    assert "1 N+ areas, 1 ties" in result.lines[0]
+    assert len(result.failures) == 1 and "reaches 40.000 um from the nearest tie" in result.failures[0]
+
+
+TIE = db.Region(db.Box(0, 0, 1000, 1000))
+
+
+@pytest.mark.parametrize("box", [(100, 100, 900, 900), (0, 0, 1000, 1000)])
+def test_latchup_area_inside_the_ties_is_at_no_distance(box):
+    distance = latchup.farthest(db.Region(db.Box(*box)), TIE)
+    print(f"area {box} inside the tie {TIE.bbox()}: farthest point {distance} dbu from it")
+    assert distance == 0
+
+
+def test_latchup_area_beside_the_ties_is_a_step_away():
+    # One database unit out, measured to the search step
+    distance = latchup.farthest(db.Region(db.Box(1000, 0, 1001, 1000)), TIE)
+    print(f"area one dbu beside the tie: farthest point {distance} dbu from it")
+    assert 0 < distance <= latchup.STEP_DBU
+
+
+@pytest.mark.parametrize("box, radius, inside", [
+    ((100, 100, 900, 900), 0, True),
+    ((500, 500, 1500, 900), 0, False),
+    ((1000, 0, 1001, 1000), 0, False),
+    ((1000, 0, 1001, 1000), 1, True),
+    ((1000, 0, 1002, 1000), 1, False),
+    ((500, 500, 1500, 900), 500, True),
+    ((500, 500, 1500, 900), 499, False),
+])
+def test_latchup_cover_by_radius(box, radius, inside):
+    found = latchup.covered(db.Region(db.Box(*box)), TIE, radius)
+    print(f"area {box} within {radius} dbu of the tie {TIE.bbox()}: {found}")
+    assert found is inside
 
 
 # Wide-metal spacing
@@ -195,6 +281,23 @@ def test_wide_metal_reports_the_least_space(tmp_path, below, above):
     (rule,) = [rule for rule in result.rules if (rule.metal, rule.name) == ("Metal2", "Mn.e")]
     assert rule.least_um == pytest.approx(0.35, abs=1e-6)
     assert rule.violations == 0
+
+
+@pytest.mark.parametrize("metal_name, name, width, space, run, least", [
+    # TM2.bR is searched out to 50 um, M1.e out to 2.2 um
+    ("TopMetal2", "TM2.bR", 5.01, 6.0, 50.01, 6.0),
+    ("Metal1", "M1.e", 0.31, 2.0, 2.0, 2.0),
+    ("Metal1", "M1.e", 0.31, 3.0, 2.0, None),
+])
+def test_wide_metal_search_reaches_ten_spaces(tmp_path, metal_name, name, width, space, run, least):
+    result = metal.check(cases.metal_pair(tmp_path, metal_name, width, space, run))
+    report(result)
+    assert result.passed
+    (rule,) = [rule for rule in result.rules if (rule.metal, rule.name) == (metal_name, name)]
+    if least is None:
+        assert rule.least_um is None
+    else:
+        assert rule.least_um == pytest.approx(least, abs=1e-6)
 
 
 def test_wide_metal_built_block_passes(block):
@@ -267,6 +370,25 @@ def test_innermost_ring_is_judged(tmp_path, contacted, passed):
     report(result)
     assert result.passed is passed
     assert result.spaces["the MOS at (0.00, 0.00) um"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("other", ["pplus", "nwell"])
+def test_only_nplus_gates_are_devices(tmp_path, other):
+    """A guarded nmos and, 10 um to its right, a gate across p+ Activ or across Activ in an n-well."""
+    drawing = cases.Drawing()
+    cases.mos(drawing)
+    cases.ring(drawing, (1.0, 1.0, 1.0, 1.0))
+    drawing.box("Activ", 10.0, 0.0, 12.0, 4.0)
+    drawing.box("GatPoly", 10.9, -0.3, 11.1, 4.3)
+    if other == "pplus":
+        drawing.box("pSD", 9.9, -0.1, 12.1, 4.1)
+    else:
+        drawing.box("NWell", 9.0, -1.0, 13.0, 5.0)
+    result = guard.check(drawing.write(tmp_path / f"guard_{other}.gds"))
+    report(result)
+    print(f"devices found: {', '.join(str(device) for device in result.devices)}")
+    assert [str(device) for device in result.devices] == ["the MOS at (0.00, 0.00) um"]
+    assert result.passed
 
 
 def test_built_block_names_every_device(block):

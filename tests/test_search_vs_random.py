@@ -1,22 +1,14 @@
 # Comparison of the TPE and random samplers
 
 import csv
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from scripts import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def load_script():
-    spec = importlib.util.spec_from_file_location("compare", ROOT / "studies" / "search_vs_random" / "compare.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-COMPARE = load_script()
+COMPARE = load_script(ROOT / "studies" / "search_vs_random" / "compare.py", "compare")
 HEADER = ("trial", "state", "feasible", "pce", "pce_at", "vds_peak", "vds_peak_at", "failure")
 
 
@@ -86,6 +78,52 @@ def test_medians_over_seeds(tmp_path):
     lines = COMPARE.summary_lines(found, [])
     print("\n".join(lines))
     assert "| tpe | 3 | 3 | 30 (10 to 50) | 21.00 % (21.00 to 21.00 %) |" in lines
+
+
+@pytest.mark.parametrize("within", ["best second", "best first"])
+@pytest.mark.parametrize("bests", [(15.5, 17.0, 18.25), (18.25, 17.0, 15.5)])
+def test_best_pce_line_in_both_orders(tmp_path, bests, within):
+    # Seed N finds its first feasible trial N after 10 N runs, so the runs read 20 (10 to 30) in either order
+    for seed, pce in enumerate(bests, start=1):
+        pair = (pce - 1.0, pce) if within == "best second" else (pce, pce - 1.0)
+        rows = [START, *(trial(number, "COMPLETE", False, 13.0, 1.4) for number in range(1, seed)),
+                trial(seed, "COMPLETE", True, pair[0], 1.4), trial(seed + 1, "COMPLETE", True, pair[1], 1.4),
+                *(trial(number, "PRUNED") for number in range(seed + 2, 6))]
+        write(tmp_path, f"tpe_{seed}", rows)
+    write(tmp_path, "random_1", RANDOM)
+    found = COMPARE.gather(tmp_path, ROOT / "signoff" / "dickson2.limits.toml", [])
+    lines = COMPARE.summary_lines(found, [])
+    line = next(line for line in lines if line.startswith("| tpe |"))
+    print(f"{within}, bests {bests}: {line}")
+    figures = [(item.seed, item.first_feasible, item.runs_to_feasible, item.best_feasible_pce) for item in found
+               if item.sampler == "tpe"]
+    assert figures == [(seed, seed, 10 * seed, pce) for seed, pce in enumerate(bests, start=1)]
+    assert line == "| tpe | 3 | 3 | 20 (10 to 30) | 17.00 % (15.50 to 18.25 %) |"
+
+
+@pytest.mark.parametrize("pce, vds, near", [(15.0, 1.5, True), (14.99, 1.5, False), (15.0, 1.501, False)])
+def test_trial_on_a_bound_is_near(tmp_path, pce, vds, near):
+    # The pce row holds 15 % or more and vds_peak 1.5 V or less, so a trial exactly on both meets them
+    rows = [START, trial(1, "COMPLETE", False, pce, vds), *(trial(number, "PRUNED") for number in range(2, 6))]
+    write(tmp_path, "tpe_1", rows)
+    write(tmp_path, "random_1", RANDOM)
+    tpe, _ = COMPARE.gather(tmp_path, ROOT / "signoff" / "dickson2.limits.toml", ["ripple"])
+    print(f"pce {pce} %, vds_peak {vds} V: first near trial {tpe.first_near}")
+    assert tpe.first_near == (1 if near else None)
+    assert tpe.best_near_pce == (pce if near else None)
+
+
+@pytest.mark.parametrize("count", [5, 6, 7])
+def test_trial_count_at_its_edge(studies, count):
+    # Each study holds 6 trials, so 6 are enough and 7 are refused
+    try:
+        found = COMPARE.gather(studies, ROOT / "signoff" / "dickson2.limits.toml", [], count)
+    except COMPARE.CompareError as error:
+        print(f"{count} compared: {error}")
+        assert count == 7 and "6 trials, fewer than the 7 compared" in str(error)
+    else:
+        print(f"{count} compared: {[item.trials for item in found]} trials")
+        assert count <= 6 and [item.trials for item in found] == [count, count]
 
 
 def test_points_of_a_short_study(studies):

@@ -1,5 +1,6 @@
 # Isolated p-well ties
 
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -11,6 +12,7 @@ import pytest
 from allstagesizer import load
 from allstagesizer.layout import tech
 from allstagesizer.rules import wells
+from allstagesizer.rules.layout import LAYER_TABLE, kit_file
 from builds import build as build_layout, toml_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -273,12 +275,26 @@ def test_label_off_its_metal_fails(isolated, tmp_path):
     assert "the label n3 at (-5.00, -5.00) um lies on no Metal2" in result.failures
 
 
-def test_missing_layer_fails(isolated, monkeypatch):
+@pytest.mark.parametrize("dropped", ["nBuLay.drawing", "Metal2.text"])
+def test_missing_layer_fails(isolated, tmp_path, monkeypatch, dropped):
     design, gds = isolated
-    monkeypatch.setattr(tech, "LAYERS", {name: value for name, value in tech.LAYERS.items() if name != "nBuLay"})
+
+    # Copy the kit's tables and drop one layer from the layer table
+    root = tmp_path / "kit"
+    for relative in (LAYER_TABLE, tech.KIT_RULES):
+        (root / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit_file(relative), root / relative)
+    table = root / LAYER_TABLE
+    text = table.read_text()
+    start = text.index(f"<name>{dropped}</name>")
+    opening, closing = text.rindex("<properties>", 0, start), text.index("</properties>", start)
+    table.write_text(text[:opening] + text[closing + len("</properties>"):])
+    print(f"dropped {dropped} from {table}")
+    monkeypatch.setenv("PDK_ROOT", str(root))
+
     result = wells.check(design, gds)
     report(result)
-    assert result.failures == ["the layer table has no nBuLay"]
+    assert result.failures == [f"the kit's layer table {table} has no {dropped}"]
 
 
 def test_missing_design_fails(plain, tmp_path):

@@ -5,10 +5,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import SizeError, load
-from ..layout import tech
 from ..rectifier import PORTS
-from .layout import CheckError, Report, kit_layers, position, read_gds, run
-from .wells import DEVICE_LAYERS, Extraction, describe, inside, top_labels
+from .layout import CheckError, Report, position, read_gds, run
+from .wells import Extraction, describe, inside, layer_numbers, top_labels
 
 MOS_KINDS = ("sg13_lv_nmos",)
 
@@ -35,13 +34,6 @@ class Device:
 class Result(Report):
     devices: list = field(default_factory=list)
     spaces: dict = field(default_factory=dict)
-
-
-def layer_numbers():
-    """The drawn layers that the extraction reads, and the text layer of every metal, from the kit's table."""
-    cuts = [cut.name for cut in tech.cuts_between(tech.METALS[0], tech.METALS[-1])]
-    layers = kit_layers([*DEVICE_LAYERS, tech.CONTACT.name, *tech.METALS, *cuts])
-    return layers, kit_layers(tech.METALS, "text")
 
 
 def find_devices(extraction, layout):

@@ -1,5 +1,6 @@
 # Reading a built layout with the kit's layer table
 
+import functools
 import json
 import math
 import os
@@ -43,9 +44,23 @@ def kit_file(relative):
     return Path(root) / relative
 
 
+def stamp(path, table):
+    """The modification time and size of a kit file, which key its parsed copy."""
+    try:
+        status = path.stat()
+    except FileNotFoundError:
+        raise CheckError(f"the kit's {table} {path} is missing") from None
+    return status.st_mtime_ns, status.st_size
+
+
 def layer_table():
     """Every layer of the kit's KLayout layer properties, as "Activ.drawing": (1, 0)."""
     path = kit_file(LAYER_TABLE)
+    return dict(parsed_layers(path, *stamp(path, "layer table")))
+
+
+@functools.lru_cache(maxsize=8)
+def parsed_layers(path, modified, size):
     try:
         root = xml.parse(path).getroot()
     except FileNotFoundError:
@@ -82,16 +97,21 @@ def kit_layers(names, purpose="drawing"):
 def kit_rule(name):
     """A value of the kit's DRC deck by its rule name (LU.b, M1.e_w) in um."""
     path = kit_file(RULE_TABLE)
-    try:
-        rules = json.loads(path.read_text())["drc_rules"]
-    except FileNotFoundError:
-        raise CheckError(f"the kit's rule table {path} is missing") from None
-    except (ValueError, KeyError, TypeError):
-        raise CheckError(f"the kit's rule table {path} holds no drc_rules table") from None
+    rules = parsed_rules(path, *stamp(path, "rule table"))
     value = rules.get(name.replace(".", "_")) if isinstance(rules, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise CheckError(f"the kit's rule table {path} gives no value in um for {name}")
     return float(value)
+
+
+@functools.lru_cache(maxsize=8)
+def parsed_rules(path, modified, size):
+    try:
+        return json.loads(path.read_text())["drc_rules"]
+    except FileNotFoundError:
+        raise CheckError(f"the kit's rule table {path} is missing") from None
+    except (ValueError, KeyError, TypeError):
+        raise CheckError(f"the kit's rule table {path} holds no drc_rules table") from None
 
 
 def read_gds(path, name=None):

@@ -48,16 +48,19 @@ def kit_rules():
     return [Rule(metal, name, kit_rule(name), kit_rule(f"{name}_w"), kit_rule(f"{name}_cr")) for metal, name in RULES]
 
 
-def spaces(metal, rule, distance, dbu):
-    """Edge pairs between the metal and its lines wider than the rule's width, closer than the distance.
-
-    The wide lines are what survives shrinking and regrowing by half the width, and a pair counts
-    only where its edges run side by side for more than the rule's run, as in the kit's deck.
-    The check is not shielded, because the metal's own edges lie on every wide line's edges and
-    would hide each neighbour from it.
-    """
+def wide_lines(metal, rule, dbu):
+    """The lines wider than the rule's width: what survives shrinking and regrowing by half the width."""
     half = round(rule.width_um / 2 / dbu)
-    wide = metal.sized(-half).sized(half)
+    return metal.sized(-half).sized(half)
+
+
+def spaces(metal, wide, rule, distance, dbu):
+    """Edge pairs between the metal and its wide lines, closer than the distance.
+
+    A pair counts only where its edges run side by side for more than the rule's run, as in the
+    kit's deck. The check is not shielded, because the metal's own edges lie on every wide line's
+    edges and would hide each neighbour from it.
+    """
     return metal.separation_check(wide, distance, metrics=db.Metrics.Euclidian,
                                   min_projection=round(rule.run_um / dbu) + 1, shielded=False)
 
@@ -81,7 +84,8 @@ def _check(gds, name, result):
             continue
 
         # Find the least space beside a wide line out to the search distance
-        near = min(spaces(metal, rule, round(SEARCH * rule.space_um / dbu), dbu).each(),
+        wide = wide_lines(metal, rule, dbu)
+        near = min(spaces(metal, wide, rule, round(SEARCH * rule.space_um / dbu), dbu).each(),
                    key=lambda pair: (pair.distance(), pair.bbox().left, pair.bbox().bottom), default=None)
         if near is not None:
             rule.least_um = near.distance() * dbu
@@ -89,7 +93,7 @@ def _check(gds, name, result):
         result.lines.append(str(rule))
 
         # Flag every pair under the rule's space
-        for pair in spaces(metal, rule, round(rule.space_um / dbu), dbu).each():
+        for pair in spaces(metal, wide, rule, round(rule.space_um / dbu), dbu).each():
             rule.violations += 1
             result.failures.append(f"{rule.metal} {rule.name}: {pair.distance() * dbu:.3f} um at "
                                    f"{position(pair.bbox(), layout)}, under {rule.space_um:g} um")

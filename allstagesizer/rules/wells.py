@@ -9,7 +9,7 @@ import klayout.db as db
 from .. import SizeError, load
 from ..layout import tech
 from ..rectifier import PORTS
-from .layout import CheckError, read_gds
+from .layout import CheckError, kit_layers, read_gds
 
 DEVICE_LAYERS = ("Activ", "pSD", "GatPoly", "NWell", "nBuLay", "MIM")
 
@@ -65,12 +65,10 @@ class Result:
 
 
 def layer_numbers():
-    """GDS layer and datatype of every layer that the check reads, from the project's layer table."""
+    """The drawn layers that the extraction reads, and the text layer of every metal, from the kit's layer table."""
     cuts = [cut.name for cut in tech.cuts_between(tech.METALS[0], tech.METALS[-1])]
-    names = [*DEVICE_LAYERS, tech.CONTACT.name, *tech.METALS, *cuts]
-    if missing := [name for name in names if name not in tech.LAYERS]:
-        raise CheckError(f"the layer table has no {', '.join(missing)}")
-    return {name: tech.LAYERS[name] for name in names}
+    layers = kit_layers([*DEVICE_LAYERS, tech.CONTACT.name, *tech.METALS, *cuts])
+    return layers, kit_layers(tech.METALS, "text")
 
 
 def top_labels(layout, top, texts):
@@ -273,9 +271,9 @@ def check(design, gds):
 def _check(design, gds, result):
     rectifier = load(design)
     pairs = owners(rectifier)
-    layers = layer_numbers()
+    layers, texts = layer_numbers()
     layout, top = read_gds(gds, rectifier.name)
-    labels = top_labels(layout, top, {metal: (layers[metal][0], tech.LABEL_DATATYPE) for metal in tech.METALS})
+    labels = top_labels(layout, top, texts)
     result.cells = isolbox_cells(top)
 
     # Find the isolated p-wells by their nBuLay
