@@ -283,6 +283,22 @@ def test_wide_metal_reports_the_least_space(tmp_path, below, above):
     assert rule.violations == 0
 
 
+@pytest.mark.parametrize("above, failures", [
+    (0.22, ["Metal2 Mn.e: 0.200 um at (0.87, -0.20) um, under 0.24 um",
+            "Metal2 Mn.e: 0.220 um at (0.90, 1.00) um, under 0.24 um"]),
+    (0.5, ["Metal2 Mn.e: 0.200 um at (0.87, -0.20) um, under 0.24 um"]),
+])
+def test_wide_metal_counts_each_violation(tmp_path, above, failures):
+    # The wide line's edge is flagged where it lies within 0.24 um of the neighbour, which starts at x = 1 um:
+    # 1 - sqrt(0.24^2 - 0.2^2) = 0.87 um below and 1 - sqrt(0.24^2 - 0.22^2) = 0.90 um above
+    result = metal.check(cases.metal_two_neighbours(tmp_path, "Metal2", 0.2, above))
+    report(result)
+    counts = {(rule.metal, rule.name): rule.violations for rule in result.rules if rule.violations}
+    print(f"neighbours at 0.2 um and {above} um: violations {counts}")
+    assert counts == {("Metal2", "Mn.e"): len(failures)}
+    assert result.failures == failures
+
+
 @pytest.mark.parametrize("metal_name, name, width, space, run, least", [
     # TM2.bR is searched out to 50 um, M1.e out to 2.2 um
     ("TopMetal2", "TM2.bR", 5.01, 6.0, 50.01, 6.0),

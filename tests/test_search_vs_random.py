@@ -194,3 +194,16 @@ def test_bad_input_fails(tmp_path, capsys, case, words):
     error = capsys.readouterr().err.strip()
     print(f"{case}: exit {code}, {error}")
     assert code == 1 and words in error and "Traceback" not in error
+
+
+def test_sampler_without_a_feasible_study(tmp_path, capsys):
+    # Random meets no row in any seed, so it has no figures and no ratio can be formed
+    rows = [START, *(trial(number, "COMPLETE", False, 12.0, 1.6) for number in range(1, 5)), trial(5, "FAIL")]
+    write(tmp_path, "tpe_1", TPE)
+    write(tmp_path, "random_1", rows)
+    write(tmp_path, "random_2", rows)
+    assert COMPARE.main([str(tmp_path), "--except", "ripple"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines.count("| random | 2 | 0 | none | none |") == 2
+    assert lines.count("Ratio of the medians, TPE over random: runs not defined, best PCE not defined") == 2

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -82,6 +83,30 @@ def isolboxes(layout, top):
             opening = db.Region(db.Polygon(list(next(ring.each()).each_point_hole(0))))
             found.append((ring, opening))
     return sorted(found, key=lambda pair: pair[0].bbox().bottom)
+
+
+def corners(layout, top, name):
+    """The lower left corner in um of one layer of each placed isolbox, from the bottom of the column up."""
+    found = []
+    for instance in top.each_inst():
+        if instance.cell.name.startswith("isolbox"):
+            box = region(layout, instance.cell, name).transformed(instance.trans).bbox()
+            found.append((box.left * layout.dbu, box.bottom * layout.dbu))
+    return sorted(found, key=lambda corner: corner[1])
+
+
+class GatesApart:
+    """A block whose element table puts every diode's gate on a net of its own."""
+
+    def __init__(self, rectifier):
+        self.rectifier = rectifier
+
+    def __getattr__(self, name):
+        return getattr(self.rectifier, name)
+
+    def elements(self):
+        return [replace(element, nets=(element.nets[0], f"gate_{element.name}", *element.nets[2:]))
+                if element.role == "diode" else element for element in self.rectifier.elements()]
 
 
 def cut_tie(layout, top, ring):
@@ -355,11 +380,8 @@ def isolbox_cell(layout):
     return cell
 
 
-@pytest.mark.parametrize("short_um", [0.0, 0.005])
-def test_buried_layer_must_close_the_well(isolated, tmp_path, short_um):
-    print(f"nBuLay trimmed to the opening, {short_um} um short on its right")
-    design, gds = isolated
-    layout, _ = read(gds)
+def trim_buried_layer(layout, short_um):
+    """Redraw the isolbox's nBuLay over the opening of its n-well ring, short on its right by the given um."""
     cell = isolbox_cell(layout)
     ring = region(layout, cell, "NWell").merged()
     opening = db.Polygon(list(next(ring.each()).each_point_hole(0))).bbox()
@@ -367,6 +389,26 @@ def test_buried_layer_must_close_the_well(isolated, tmp_path, short_um):
     cell.shapes(index).clear()
     cell.shapes(index).insert(db.Box(opening.left, opening.bottom, opening.right - round(short_um / layout.dbu),
                                      opening.top))
+
+
+def open_ring(layout):
+    """Cut a 1 um slot through the left side of the isolbox's n-well ring."""
+    cell = isolbox_cell(layout)
+    ring = region(layout, cell, "NWell").merged()
+    left, middle = ring.bbox().left, ring.bbox().center().y
+    slot = db.Region(db.Box(left - 100, middle - 500, left + 1200, middle + 500))
+    index = layout.find_layer(*tech.LAYERS["NWell"])
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(ring - slot)
+    print(f"slot {slot.bbox()} cut through the left side of the n-well ring")
+
+
+@pytest.mark.parametrize("short_um", [0.0, 0.005])
+def test_buried_layer_must_close_the_well(isolated, tmp_path, short_um):
+    print(f"nBuLay trimmed to the opening, {short_um} um short on its right")
+    design, gds = isolated
+    layout, _ = read(gds)
+    trim_buried_layer(layout, short_um)
     result = wells.check(design, write(layout, tmp_path / "buried.gds"))
     report(result)
     if short_um == 0:
@@ -379,16 +421,70 @@ def test_buried_layer_must_close_the_well(isolated, tmp_path, short_um):
 def test_open_nwell_ring_fails(isolated, tmp_path):
     design, gds = isolated
     layout, _ = read(gds)
-    cell = isolbox_cell(layout)
-    ring = region(layout, cell, "NWell").merged()
-    left, middle = ring.bbox().left, ring.bbox().center().y
-    slot = db.Region(db.Box(left - 100, middle - 500, left + 1200, middle + 500))
-    index = layout.find_layer(*tech.LAYERS["NWell"])
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(ring - slot)
-    print(f"slot {slot.bbox()} cut through the left side of the n-well ring")
+    open_ring(layout)
     result = wells.check(design, write(layout, tmp_path / "open.gds"))
     report(result)
     assert not result.passed
     for name in ("ISO2 (D2)", "ISO3 (D3)", "ISO4 (D4)"):
         assert f"{name}: no isolated p-well found" in " ".join(result.failures)
+
+
+def test_open_well_is_named_by_its_ring_corner(isolated, tmp_path):
+    design, gds = isolated
+    layout, top = read(gds)
+    trim_buried_layer(layout, 0.005)
+    rings = corners(layout, top, "NWell")
+    print(f"n-well ring corners {rings}")
+    assert len(rings) == 3
+    result = wells.check(design, write(layout, tmp_path / "buried.gds"))
+    report(result)
+    opened = [failure for failure in result.failures if "open to the substrate" in failure]
+    assert sorted(opened) == sorted(f"the isolated p-well at ({x:.2f}, {y:.2f}) um: its nBuLay leaves part of the "
+                                    "p-well open to the substrate" for x, y in rings)
+
+
+def test_broken_ring_is_named_by_its_buried_layer_corner(isolated, tmp_path):
+    design, gds = isolated
+    layout, top = read(gds)
+    open_ring(layout)
+    buried = corners(layout, top, "nBuLay")
+    print(f"nBuLay corners {buried}")
+    assert len(buried) == 3
+    result = wells.check(design, write(layout, tmp_path / "open.gds"))
+    report(result)
+    broken = [failure for failure in result.failures if "openings" in failure]
+    assert sorted(broken) == sorted(f"the isolated p-well at ({x:.2f}, {y:.2f}) um: its n-well has 0 openings, "
+                                    "not one closed ring" for x, y in buried)
+
+
+@pytest.mark.parametrize("gates", ["on the anodes", "apart"])
+def test_source_and_drain_failure_names_the_expected_nets(isolated, tmp_path, monkeypatch, gates):
+    print(f"diode gates {gates}")
+    design, gds = isolated
+
+    # Move the diode gates off the anode, which the message must not read for the drain
+    if gates == "apart":
+        monkeypatch.setattr(wells, "load", lambda path: GatesApart(load(path)))
+
+    # Join n2 and n3 through the tie of ISO3
+    layout, top = read(gds)
+    _, opening = isolboxes(layout, top)[1]
+    bridge(layout, top, opening)
+    result = wells.check(design, write(layout, tmp_path / "joined.gds"))
+    report(result)
+    switched = [failure for failure in result.failures if "source and drain" in failure]
+    assert switched == ["D2 source and drain: found n1 and n2+n3, expected n1 and n2",
+                        "D3 source and drain: found n2+n3, expected n2 and n3",
+                        "D4 source and drain: found VOUT and n2+n3, expected n3 and VOUT"]
+
+
+def test_isolbox_cell_variant_is_counted(isolated, tmp_path):
+    design, gds = isolated
+    layout, _ = read(gds)
+    cell = isolbox_cell(layout)
+    layout.rename_cell(cell.cell_index(), "isolbox$1")
+    print(f"isolbox cell renamed to {cell.name}")
+    result = wells.check(design, write(layout, tmp_path / "variant.gds"))
+    report(result)
+    assert result.passed
+    assert (result.cells, result.wells) == (3, 3)
