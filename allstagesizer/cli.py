@@ -89,7 +89,10 @@ def size(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     run_study(search, study, arguments.trials, arguments.seed)
     write_trials(search, study, folder / "trials.csv")
-    _, found = write_best(search, study, folder)
+    try:
+        _, found = write_best(search, study, folder)
+    except SizerError as error:
+        raise SizeError(str(error)) from None
     return 0 if found else 1
 
 

@@ -521,7 +521,7 @@ def _check_condition(pin_dbm, rload):
 
 def _check_covered(rectifier):
     """The model knows the limiter at VOUT and the stack, and diodes whose bodies are on VSS."""
-    if rectifier.limiter.form == "shunt_n1":
+    if rectifier.limiter.form in ("shunt_n1", "driven_n1"):
         raise ModelError("the model has no limiter at n1 yet")
     if rectifier.isolated:
         raise ModelError(f"the model has no diodes in isolated p-wells yet ({', '.join(rectifier.isolated)})")

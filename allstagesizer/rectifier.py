@@ -8,12 +8,19 @@ from pathlib import Path
 
 from .devices import IsolatedWell, MimCapacitor, Mosfet, RppdResistor, SizeError, check_kit
 
-FORMS = ("shunt_vout", "shunt_n1", "stack")
+FORMS = ("shunt_vout", "shunt_n1", "stack", "driven_n1")
 FORM_KEYS = {
     "shunt_vout": {"form", "device", "upper", "lower"},
     "shunt_n1": {"form", "device", "upper", "lower"},
     "stack": {"form", "device", "count"},
+    "driven_n1": {"form", "device", "upper", "lower", "sense", "inverter", "sense_load", "inverter_load"},
 }
+
+# Forms whose sense sits on an rppd divider from VOUT
+DIVIDED = ("shunt_vout", "shunt_n1", "driven_n1")
+
+# Sense and inverter stages of the driven form, each an NMOS with its rppd load
+STAGES_OF_DRIVE = (("sense", "sense_load"), ("inverter", "inverter_load"))
 BODIES = ("VSS", "anode")
 STAGES = range(1, 7)
 PORTS = ("RFIN", "VOUT", "VSS")
@@ -45,7 +52,8 @@ class Element:
 
 @dataclass(frozen=True)
 class Limiter:
-    """A shunt NMOS at VOUT or at n1 whose gate sits on an rppd divider from VOUT, or a stack of
+    """A shunt NMOS at VOUT or at n1 whose gate sits on an rppd divider from VOUT, a shunt at n1 whose
+    gate is driven from that divider through a sense stage and an inverter, or a stack of
     diode-connected NMOS from VOUT to VSS."""
 
     form: str
@@ -53,26 +61,44 @@ class Limiter:
     upper: RppdResistor = None
     lower: RppdResistor = None
     count: int = 1
+    sense: Mosfet = None
+    inverter: Mosfet = None
+    sense_load: RppdResistor = None
+    inverter_load: RppdResistor = None
 
     def check(self):
         if self.form not in FORMS:
             raise SizeError(f"limiter: form must be one of {', '.join(FORMS)}, not {self.form!r}")
         self.device.check("limiter.device")
-        if self.form in ("shunt_vout", "shunt_n1"):
+        if self.form in DIVIDED:
             if self.upper is None or self.lower is None:
                 raise SizeError(f"limiter: the {self.form} form needs [limiter.upper] and [limiter.lower]")
             self.upper.check("limiter.upper")
             self.lower.check("limiter.lower")
-        elif not isinstance(self.count, int) or isinstance(self.count, bool) or not 1 <= self.count <= 4:
+        if self.driven:
+            for keys in STAGES_OF_DRIVE:
+                if any(getattr(self, key) is None for key in keys):
+                    raise SizeError(f"limiter: the {self.form} form needs "
+                                    + " and ".join(f"[limiter.{key}]" for key in keys))
+                device, load = (getattr(self, key) for key in keys)
+                device.check(f"limiter.{keys[0]}")
+                load.check(f"limiter.{keys[1]}")
+        if self.form == "stack" and (not isinstance(self.count, int) or isinstance(self.count, bool)
+                                     or not 1 <= self.count <= 4):
             raise SizeError(f"limiter: the stack form needs a count of 1 to 4, not {self.count!r}")
 
     @property
     def shunt(self):
-        return self.form in ("shunt_vout", "shunt_n1")
+        """The forms with a divider from VOUT."""
+        return self.form in DIVIDED
+
+    @property
+    def driven(self):
+        return self.form == "driven_n1"
 
     @property
     def ratio(self):
-        """Gate voltage over VOUT for the shunt forms."""
+        """Divider tap voltage over VOUT."""
         return self.lower.ohm / (self.upper.ohm + self.lower.ohm)
 
 
@@ -120,6 +146,8 @@ class Rectifier:
 
     @property
     def limiter_nodes(self):
+        if self.limiter.driven:
+            return ["lg", "ls", "la"]
         if self.limiter.shunt:
             return ["lg"]
         return [f"ls{index}" for index in range(1, self.limiter.count)]
@@ -128,6 +156,11 @@ class Rectifier:
     def inner_nodes(self):
         """Every node of the block that is not a port, each labelled in the layout and probed by the bench."""
         return self.chain[1:-1] + self.limiter_nodes
+
+    @property
+    def feed(self):
+        """Node that supplies the driven limiter's stages: n2, which sits near Vout/n, or VOUT in one stage."""
+        return self.chain[2]
 
     @property
     def isolated(self):
@@ -159,7 +192,17 @@ class Rectifier:
 
         # limiter
         limiter = self.limiter
-        if limiter.shunt:
+        if limiter.driven:
+            # divider, then the sense stage and the inverter, both loaded from the feed node
+            feed = self.feed
+            found.append(Element("RU", limiter.upper, ("VOUT", "ls", "VSS"), "limiter"))
+            found.append(Element("RL", limiter.lower, ("ls", "VSS", "VSS"), "limiter"))
+            found.append(Element("RA", limiter.sense_load, (feed, "la", "VSS"), "limiter"))
+            found.append(Element("RB", limiter.inverter_load, (feed, "lg", "VSS"), "limiter"))
+            found.append(Element("ML1", limiter.device, ("n1", "lg", "VSS", "VSS"), "limiter"))
+            found.append(Element("ML2", limiter.sense, ("la", "ls", "VSS", "VSS"), "limiter"))
+            found.append(Element("ML3", limiter.inverter, ("lg", "la", "VSS", "VSS"), "limiter"))
+        elif limiter.shunt:
             drain = "VOUT" if limiter.form == "shunt_vout" else "n1"
             found.append(Element("RU", limiter.upper, ("VOUT", "lg", "VSS"), "limiter"))
             found.append(Element("RL", limiter.lower, ("lg", "VSS", "VSS"), "limiter"))
@@ -263,7 +306,10 @@ class Rectifier:
             vout = min(math.sqrt(0.1 * power * rload), 0.5 * count)
             vp = vout / count + 0.5
             nodes = [vout * index / count for index in range(1, count)]
-            if self.limiter.shunt:
+            if self.limiter.driven:
+                feed = nodes[1] if self.stages > 1 else vout
+                nodes += [0.0, self.limiter.ratio * vout, feed]
+            elif self.limiter.shunt:
                 nodes.append(self.limiter.ratio * vout)
             else:
                 nodes += [vout * (self.limiter.count - index) / self.limiter.count
@@ -316,15 +362,23 @@ def _limiter(table):
         words = [f"{key} (not a key of the {form} form)" if key in others else f"{key} (unknown)"
                  for key in sorted(foreign)]
         raise SizeError(f"limiter: the table holds {', '.join(words)}")
-    shunt = form != "stack"
+    shunt = form in DIVIDED
+
+    def part(kind, key, optional=()):
+        return _build(kind, _section(limiter, key, "limiter"), f"limiter.{key}", optional)
+
+    driven = {}
+    if form == "driven_n1":
+        for device, load in STAGES_OF_DRIVE:
+            driven[device] = part(Mosfet, device)
+            driven[load] = part(RppdResistor, load, ("bends",))
     return Limiter(
         form=form,
-        device=_build(Mosfet, _section(limiter, "device", "limiter"), "limiter.device"),
-        upper=_build(RppdResistor, _section(limiter, "upper", "limiter"), "limiter.upper", ("bends",))
-        if shunt else None,
-        lower=_build(RppdResistor, _section(limiter, "lower", "limiter"), "limiter.lower", ("bends",))
-        if shunt else None,
+        device=part(Mosfet, "device"),
+        upper=part(RppdResistor, "upper", ("bends",)) if shunt else None,
+        lower=part(RppdResistor, "lower", ("bends",)) if shunt else None,
         count=limiter.get("count", 1),
+        **driven,
     )
 
 

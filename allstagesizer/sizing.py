@@ -229,6 +229,14 @@ class Space:
             resistors = [RppdResistor(0.5, pick(f"{key}_length_um", 2.0, 60.0, 0.5), pick(f"{key}_bends", 0, 6))
                          for key in ("upper", "lower")]
             limiter = Limiter(form, device, *resistors)
+        if form == "driven_n1":
+            drive = {}
+            for key, load in (("sense", "sense_load"), ("inverter", "inverter_load")):
+                drive[key] = Mosfet(pick(f"{key}_finger_width_um", 0.5, 10.0, 0.1),
+                                    pick(f"{key}_length_um", 0.13, 2.0, 0.005), 1)
+                drive[load] = RppdResistor(0.5, pick(f"{load}_length_um", 2.0, 60.0, 0.5),
+                                           pick(f"{load}_bends", 0, 6))
+            limiter = replace(limiter, **drive)
         candidate = replace(base, diode=diode, bodies=bodies, stage_capacitor=stage,
                             storage_capacitor=MimCapacitor(storage, storage),
                             output_capacitor=MimCapacitor(output, output, pick("output_units", 1, 4)),
@@ -275,6 +283,15 @@ class Space:
                 params[f"{key}_bends"] = resistor.bends
         else:
             params["stack_count"] = limiter.count
+        if limiter.driven:
+            for key, load in (("sense", "sense_load"), ("inverter", "inverter_load")):
+                device, resistor = getattr(limiter, key), getattr(limiter, load)
+                if device.fingers != 1 or resistor.width_um != 0.5:
+                    raise SizerError(f"the search draws the {key} device in one finger and its load 0.5 um wide")
+                params[f"{key}_finger_width_um"] = device.finger_width_um
+                params[f"{key}_length_um"] = device.length_um
+                params[f"{load}_length_um"] = resistor.length_um
+                params[f"{load}_bends"] = resistor.bends
         return params
 
 
@@ -288,6 +305,11 @@ def _rounded(rectifier):
         limiter = replace(limiter, upper=replace(limiter.upper, length_um=round(limiter.upper.length_um, 3)),
                           lower=replace(limiter.lower, length_um=round(limiter.lower.length_um, 3)))
     limiter = replace(limiter, device=mos(limiter.device))
+    if limiter.driven:
+        limiter = replace(limiter, sense=mos(limiter.sense), inverter=mos(limiter.inverter),
+                          sense_load=replace(limiter.sense_load, length_um=round(limiter.sense_load.length_um, 3)),
+                          inverter_load=replace(limiter.inverter_load,
+                                                length_um=round(limiter.inverter_load.length_um, 3)))
     storage, output = rectifier.storage_capacitor, rectifier.output_capacitor
     return replace(rectifier, diode=mos(rectifier.diode), limiter=limiter,
                    storage_capacitor=replace(storage, width_um=round(storage.width_um, 3),
@@ -607,6 +629,11 @@ def write_best(search, study, folder):
         print("no trial completed, so no sizes are written", flush=True)
         return None, False
     name = search.base.name
+    best_design = from_table(tomllib.loads(best.user_attrs["design"]))
+    if best_design.isolated and (ROOT / "signoff" / f"{name}.toml").is_file():
+        raise SizerError(f"trial {best.number} puts {', '.join(best_design.isolated)} in isolated p-wells, and "
+                         f"{name} has a sign-off configuration, signoff/{name}.toml, which cannot judge an isolbox; "
+                         f"hold every body on VSS with --fix d2_body=VSS and so on")
     path = folder / (f"{name}.toml" if feasible_found else f"{name}.infeasible.toml")
     header = [f"Written by allstagesizer size: study {study.study_name}, trial {best.number}, seed {seed}, "
               f"{len(done)} completed trials, {len(good)} feasible."]
@@ -616,7 +643,7 @@ def write_best(search, study, folder):
     header += [f"Not judged by the search: {name_} ({why})" for name_, why in search.specification.left_out]
     if best.user_attrs.get("unjudged"):
         header.append(f"Not run at the points of this study: {', '.join(best.user_attrs['unjudged'])}")
-    path.write_text(from_table(tomllib.loads(best.user_attrs["design"])).design_text(header))
+    path.write_text(best_design.design_text(header))
     print(f"wrote {path}", flush=True)
     for line in result_lines(search, best):
         print(f"  {line}", flush=True)

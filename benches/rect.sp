@@ -23,6 +23,11 @@
 * Extension of an unsettled run
 .param settle_limit=0.2 extend_periods=1000
 
+* An unsettled run still bounds the target when its log power lies further from it than
+* bound_ratio times its settle error. A sharp limiter needs this: below its threshold a
+* run at 100 kOhm settles slowly, and without a low end the search overshoots.
+.param bound_ratio=50
+
 * Settling estimate and harmonics
 .param settle_floor=1e-6 settle_noise=2e-5 settle_vmin=0.01 settle_stuck=1000 harmonics=32
 
@@ -79,6 +84,7 @@ RLOAD vout 0 {rload}
 .csparam settle_stuck={settle_stuck}
 .csparam harmonics={harmonics}
 .csparam drift_ratio={drift_ratio}
+.csparam bound_ratio={bound_ratio}
 .csparam vp_start={vp_start}
 
 .control
@@ -129,6 +135,10 @@ if (settle_floor <= 0) | (settle_noise < settle_floor) | (settle_vmin <= 0) | (s
 end
 if (drift_ratio < 0) | (drift_ratio >= 1)
   echo Error: drift_ratio must lie from 0 to below 1
+  let bad = 1
+end
+if bound_ratio < 1
+  echo Error: bound_ratio must be at least 1
   let bad = 1
 end
 
@@ -432,13 +442,18 @@ while searching = 1
 
   if (searching = 1) & (extending = 0)
 
-    * Bracket with settled runs only. An unsettled run misreads its power, and a
-    * bracket end taken from it would hold the search there.
+    * Bracket with settled runs, and with unsettled runs far from the target. An
+    * unsettled run misreads its power, and a bracket end taken from it near the target
+    * would hold the search there.
     let settled_run = 0
     if settle_pct <= settle_limit
       let settled_run = 1
     end
-    if settled_run = 1
+    let bounding = settled_run
+    if abs(fx) > bound_ratio*settle_pct/100
+      let bounding = 1
+    end
+    if bounding = 1
 
       * Drop a bracket end that a later run contradicts
       if (fx > 0) & (have_lo = 1) & (x <= x_lo)
@@ -522,7 +537,7 @@ while searching = 1
     * settled runs, or 1.5 at first, as Vout = 2n (Vp - Vd) gives for Vp near three diode
     * drops. A run that starts near its new state reads its power nearly settled, which
     * saves runs of the search.
-    if (settled_run = 1) & (have_lo = 1) & (have_hi = 1)
+    if (bounding = 1) & (have_lo = 1) & (have_hi = 1)
       let weight = (x_next - x_lo)/(x_hi - x_lo)
       let ends = lo_end + weight*(hi_end - lo_end)
     end

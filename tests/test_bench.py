@@ -713,6 +713,16 @@ def test_drift_ratio_at_its_limits(tmp_path, ratio, taken):
         refused(failed_run(tmp_path, deck), "drift_ratio must lie from 0 to below 1")
 
 
+@pytest.mark.parametrize("ratio, taken", [(1, True), (0.99, False)])
+def test_bound_ratio_at_its_limit(tmp_path, ratio, taken):
+    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", start_table(tmp_path / "start.sp", vp=1.4),
+                     dict(RUN_LENGTH, runs_max=1, bound_ratio=ratio))
+    if taken:
+        assert not ngspice(tmp_path, deck).errors
+    else:
+        refused(failed_run(tmp_path, deck), "bound_ratio must be at least 1")
+
+
 @pytest.fixture(scope="module")
 def charge_runs(tmp_path_factory):
     """The slow charge with and without the extension, two runs at a time."""

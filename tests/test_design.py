@@ -172,6 +172,19 @@ def shown(changes):
 STACK = [(("limiter", "form"), "stack"), (("limiter", "upper"), None), (("limiter", "lower"), None)]
 NO_BODIES = [(("diode", "bodies"), None)]
 
+# The driven shunt at n1 with its sense stage and inverter
+DRIVE = {
+    "sense": {"finger_width_um": 1.0, "length_um": 1.0, "fingers": 1},
+    "sense_load": {"width_um": 0.5, "length_um": 60.0, "bends": 0},
+    "inverter": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 1},
+    "inverter_load": {"width_um": 0.5, "length_um": 50.0, "bends": 2},
+}
+DRIVEN = [(("limiter", "form"), "driven_n1"), *((("limiter", key), dict(value)) for key, value in DRIVE.items())]
+
+
+def driven_edges(edges):
+    return [(f"driven {limit}", DRIVEN + inside, DRIVEN + past, words) for limit, inside, past, words in edges]
+
 EDGES = [
     *mosfet_edges(("diode",)),
     *mosfet_edges(("limiter", "device")),
@@ -180,6 +193,10 @@ EDGES = [
     *capacitor_edges("output_capacitor"),
     *resistor_edges("upper"),
     *resistor_edges("lower"),
+    *driven_edges(mosfet_edges(("limiter", "sense"))),
+    *driven_edges(mosfet_edges(("limiter", "inverter"))),
+    *driven_edges(resistor_edges("sense_load")),
+    *driven_edges(resistor_edges("inverter_load")),
     ("one stage", NO_BODIES + [(("stages",), 1)],
      NO_BODIES + [(("stages",), 0)], "stages must be a whole number from 1 to 6, not 0"),
     ("six stages", NO_BODIES + [(("stages",), 6)],
@@ -435,6 +452,49 @@ def test_shunt_at_n1(table):
     text = rectifier.schematic_text()
     assert "XML1 n1 lg VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1" in text
     assert "shunt_n1 limiter" in text.splitlines()[0]
+
+
+def test_driven_shunt_at_n1(table):
+    rectifier = from_table(edited(table, DRIVEN))
+    limiter = {element.name: element.nets for element in rectifier.elements() if element.role == "limiter"}
+    print(limiter)
+    assert limiter == {
+        "RU": ("VOUT", "ls", "VSS"), "RL": ("ls", "VSS", "VSS"), "RA": ("n2", "la", "VSS"), "RB": ("n2", "lg", "VSS"),
+        "ML1": ("n1", "lg", "VSS", "VSS"), "ML2": ("la", "ls", "VSS", "VSS"), "ML3": ("lg", "la", "VSS", "VSS")}
+    assert rectifier.inner_nodes == ["n1", "n2", "n3", "lg", "ls", "la"]
+    assert rectifier.start_names() == ["vp", "vout", "n1", "n2", "n3", "lg", "ls", "la"]
+    text = rectifier.schematic_text()
+    assert "XML2 la ls VSS VSS sg13_lv_nmos w=1u l=1u ng=1 rfmode=1" in text
+    assert "XRB n2 lg VSS rppd w=0.5u l=50u b=2" in text
+    assert "driven_n1 limiter" in text.splitlines()[0]
+
+    # The design file reads back equal, and the bench peaks every new device
+    assert from_table(tomllib.loads(rectifier.design_text())) == rectifier
+    _, peaks = rectifier.peaks()
+    assert [name for name, _ in peaks][-3:] == ["ml1", "ml2", "ml3"]
+    assert dict(peaks)["ml3"]["vds"] == "vecmax(abs(p_lg))"
+
+
+def test_driven_shunt_in_one_stage_is_fed_from_vout(table):
+    one = edited(table, DRIVEN + [(("stages",), 1), (("diode", "bodies"), None)])
+    rectifier = from_table(one)
+    loads = {element.name: element.nets for element in rectifier.elements() if element.name in ("RA", "RB")}
+    assert loads == {"RA": ("VOUT", "la", "VSS"), "RB": ("VOUT", "lg", "VSS")}
+
+
+@pytest.mark.parametrize("key", list(DRIVE))
+def test_driven_shunt_needs_every_part(table, key):
+    with pytest.raises(SizeError, match=re.escape(f"[limiter.{key}] is missing")) as refusal:
+        from_table(edited(table, DRIVEN + [(("limiter", key), None)]))
+    print(f"refused: {refusal.value}")
+
+
+@pytest.mark.parametrize("key", ["sense", "inverter_load"])
+def test_shunt_refuses_the_driven_keys(table, key):
+    shunt = changed(table, ("limiter", "form"), "shunt_n1")
+    shunt["limiter"][key] = dict(DRIVE[key])
+    with pytest.raises(SizeError, match=re.escape(f"{key} (not a key of the shunt_n1 form)")):
+        from_table(shunt)
 
 
 @pytest.mark.parametrize("stages", [1, 2, 3])

@@ -153,6 +153,42 @@ def test_limiter_current_against_bench(rectifier, table, bench, volts):
           bench["limiter"][volts])
 
 
+# Clamp points of a shunt at n1
+
+LONE_SHUNT = """* lone shunt of dickson2 at the clamp point
+.lib cornerMOSlv.lib mos_tt
+XML n1 lg 0 0 sg13_lv_nmos {size}
+VN1 n1 0 dc 0.5
+VLG lg 0 dc {gate}
+.control
+op
+print -i(vn1)
+.endc
+.end
+"""
+
+
+def test_clamp_points_against_a_lone_shunt(tmp_path):
+    # The committed shunt at n1 has its gate on the divider tap, so at each clamp point of
+    # limiter_dc.sp a lone device of its size, gate at the tap and drain at 0.5 V, carries that current
+    committed = load(ROOT / "designs" / "dickson2.toml")
+    assert committed.limiter.form == "shunt_n1"
+    limiter = run_decks([limiter_deck(tmp_path, ROOT / "cells" / "dickson2.spice")], kit=True)[0].check().log
+    decks = []
+    for name in ("clamp_v_at_0ma1", "clamp_v_at_1ma"):
+        gate = committed.limiter.ratio * value(limiter, name)
+        folder = tmp_path / name
+        folder.mkdir()
+        deck = folder / "lone.sp"
+        deck.write_text(LONE_SHUNT.format(size=committed.limiter.device.spice(), gate=f"{gate:.6f}"))
+        decks.append(deck)
+    for (name, target), run in zip((("clamp_v_at_0ma1", 0.1e-3), ("clamp_v_at_1ma", 1e-3)),
+                                   run_decks(decks, workers=2, kit=True)):
+        current = float(re.search(rf"^-i\(vn1\) = {NUMBER}", run.check().log, re.MULTILINE).group(1))
+        print(f"{name} = {value(limiter, name):.4f} V: lone shunt {current * 1e3:.4f} mA against {target * 1e3:g} mA")
+        assert current == pytest.approx(target, rel=0.02)
+
+
 # Start table
 
 def test_bench_starts_from_model(nominal, bench):

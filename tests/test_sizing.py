@@ -158,6 +158,50 @@ def test_space_takes_the_base_design_back():
     assert again.stage_capacitor.farad == pytest.approx(DICKSON2.stage_capacitor.farad, rel=2e-3)
 
 
+DRIVEN = ROOT / "tests" / "cases" / "dickson2_driven.toml"
+
+
+def test_space_takes_a_driven_design_back():
+    driven = load(DRIVEN)
+    space = Space(driven, TABLE, {"limiter_form": "driven_n1"})
+    params = space.params(driven)
+    print({key: value for key, value in params.items() if key.startswith(("sense", "inverter"))})
+    again = space.suggest(optuna.trial.FixedTrial(params))
+    assert again.limiter == driven.limiter
+    assert from_table(tomllib.loads(again.design_text())) == again
+
+
+def isolated_study(base):
+    """A study of one feasible trial whose sizes put D2 in an isolated p-well."""
+    isolated = dataclasses.replace(base, bodies=("VSS", "anode", "VSS", "VSS"))
+    worst = {row.name: [None, None, 0.0] for row in SPECIFICATION.rows}
+    worst["pce"] = [17.5, "tt/0/10000.0", -0.1]
+    study = optuna.create_study(direction="maximize")
+    distribution = optuna.distributions.IntDistribution(1, 8)
+    study.add_trial(optuna.trial.create_trial(params={"diode_fingers": 4}, distributions={"diode_fingers": distribution},
+                                              value=17.5, user_attrs={"design": isolated.design_text(), "worst": worst},
+                                              system_attrs={"constraints": [0.0]}))
+    return study
+
+
+def test_isolated_well_is_refused_for_a_signed_off_block(tmp_path):
+    assert (ROOT / "signoff" / "dickson2.toml").is_file()
+    search = Search(DICKSON2, SPECIFICATION, TABLE, tmp_path, 1, (TT,))
+    with pytest.raises(SizerError, match="D2 in isolated p-wells.*signoff/dickson2.toml") as refusal:
+        sizing.write_best(search, isolated_study(DICKSON2), tmp_path)
+    print(f"refused: {refusal.value}")
+    assert not list(tmp_path.glob("*.toml"))
+
+
+def test_isolated_well_is_written_for_a_block_without_sign_off(tmp_path):
+    study_only = dataclasses.replace(DICKSON2, name="nokit_study")
+    assert not (ROOT / "signoff" / "nokit_study.toml").exists()
+    search = Search(study_only, SPECIFICATION, TABLE, tmp_path, 1, (TT,))
+    path, found = sizing.write_best(search, isolated_study(study_only), tmp_path)
+    print(f"wrote {path}")
+    assert found and load(path).isolated == ["D2"]
+
+
 def test_random_candidates_are_legal_and_read_back():
     study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=4))
     space = Space(DICKSON2, TABLE)

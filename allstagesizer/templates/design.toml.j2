@@ -41,3 +41,19 @@ length_um = {{ number(resistor.length_um) }}
 bends = {{ resistor.bends }}
 {% endfor %}
 {% endif %}
+{% if rectifier.limiter.driven %}
+{% for device_key, load_key in (("sense", "sense_load"), ("inverter", "inverter_load")) %}
+{% set device = rectifier.limiter[device_key] %}
+{% set resistor = rectifier.limiter[load_key] %}
+
+[limiter.{{ device_key }}]
+finger_width_um = {{ number(device.finger_width_um) }}
+length_um = {{ number(device.length_um) }}
+fingers = {{ device.fingers }}
+
+[limiter.{{ load_key }}]
+width_um = {{ number(resistor.width_um) }}
+length_um = {{ number(resistor.length_um) }}
+bends = {{ resistor.bends }}
+{% endfor %}
+{% endif %}

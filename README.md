@@ -58,9 +58,11 @@ One `Rectifier` object, read from the design file, writes every view: the netlis
 | `[diode]` `finger_width_um`, `length_um`, `fingers` | um, um, count | Size of every diode (`sg13_lv_nmos`, gate on drain). Total width is the finger width times the count |
 | `[diode]` `bodies` | | Body of each diode from D1 up: `"VSS"` (the substrate) or `"anode"` (an isolated p-well on its anode, drawn with the kit's `isolbox`). All `"VSS"` when left out |
 | `[stage_capacitor]`, `[storage_capacitor]`, `[output_capacitor]` `width_um`, `length_um`, `units` | um, um, count | `cap_cmim` units from RFIN to each odd node, from each even node to VSS, and from VOUT to VSS. `units` repeats the unit in parallel and defaults to 1 |
-| `[limiter]` `form` | | `"shunt_vout"` (a shunt NMOS from VOUT to VSS), `"shunt_n1"` (a shunt NMOS from n1 to VSS) or `"stack"` (diode-connected NMOS in series from VOUT to VSS) |
-| `[limiter.device]` `finger_width_um`, `length_um`, `fingers` | um, um, count | Size of the shunt, or of each device of the stack |
-| `[limiter.upper]`, `[limiter.lower]` `width_um`, `length_um`, `bends` | um, um, count | The `rppd` divider from VOUT that biases the shunt's gate (node lg). Length is per segment, as the PCell's `l`. Shunt forms only |
+| `[limiter]` `form` | | `"shunt_vout"` (a shunt NMOS from VOUT to VSS), `"shunt_n1"` (a shunt NMOS from n1 to VSS), `"driven_n1"` (a shunt NMOS from n1 to VSS whose gate is driven through a sense stage and an inverter) or `"stack"` (diode-connected NMOS in series from VOUT to VSS) |
+| `[limiter.device]` `finger_width_um`, `length_um`, `fingers` | um, um, count | Size of the shunt ML1, or of each device of the stack |
+| `[limiter.upper]`, `[limiter.lower]` `width_um`, `length_um`, `bends` | um, um, count | The `rppd` divider from VOUT. Its tap is the shunt's gate (node lg) in the shunt forms and the sense gate (node ls) in the driven form. Length is per segment, as the PCell's `l`. Not in the stack form |
+| `[limiter.sense]`, `[limiter.inverter]` `finger_width_um`, `length_um`, `fingers` | um, um, count | The sense NMOS ML2 (gate ls, drain la) and the inverter ML3 (gate la, drain lg). Driven form only |
+| `[limiter.sense_load]`, `[limiter.inverter_load]` `width_um`, `length_um`, `bends` | um, um, count | The `rppd` loads RA (n2 to la) and RB (n2 to lg), fed from n2, or from VOUT in one stage. Driven form only |
 | `[limiter]` `count` | count | Devices in the stack, 1 to 4 (nodes ls1 and up). Stack form only |
 
 The design file is checked before anything is written. Every size must be a finite number at or above the kit's minimum and on its grid. A MOS takes a finger width of 0.3 um or more on the 10 nm grid, a length of 0.13 um or more on the 5 nm grid, and 1 to 100 fingers. A MIM unit takes sides of 1.14 um or more on the 5 nm grid and at most 8 pF, and a capacitor takes 1 to 100 units (a bound of the generator, not of the kit). An rppd takes a width and a segment length of 0.5 um or more on the 5 nm grid, and 0 to 100 bends. The name must be a plain cell name of ASCII letters, digits and `_` that does not begin with a digit. A design file that breaks one of these rules, names an unknown kit or key or a limiter key of another form, is not UTF-8 TOML, or is a folder is refused, and so is a `--cells` or `--benches` place that a file already takes. `allstagesizer build` then prints one line on stderr that names the file and the key, exits with code 2 and writes no file.
@@ -69,7 +71,7 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 
 ### The bench
 
-`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
+`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). A run that has not settled still bounds the search when its log power lies further from the target than 50 times its settle error (`bound_ratio`). Below the threshold of a sharp limiter a run at 100 kOhm settles slowly, and without such a low end the search overshoots. A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
 
 | Figure | Meaning |
 |---|---|

@@ -79,6 +79,39 @@ At 0 dBm the limiter already takes about as much current as the load, and PCE st
 
 Attempt 3 comes within 0.2 % of PCE and a few millivolts of stress at the same point, so the stress rows are not shown out of reach. The clamp at n1 takes the excess power before it reaches the chain, so the diodes no longer carry the limiter's current, and D1 no longer follows Vout + 0.1 V as it does with the clamp at VOUT. What still binds is the spread of the clamp level between corners (Vout at 0 dBm is 1.217 V at ff and 1.327 V at ss for that point). Sizing the diodes, the stage capacitors and the shunt at n1 together was left to the sizer, whose three studies are in the Sizer guide ("Re-sizing dickson2").
 
+### The window and a driven shunt
+
+The three attempts share one weakness: the gate of the shunt follows VOUT through a fixed ratio, so the shunt current grows by about a decade per 0.15 V of gate voltage and the clamp is soft. The window that a limiter must fit follows from the extracted runs of the committed sizes (allstagesizer architecture, "Where dickson2 stands"). At +3 dBm every diode blocks about Vout/2 plus the forward drop of its conducting neighbour, so the Vds row holds while
+
+    Vout(+3 dBm) <= 2 (1.5 V - Vf)
+
+At +3 dBm Vds is also about twice the RFIN amplitude less Vf, so the extracted table of the Sizer guide ("Re-sizing dickson2") gives Vf = 2 A - Vds at each corner: 0.62 V at tt, 0.58 V at ff, 0.66 V at ss, 0.55 V at hot and 0.66 V at cold (100 kOhm). At 0 dBm the PCE row needs Vout >= 1.225 V into 10 kOhm. A clamp that holds Vout near a threshold T from 0 dBm to +3 dBm therefore fits when 1.225 V <= T <= 2 (1.5 V - Vf) at every corner, and a threshold that moves with Vth must do so by less than the ratio of the two ends at ss, 1.37.
+
+The driven form (`driven_n1`) keeps the shunt ML1 at n1 and drives its gate lg through two gain stages fed from n2, which sits near Vout/2, so that no device of the limiter sees more than about 1 V:
+
+| Element | Between | Role |
+|---|---|---|
+| RU, RL | VOUT to ls to VSS | divider, ls = k Vout |
+| ML2, RA | la to VSS, gate on ls; n2 to la | sense stage |
+| ML3, RB | lg to VSS, gate on la; n2 to lg | inverter |
+| ML1 | n1 to VSS, gate on lg | shunt |
+
+Below the threshold ML2 is off, la sits at n2, ML3 holds lg low and the shunt is off. The sense stage flips where ML2 carries the current that pulls la to half of n2:
+
+    I_A = (Vout/2 - Vout/4) / R_A = Vout / (4 R_A),   Vgs_ML2(I_A) = k Vout
+
+The threshold is set by one gate-source voltage at about 12 uA per square, near the zero-temperature-coefficient point of the lv NMOS (about 0.5 V), so hot and cold hardly move it. The process corners still move it by the ratio of Vgs at ss and ff, 1.22 here, which is inside the 1.37 of the window. The table works it for the hand sizes kept as `tests/cases/dickson2_driven.toml` (ML2 1 um by 1 um, k = 0.3585, RA of 60 um of `rppd`), with Vgs read off the kit's model of a 1 um by 1 um device at Vds = 0.37 V and RA from the kit's `rppd` at each corner (ngspice DC, scratch runs of issue 19). The last two columns are the current of the shunt into n1 held at 0.5 V, with n2 held at Vout/2, from `benches/limiter_dc.sp` on the schematic of the same sizes.
+
+| Corner | RA (kOhm) | Threshold by hand (V) | Vgs of ML2 (V) | Shunt at 0.1 mA, DC bench (V) | Shunt at 1 mA, DC bench (V) | Highest T, 2 (1.5 V - Vf) (V) |
+|---|---|---|---|---|---|---|
+| tt | 30.6 | 1.485 | 0.532 | 1.523 | 1.598 | 1.77 |
+| ff | 27.6 | 1.339 | 0.480 | 1.410 | 1.497 | 1.84 |
+| ss | 33.7 | 1.639 | 0.588 | 1.650 | 1.715 | 1.68 |
+| hot | 31.2 | 1.506 | 0.540 | 1.726 | 1.924 | 1.90 |
+| cold | 30.3 | 1.482 | 0.531 | 1.464 | 1.514 | 1.67 |
+
+The DC bench follows the hand threshold within 0.07 V at tt, ff, ss and cold, and the shunt goes from 0.1 mA to 1 mA within 0.05 to 0.09 V of Vout. The committed shunt at n1 needs 0.73 V of Vout for the same step (1.216 V to 1.951 V at tt, the same bench). Hot is the exception: the sense stage flips at 1.51 V, but the inverter holds lg low until 1.73 V, because ML3's threshold falls at 125 C and the shunt's mobility falls too. The inverter's size and RB set that gap, so they are part of the search. The hand sizes leave ss with 30 mV to spare at the 0.1 mA point and miss at 1 mA, and the divider ratio moves every threshold in proportion.
+
 ## Area
 
 The capacitors take 12400 um2 of MIM. With the diode column, the guard rings, the divider and the routing channels, the block is 139.9 um by 188.7 um, 26400 um2 (`make gds`), within the 40000 um2 row.

@@ -58,10 +58,14 @@ Where the kit's RF model makes ngspice crawl, a transient would run for hours. T
 | Stage capacitors | 10 to 40 times the capacitance of the two diodes on the node, drawn as square units of at most 8 pF |
 | Storage capacitor | one square unit, 10 to 72.5 um on a side |
 | Output capacitor | 1 to 4 square units, 30 to 72.5 um on a side |
-| Limiter form | `shunt_vout`, `shunt_n1` or `stack` |
+| Limiter form | `shunt_vout`, `shunt_n1`, `stack` or `driven_n1` |
 | Limiter device finger width, length, fingers | 0.5 to 20 um, 0.13 to 0.5 um, 1 to 4 |
-| Divider resistors (shunt forms) | 0.5 um wide, 2 to 60 um a segment, 0 to 6 bends each |
+| Divider resistors (shunt and driven forms) | 0.5 um wide, 2 to 60 um a segment, 0 to 6 bends each |
 | Stack count (stack form) | 1 to 4 |
+| Sense and inverter devices (driven form) | one finger each, 0.5 to 10 um wide, 0.13 to 2 um long |
+| Sense and inverter loads (driven form) | 0.5 um wide, 2 to 60 um a segment, 0 to 6 bends each |
+
+The sizer refuses to write sizes with an isolated p-well for a block that has a sign-off configuration (`signoff/NAME.toml`), because signoff can judge no `isolbox` (`isolbox:lvs`, `isolbox:pex`). Hold every body on VSS with `--fix d2_body=VSS` and so on for such a block.
 
 Each stage capacitor must be at least ten times the capacitance of the diodes that it drives, because PCE alone does not penalise a small one. The space draws the stage capacitor as a multiple of that capacitance, so every sampled candidate holds the bound. The diode capacitance is taken from the characterisation table at tt and zero bias, 0.161 pF for the two 100 um diodes of `dickson2` against the 0.12 pF that doc/hand_calculation.md measured under the swing. A candidate that breaks the bound anyway, such as a starting design, is pruned before any run with the figure that screened it.
 
