@@ -26,6 +26,10 @@ STAGES = range(1, 7)
 PORTS = ("RFIN", "VOUT", "VSS")
 TEMPLATES = Path(__file__).parent / "templates"
 
+# Lead of a bench run for the driven limiter, in output time constants. Its loop settled within
+# 514 periods at ss and cold, +3 dBm, 100 kOhm, where the bench's lead of one gave 235 and missed.
+DRIVEN_LEAD_TAU = 4
+
 # Frequency and diode resistance behind the output resistance estimate of the bench's run length
 RF_HZ = 2.45e9
 DIODE_OHM_UM = 64.5e3
@@ -221,6 +225,11 @@ class Rectifier:
 
     def mosfets(self):
         return [element for element in self.elements() if element.kind == "sg13_lv_nmos"]
+
+    @property
+    def lead_tau(self):
+        """Lead of each bench run in output time constants where the bench's own lead is too short."""
+        return DRIVEN_LEAD_TAU if self.limiter.driven else None
 
     @property
     def output_resistance_ohm(self):

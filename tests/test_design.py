@@ -472,6 +472,11 @@ def test_driven_shunt_at_n1(table):
     assert from_table(tomllib.loads(rectifier.design_text())) == rectifier
     _, peaks = rectifier.peaks()
     assert [name for name, _ in peaks][-3:] == ["ml1", "ml2", "ml3"]
+
+    # Its runs take a longer lead, set after the shared body so that it wins
+    bench = rectifier.bench_text()
+    assert bench.index(".param lead_tau=4") > bench.index(".include ../rect.sp")
+    assert ".param lead_tau" not in from_table(table).bench_text()
     assert dict(peaks)["ml3"]["vds"] == "vecmax(abs(p_lg))"
 
 
