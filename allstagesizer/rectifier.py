@@ -162,6 +162,17 @@ class Rectifier:
         return self.chain[1:-1] + self.limiter_nodes
 
     @property
+    def restart_nodes(self):
+        """Inner nodes that the bench pre-charges and restarts from.
+
+        The driven limiter's nodes are left to the initial solution. They hold almost no charge, and
+        a pre-charge that disagrees with the gain stages collapsed ngspice's first time step.
+        """
+        if self.limiter.driven:
+            return self.chain[1:-1]
+        return self.inner_nodes
+
+    @property
     def feed(self):
         """Node that supplies the driven limiter's stages: n2, which sits near Vout/n, or VOUT in one stage."""
         return self.chain[2]
@@ -315,19 +326,16 @@ class Rectifier:
             vout = min(math.sqrt(0.1 * power * rload), 0.5 * count)
             vp = vout / count + 0.5
             nodes = [vout * index / count for index in range(1, count)]
-            if self.limiter.driven:
-                feed = nodes[1] if self.stages > 1 else vout
-                nodes += [0.0, self.limiter.ratio * vout, feed]
-            elif self.limiter.shunt:
+            if self.limiter.shunt and not self.limiter.driven:
                 nodes.append(self.limiter.ratio * vout)
-            else:
+            elif not self.limiter.shunt:
                 nodes += [vout * (self.limiter.count - index) / self.limiter.count
                           for index in range(1, self.limiter.count)]
             rows.append([vp, vout, *nodes])
         return rows
 
     def start_names(self):
-        return ["vp", "vout", *self.inner_nodes]
+        return ["vp", "vout", *self.restart_nodes]
 
 
 def _number(value):

@@ -462,7 +462,8 @@ def test_driven_shunt_at_n1(table):
         "RU": ("VOUT", "ls", "VSS"), "RL": ("ls", "VSS", "VSS"), "RA": ("n2", "la", "VSS"), "RB": ("n2", "lg", "VSS"),
         "ML1": ("n1", "lg", "VSS", "VSS"), "ML2": ("la", "ls", "VSS", "VSS"), "ML3": ("lg", "la", "VSS", "VSS")}
     assert rectifier.inner_nodes == ["n1", "n2", "n3", "lg", "ls", "la"]
-    assert rectifier.start_names() == ["vp", "vout", "n1", "n2", "n3", "lg", "ls", "la"]
+    assert rectifier.start_names() == ["vp", "vout", "n1", "n2", "n3"]
+    assert all(len(row) == 5 for row in rectifier.start_rows())
     text = rectifier.schematic_text()
     assert "XML2 la ls VSS VSS sg13_lv_nmos w=1u l=1u ng=1 rfmode=1" in text
     assert "XRB n2 lg VSS rppd w=0.5u l=50u b=2" in text
@@ -473,8 +474,10 @@ def test_driven_shunt_at_n1(table):
     _, peaks = rectifier.peaks()
     assert [name for name, _ in peaks][-3:] == ["ml1", "ml2", "ml3"]
 
-    # Its runs take a longer lead, set after the shared body so that it wins
+    # Its runs take a longer lead, set after the shared body so that it wins, and start from the chain alone
     bench = rectifier.bench_text()
+    assert ".ic v(vout)={ic_vout} v(xdut.n1)={ic_n1} v(xdut.n2)={ic_n2} v(xdut.n3)={ic_n3}\n" in bench
+    assert "set restart_nodes = ( vout xdut.n1 xdut.n2 xdut.n3 )" in bench
     assert bench.index(".param lead_tau=4") > bench.index(".include ../rect.sp")
     assert ".param lead_tau" not in from_table(table).bench_text()
     assert dict(peaks)["ml3"]["vds"] == "vecmax(abs(p_lg))"
