@@ -103,9 +103,9 @@ class Mosfet:
         """Length of the PCell's Activ across the fingers: end diffusions of 0.34 um and 0.38 um between fingers."""
         return round(self.fingers * self.length_um + 2 * MOS_END_UM + (self.fingers - 1) * MOS_BETWEEN_UM, 6)
 
-    def spice(self):
+    def spice(self, rf=True):
         # The kit's RF model adds the gate resistance and the non-quasi-static network, which matter at 2.45 GHz
-        return f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers} rfmode=1"
+        return f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers} rfmode={int(rf)}"
 
 
 @dataclass(frozen=True)

@@ -48,10 +48,15 @@ class Element:
     device: object
     nets: tuple
     role: str
+    rf: bool = True
 
     @property
     def kind(self):
         return self.device.model
+
+    def spice(self):
+        """The instance parameters, the MOS with or without the kit's RF model."""
+        return self.device.spice(self.rf) if self.kind == "sg13_lv_nmos" else self.device.spice()
 
 
 @dataclass(frozen=True)
@@ -215,8 +220,10 @@ class Rectifier:
             found.append(Element("RA", limiter.sense_load, (feed, "la", "VSS"), "limiter"))
             found.append(Element("RB", limiter.inverter_load, (feed, "lg", "VSS"), "limiter"))
             found.append(Element("ML1", limiter.device, ("n1", "lg", "VSS", "VSS"), "limiter"))
-            found.append(Element("ML2", limiter.sense, ("la", "ls", "VSS", "VSS"), "limiter"))
-            found.append(Element("ML3", limiter.inverter, ("lg", "la", "VSS", "VSS"), "limiter"))
+            # The sense stage and inverter carry the loop's slow signal. Under the RF model their
+            # small gates collapsed ngspice's first time step after a restart, so they run without it.
+            found.append(Element("ML2", limiter.sense, ("la", "ls", "VSS", "VSS"), "limiter", rf=False))
+            found.append(Element("ML3", limiter.inverter, ("lg", "la", "VSS", "VSS"), "limiter", rf=False))
         elif limiter.shunt:
             drain = "VOUT" if limiter.form == "shunt_vout" else "n1"
             found.append(Element("RU", limiter.upper, ("VOUT", "lg", "VSS"), "limiter"))

@@ -465,7 +465,8 @@ def test_driven_shunt_at_n1(table):
     assert rectifier.start_names() == ["vp", "vout", "n1", "n2", "n3"]
     assert all(len(row) == 5 for row in rectifier.start_rows())
     text = rectifier.schematic_text()
-    assert "XML2 la ls VSS VSS sg13_lv_nmos w=1u l=1u ng=1 rfmode=1" in text
+    assert "XML2 la ls VSS VSS sg13_lv_nmos w=1u l=1u ng=1 rfmode=0" in text
+    assert "XML3 lg la VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 rfmode=0" in text
     assert "XRB n2 lg VSS rppd w=0.5u l=50u b=2" in text
     assert "driven_n1 limiter" in text.splitlines()[0]
 
