@@ -26,9 +26,10 @@ STAGES = range(1, 7)
 PORTS = ("RFIN", "VOUT", "VSS")
 TEMPLATES = Path(__file__).parent / "templates"
 
-# Lead of a bench run for the driven limiter, in output time constants. Its loop settled within
-# 514 periods at ss and cold, +3 dBm, 100 kOhm, where the bench's lead of one gave 235 and missed.
-DRIVEN_LEAD_TAU = 4
+# Lead of a bench run for the driven limiter, in output time constants. The loop rings for about
+# 200 ns after a change of amplitude. On the extracted block at ss, +3 dBm, 100 kOhm a lead of four
+# (514 periods) ended in that ringing and read as unsettled, and a lead of eight (887) settled.
+DRIVEN_LEAD_TAU = 8
 
 # Frequency and diode resistance behind the output resistance estimate of the bench's run length
 RF_HZ = 2.45e9

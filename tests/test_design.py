@@ -479,7 +479,7 @@ def test_driven_shunt_at_n1(table):
     bench = rectifier.bench_text()
     assert ".ic v(vout)={ic_vout} v(xdut.n1)={ic_n1} v(xdut.n2)={ic_n2} v(xdut.n3)={ic_n3}\n" in bench
     assert "set restart_nodes = ( vout xdut.n1 xdut.n2 xdut.n3 )" in bench
-    assert bench.index(".param lead_tau=4") > bench.index(".include ../rect.sp")
+    assert bench.index(".param lead_tau=8") > bench.index(".include ../rect.sp")
     assert ".param lead_tau" not in from_table(table).bench_text()
     assert dict(peaks)["ml3"]["vds"] == "vecmax(abs(p_lg))"
 

@@ -71,7 +71,7 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 
 ### The bench
 
-`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). A block with a driven limiter restarts from its chain nodes alone and leaves the limiter's nodes to the initial solution, and its runs take a lead of four output time constants in place of one, because the limiter's loop rings for several hundred periods after a change of amplitude. A run that has not settled still bounds the search when its log power lies further from the target than 50 times its settle error (`bound_ratio`). Below the threshold of a sharp limiter a run at 100 kOhm settles slowly, and without such a low end the search overshoots. A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
+`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). A block with a driven limiter restarts from its chain nodes alone and leaves the limiter's nodes to the initial solution, and its runs take a lead of eight output time constants in place of one, because the limiter's loop rings for several hundred periods after a change of amplitude. A run that has not settled still bounds the search when its log power lies further from the target than 50 times its settle error (`bound_ratio`). Below the threshold of a sharp limiter a run at 100 kOhm settles slowly, and without such a low end the search overshoots. A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
 
 | Figure | Meaning |
 |---|---|
