@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 KLAYOUT ?= klayout
-DESIGNS := dickson2
+DESIGNS := dickson2 dickson3
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(wildcard allstagesizer/*.py allstagesizer/templates/*)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard allstagesizer/layout/*.py)
@@ -45,7 +45,7 @@ test:
 	$(PYTHON) -m pytest -v -s
 
 signoff: all
-	signoff run signoff/dickson2.toml
+	@status=0; for design in $(DESIGNS); do signoff run signoff/$$design.toml || status=1; done; exit $$status
 
 # Runs outside CI on the extracted netlist, one ngspice thread a run
 SAMPLES ?= 300

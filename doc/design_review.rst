@@ -131,7 +131,7 @@ Review of the first landing
    * - 18
      - Every MOS ran with ``rfmode=0``, without the gate resistance and non-quasi-static network of the kit's RF model.
      - medium
-     - The generator writes ``rfmode=1`` on every MOS, and signoff carries it into the extracted netlist. The finger-count comparison was repeated under it (doc/hand_calculation.md, "Diodes").
+     - The generator writes ``rfmode=1`` on every MOS but the sense stage and inverter of a driven limiter (finding 26), and signoff carries each device's setting into the extracted netlist. The finger-count comparison was repeated under it (dickson2 first sizes, "Diodes").
      - ``test_schematic_has_every_device_once`` and the committed netlist. The sign-off run of ``.ci/run`` judges every row with it.
    * - 19
      - The bodies of D2 to D4 sit on VSS, so their body-referenced voltages pass the 1.6 V of the lv model card (2.06 V on D3 at tt, 0 dBm, 10 kOhm) and no figure showed it.
@@ -152,7 +152,7 @@ Review of the first landing
 Review of the budget, the fourth limiter attempt, the variants and the sweeps
 -----------------------------------------------------------------------------
 
-Findings 22 to 25 come from a review of the changed plan, from the budget of the sign-off to the load sweeps.
+Findings 22 to 25 come from a review of the changed plan, from the budget of the sign-off to the load sweeps. Finding 26 is the window of the limiter that the fourth attempt at the Vds row closed.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +183,8 @@ Findings 22 to 25 come from a review of the changed plan, from the budget of the
      - medium
      - A run is starved only when one transient at the amplitude cap absorbs less than the target, because absorbed power rises with amplitude. The search then stops and prints its figures, which fail the on_target row. Every other search keeps its ten runs and the extension of an unsettled run, and the start table holds a measured entry for every corner and condition. The D4 fault turned out not to be starved on the extracted block (9.3 mW at the 3 V cap at ff). Its runs were slow because its output decays from the pre-charge through the load and never read as settled, so every run now restarts from its nodes moved by the drift that their window means predict, and an unsettled landing is first run again for the usual length before the long extension.
      - ``test_starved_block_stops_after_its_run_at_the_cap`` and ``test_slow_healthy_search_lands_within_ten_runs`` in ``tests/test_bench.py``, and the fault ``d4_gate_on_source_pce`` in the sign-off run.
+   * - 26
+     - The Vds row missed after extraction (1.649 V on D3 at ss, +3 dBm, 100 kOhm) with every limiter whose gate is a fixed fraction of VOUT. At +3 dBm each diode blocks about Vout/2 plus a forward drop of 0.62 V (tt) to 0.66 V (ss), so Vout may reach 1.68 V at ss, while the PCE row needs 1.225 V at ff. Such a clamp needs most of a volt of Vout to go from 0.1 mA to 1 mA (1.216 V to 1.951 V for the shunt of trial 16 at tt), which no threshold fits at both corners.
+     - high
+     - The limiter form ``driven_n1`` drives the shunt at n1 through a sense stage and an inverter fed from n2, so that the shunt goes from 0.1 mA to 1 mA within about 0.08 V. Its threshold is one gate-source voltage near the zero-temperature-coefficient point over the divider ratio, which moves by 1.22 times between ff and ss against the 1.37 that the window allows. Trial 12 of its study meets every row at every corner after extraction, but it is not committed, because its loop rings for about 200 ns and the bench then needs a lead of eight output time constants, which by estimate puts the sign-off past its budget (the ``dickson2:spec:vds_peak`` row of ``signoff/pending``). Its runs take that longer lead and restart from the chain alone, and its sense stage and inverter run without the kit's RF model, which collapsed ngspice's first time step on their small gates (the one exception to finding 18).
+     - The hand calculation against ``benches/limiter_dc.sp`` at every corner (dickson2 first sizes, "The window and a driven shunt"), ``test_clamp_points_against_a_lone_shunt``, the design-file cases of the form in ``tests/test_design.py``, ``benches/corners.py`` on the schematic and the extracted netlist at every corner (Sizer, "Fourth attempt: a driven shunt at n1"), The Vds row stays open for the committed sizes until a driven loop that settles within the usual lead is signed off.

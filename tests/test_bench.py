@@ -101,6 +101,12 @@ class Run:
 
 DICKSON2 = load(DESIGN)
 
+# The sizes of the second landing, with the shunt at n1, and the start table measured for them, which
+# the start-table and refresh cases were written for
+N1 = CASES / "dickson2_n1.toml"
+N1_SIZES = load(N1)
+N1_TABLE = CASES / "dickson2_n1_start.sp"
+
 # The first sizes, which the bench cases and their hand figures were written for
 FIRST = CASES / "dickson2_first.toml"
 FIRST_SIZES = load(FIRST)
@@ -826,7 +832,7 @@ STARTS = [[1.1, 1.4, 0.5, 0.7, 1.1, 0.84], [0.8, 1.0, 0.3, 0.5, 0.8, 0.6],
 def test_start_table_selects_condition(tmp_path, pin_dbm, rload, row):
     refresh = load_refresh()
     table = tmp_path / "start.sp"
-    table.write_text(refresh.table_text(DICKSON2, [CornerStart("tt", 1.208, 27, STARTS)], "cells/dickson2.spice"))
+    table.write_text(refresh.table_text(N1_SIZES, [CornerStart("tt", 1.208, 27, STARTS)], "cells/dickson2.spice"))
     run = run_deck(tmp_path, CASES / "rect_rc_input.spice", table,
                    dict(RUN_LENGTH, pin_dbm=pin_dbm, rload=f"{rload:g}", runs_max=1))
     assert not run.errors
@@ -835,7 +841,12 @@ def test_start_table_selects_condition(tmp_path, pin_dbm, rload, row):
 
 
 def test_committed_start_table(tmp_path):
-    run = run_deck(tmp_path, CASES / "rect_rc_input.spice", TABLE, dict(RUN_LENGTH, runs_max=1))
+    # The stand-in with a resistor on every inner node of the committed block
+    cell = tmp_path / "stand_in.spice"
+    extra = "".join(f"R{node.upper()} {node} VSS 1k\n" for node in DICKSON2.inner_nodes
+                    if f"\nR{node.upper()} " not in (CASES / "rect_rc_input.spice").read_text())
+    cell.write_text((CASES / "rect_rc_input.spice").read_text().replace(".ends dickson2", extra + ".ends dickson2"))
+    run = run_deck(tmp_path, cell, TABLE, dict(RUN_LENGTH, runs_max=1), rectifier=DICKSON2)
     assert not run.errors
     stored = re.search(r"^\.param vp_start=\{start_0 \? (\S+) :", TABLE.read_text(), re.MULTILINE)
     assert stored
@@ -882,14 +893,14 @@ def check_sources_start(pin_dbm, values):
 def test_refresh_writes_every_node(tmp_path):
     refresh = load_refresh()
     table = tmp_path / "start.sp"
-    code = refresh.main([str(DESIGN), "--cell", str(CASES / "rect_sources.spice"), "--table", str(table),
+    code = refresh.main([str(N1), "--cell", str(CASES / "rect_sources.spice"), "--table", str(table),
                          "--workers", "4"])
     assert code == 0
     text = table.read_text()
     rows = stored_rows(text)
     for (pin_dbm, _), row in zip(CONDITIONS, rows):
         print(f"{pin_dbm:+g} dBm: {row}")
-        assert list(row) == DICKSON2.start_names()
+        assert list(row) == N1_SIZES.start_names()
         check_sources_start(pin_dbm, list(row.values()))
 
     # One entry per corner and condition, keyed by the kit's section and the temperature
@@ -910,7 +921,7 @@ ENTRY_CORNERS = {"tt": ("tt", 27), "ff": ("ff", 27), "ss": ("ss", 27), "hot": ("
 
 
 def entry_table(path, names=None, order=("tt", "ff", "ss", "cold")):
-    names = names or DICKSON2.start_names()
+    names = names or N1_SIZES.start_names()
     corners = []
     for name in order:
         process, temp = ENTRY_CORNERS[name]
@@ -1022,7 +1033,7 @@ def test_kit_keys_tell_the_corners_apart():
 def test_refresh_refuses_a_run_off_target_or_unsettled(tmp_path, case):
     refresh = load_refresh()
     table = tmp_path / "start.sp"
-    code = refresh.main([str(DESIGN), "--cell", str(CASES / f"{case}.spice"), "--table", str(table)])
+    code = refresh.main([str(N1), "--cell", str(CASES / f"{case}.spice"), "--table", str(table)])
     assert code == 1
     assert not table.exists()
 
@@ -1054,7 +1065,7 @@ def test_refresh_limits(pabs_error, settle_error, taken):
 def test_refresh_refuses_a_garbled_start_line(line, words):
     refresh = load_refresh()
     with pytest.raises(RuntimeError, match=words):
-        refresh.start_values(f"{line}\npce_pct = 1\n", DICKSON2.start_names(), "case")
+        refresh.start_values(f"{line}\npce_pct = 1\n", N1_SIZES.start_names(), "case")
 
 
 CLEAN_START = "s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = 0.9 xdut.n3 = 1.2 xdut.lg = 0.5"
@@ -1062,7 +1073,7 @@ CLEAN_START = "s_start vp = 1 vout = 2 xdut.n1 = 0.3 xdut.n2 = 0.9 xdut.n3 = 1.2
 
 def test_refresh_reads_a_clean_start_line():
     refresh = load_refresh()
-    assert refresh.start_values(f"{CLEAN_START}\n", DICKSON2.start_names(), "case") == [1, 2, 0.3, 0.9, 1.2, 0.5]
+    assert refresh.start_values(f"{CLEAN_START}\n", N1_SIZES.start_names(), "case") == [1, 2, 0.3, 0.9, 1.2, 0.5]
 
 
 @pytest.mark.parametrize("log", [
@@ -1075,7 +1086,7 @@ def test_refresh_reads_a_clean_start_line():
 def test_refresh_refuses_an_unparsed_start_line(log):
     refresh = load_refresh()
     with pytest.raises(RuntimeError) as caught:
-        refresh.start_values(log, DICKSON2.start_names(), "case")
+        refresh.start_values(log, N1_SIZES.start_names(), "case")
     print(f"{type(caught.value).__name__}: {caught.value}")
 
 
@@ -1102,7 +1113,7 @@ def test_refresh_refuses_garbled_figures(figures):
 def test_refresh_refuses_bad_input(tmp_path, case):
     refresh = load_refresh()
     design, extra = tmp_path / "design.toml", []
-    design.write_text(DESIGN.read_text())
+    design.write_text(N1.read_text())
     if case == "foreign key":
         design.write_text(FIRST.read_text().replace('form = "shunt_vout"', 'form = "shunt_vout"\ncount = 2'))
     elif case == "missing design":
@@ -1186,7 +1197,7 @@ def drop_node(text):
 
 
 # The committed start amplitude at 0 dBm, 10 kOhm, which the cap cases straddle
-STORED_VP = float(re.search(r"^\.param vp_start=\{start_0 \? (\S+) :", TABLE.read_text(), re.MULTILINE).group(1))
+STORED_VP = float(re.search(r"^\.param vp_start=\{start_0 \? (\S+) :", N1_TABLE.read_text(), re.MULTILINE).group(1))
 
 BAD_INPUTS = {
     "missing cell": {},
@@ -1203,16 +1214,16 @@ BAD_INPUTS = {
 def test_bad_input_fails(tmp_path, case):
     cell = CASES / "rect_rc_input.spice"
     table = tmp_path / "start.sp"
-    table.write_text(TABLE.read_text())
+    table.write_text(N1_TABLE.read_text())
     params = dict(RUN_LENGTH, **BAD_INPUTS[case])
     if case == "missing cell":
         cell = tmp_path / "missing.spice"
     elif case == "garbled table":
-        table.write_text(garble(TABLE.read_text()))
+        table.write_text(garble(N1_TABLE.read_text()))
     elif case == "truncated table":
-        table.write_text(truncate(TABLE.read_text()))
+        table.write_text(truncate(N1_TABLE.read_text()))
     elif case == "table without lg":
-        table.write_text(drop_node(TABLE.read_text()))
+        table.write_text(drop_node(N1_TABLE.read_text()))
     deck = deck_text(tmp_path, cell, table, params)
     if case == "lines without restart nodes":
         deck = re.sub(r"^set restart_nodes = .*$", "", deck, flags=re.MULTILINE)
@@ -1290,7 +1301,7 @@ def taken(run):
 def test_setting_just_past_a_limit_fails(tmp_path, guard):
     past, _, words = GUARD_EDGES[guard]
     print(f"{guard}: {past}")
-    refused(failed_run(tmp_path, deck_text(tmp_path, CASES / "rect_rc_input.spice", TABLE, {**RUN_LENGTH, **past})),
+    refused(failed_run(tmp_path, deck_text(tmp_path, CASES / "rect_rc_input.spice", N1_TABLE, {**RUN_LENGTH, **past})),
             words)
 
 
@@ -1298,7 +1309,7 @@ def test_setting_just_past_a_limit_fails(tmp_path, guard):
 def test_input_at_a_limit_is_taken(tmp_path, guard):
     _, inside, _ = GUARD_EDGES[guard]
     print(f"{guard}: {inside}")
-    run = taken(run_deck(tmp_path, CASES / "rect_rc_input.spice", TABLE, {**RUN_LENGTH, "runs_max": 1, **inside}))
+    run = taken(run_deck(tmp_path, CASES / "rect_rc_input.spice", N1_TABLE, {**RUN_LENGTH, "runs_max": 1, **inside}))
     if "vp_start" in inside:
         assert run.first_amplitude() == inside["vp_start"]
 
@@ -1319,7 +1330,7 @@ def test_restart_lists_at_their_limits(tmp_path, case):
 
     # The rows of the committed table alone, because its corner entries hold the five nodes of dickson2
     table = tmp_path / "start.sp"
-    table.write_text(TABLE.read_text().split("\n* Entries of each corner")[0] + "\n")
+    table.write_text(N1_TABLE.read_text().split("\n* Entries of each corner")[0] + "\n")
     deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", table, {**RUN_LENGTH, "runs_max": 2, "pabs_tol": "1e-9"})
     for name, entries in (("restart_params", params), ("restart_nodes", nodes)):
         deck, count = re.subn(rf"^set {name} = \(.*\)$", f"set {name} = ( {entries} )", deck, flags=re.MULTILINE)
@@ -1366,7 +1377,7 @@ def test_run_length_at_its_limit(tmp_path, length, is_taken):
 
     # A first run of a million periods takes hours, so its cases stop after the guards
     body = guards_only(BODY.read_text()) if length == "first run" else None
-    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", TABLE, params, body=body)
+    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", N1_TABLE, params, body=body)
     if not is_taken:
         run = failed_run(tmp_path, deck)
         refused(run, "a run of more than 999999 periods is out of reach")

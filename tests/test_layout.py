@@ -16,6 +16,8 @@ from builds import build, toml_text
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
+# The sizes with the shunt at n1, from which the variants of other forms, stage counts and bodies are made
+SHUNT_N1 = ROOT / "tests" / "cases" / "dickson2_n1.toml"
 PINS = {"RFIN", "VOUT", "VSS"}
 INNER = {"n1", "n2", "n3", "lg"}
 
@@ -85,8 +87,8 @@ def test_missing_design_fails(tmp_path):
 
 
 def variant(tmp_path, stages=2, form="shunt_vout", bodies=None):
-    """The committed design with another stage count, limiter form or body list."""
-    table = tomllib.loads(DESIGN.read_text())
+    """The sizes with the shunt at n1, with another stage count, limiter form or body list."""
+    table = tomllib.loads(SHUNT_N1.read_text())
     table["stages"] = stages
     table["diode"]["bodies"] = bodies or ["VSS"] * (2 * stages)
     table["limiter"]["form"] = form

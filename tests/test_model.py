@@ -169,11 +169,12 @@ print -i(vn1)
 
 
 def test_clamp_points_against_a_lone_shunt(tmp_path):
-    # The committed shunt at n1 has its gate on the divider tap, so at each clamp point of
+    # The shunt at n1 of the second landing has its gate on the divider tap, so at each clamp point of
     # limiter_dc.sp a lone device of its size, gate at the tap and drain at 0.5 V, carries that current
-    committed = load(ROOT / "designs" / "dickson2.toml")
+    committed = load(ROOT / "tests" / "cases" / "dickson2_n1.toml")
     assert committed.limiter.form == "shunt_n1"
-    limiter = run_decks([limiter_deck(tmp_path, ROOT / "cells" / "dickson2.spice")], kit=True)[0].check().log
+    cell = committed.write_schematic(tmp_path / "cell" / "dickson2.spice")
+    limiter = run_decks([limiter_deck(tmp_path, cell)], kit=True)[0].check().log
     decks = []
     for name in ("clamp_v_at_0ma1", "clamp_v_at_1ma"):
         gate = committed.limiter.ratio * value(limiter, name)

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from allstagesizer import load
 from allstagesizer.layout import tech
 from allstagesizer.rules import guard, latchup, layout, metal
 from builds import build as build_layout, toml_text
@@ -17,6 +18,8 @@ from cases import rule_layouts as cases
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
+# The sizes with the shunt at n1, from which the isolated variant is made
+SHUNT_N1 = ROOT / "tests" / "cases" / "dickson2_n1.toml"
 FAULTS = ROOT / "tests" / "faults"
 
 
@@ -172,7 +175,7 @@ def test_latchup_built_block_passes(block):
     result = latchup.check(block, "dickson2")
     report(result)
     assert result.passed
-    assert len(result.areas) == 5
+    assert len(result.areas) == len(load(DESIGN).mosfets())
     assert 0 < result.farthest.farthest_um < 20
 
 
@@ -411,12 +414,12 @@ def test_built_block_names_every_device(block):
     result = guard.check(block, DESIGN)
     report(result)
     assert result.passed
-    assert [device.name for device in result.devices] == ["D1", "D2", "D3", "D4", "ML1"]
+    assert [device.name for device in result.devices] == [element.name for element in load(DESIGN).mosfets()]
     assert all(" on VSS with " in line for line in result.lines)
 
 
 def test_isolated_diodes_have_rings_on_their_anodes(tmp_path):
-    table = tomllib.loads(DESIGN.read_text())
+    table = tomllib.loads(SHUNT_N1.read_text())
     table["diode"]["bodies"] = ["VSS", "anode", "anode", "anode"]
     design = tmp_path / "isolated.toml"
     design.write_text(toml_text(table))

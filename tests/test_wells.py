@@ -18,6 +18,8 @@ from builds import build as build_layout, toml_text
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dickson2.toml"
+# The sizes with the shunt at n1, from which the isolated variants are made
+SHUNT_N1 = ROOT / "tests" / "cases" / "dickson2_n1.toml"
 BODIES = ["VSS", "anode", "anode", "anode"]
 
 
@@ -28,7 +30,7 @@ def build(folder, design):
 
 
 def variant(folder, bodies, form):
-    table = tomllib.loads(DESIGN.read_text())
+    table = tomllib.loads(SHUNT_N1.read_text())
     table["diode"]["bodies"] = bodies
     table["limiter"]["form"] = form
     design = folder / "variant.toml"
@@ -39,7 +41,7 @@ def variant(folder, bodies, form):
 
 @pytest.fixture(scope="module")
 def isolated(tmp_path_factory):
-    """The committed design with the shunt at n1 and D2 to D4 in isolated p-wells, and its GDS."""
+    """The sizes with the shunt at n1 and D2 to D4 in isolated p-wells, and its GDS."""
     return variant(tmp_path_factory.mktemp("isolated"), BODIES, "shunt_n1")
 
 

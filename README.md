@@ -2,7 +2,15 @@
 
 allstagesizer sizes and generates integrated Dickson RF-DC rectifiers on IHP SG13G2 (the kit `ihp-sg13g2` under `$PDK_ROOT`). A rectifier is described by its sizes in `designs/NAME.toml`. From that one description the tool writes the schematic netlist, the layout and the LEF, and the project signs the block off over corners and mismatch after extraction.
 
-The first block is `dickson2`, a two-stage rectifier with a shunt limiter on its first stage node, for a harvesting tag that shares its antenna between the radio and the rectifier.
+The first block is `dickson2`, a two-stage rectifier with a shunt limiter on its first stage node, for a harvesting tag that shares its antenna between the radio and the rectifier. The same generator gives `dickson3`, the three-stage block for a second chip, and `dickson1`, the one-stage block, is not generated yet.
+
+| Block | Stages | Area | Worst PCE, 0 dBm, 10 kOhm | Worst Vout, -10 dBm, 100 kOhm | Worst peak Vds and Vgs, +3 dBm | Worst of 40 mismatch samples at tt | Verdict | Run |
+|---|---|---|---|---|---|---|---|---|
+| `dickson1` | 1 | | | | | | not generated | |
+| `dickson2` | 2 | 28905 um2 | 18.26 % (ff) | 0.890 V | 1.650 V (D3, ss, 100 kOhm), against 1.5 V | 19.58 % | SIGNOFF OPEN | `.ci/run` on a clean clone of ea4fcc4, 8 cores |
+| `dickson3` | 3 | 38029 um2 | 21.71 % (ff) | 0.998 V | 1.475 V (D3, ss, 100 kOhm) | 22.37 % | SIGNOFF PASS | `signoff run signoff/dickson3.toml -j 2` on a clone of 5736fcd with the files of `dickson3` |
+
+Every figure is after extraction, at the worst of the five corners. The rows of `dickson2` that are still open are in `signoff/pending`.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -14,7 +22,7 @@ The first block is `dickson2`, a two-stage rectifier with a shunt limiter on its
 
 You need the tools that this machine has on its PATH: ngspice, KLayout, Magic, Netgen, GNU make and Python 3.11, and the IHP SG13G2 kit in `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which judges DRC, LVS, extraction and the specification. The project never changes it.
 
-Build `dickson2` and sign it off:
+Build the blocks and sign them off:
 
     make setup signoff
 

@@ -112,6 +112,18 @@ The threshold is set by one gate-source voltage at about 12 uA per square, near 
 
 The DC bench follows the hand threshold within 0.07 V at tt, ff, ss and cold, and the shunt goes from 0.1 mA to 1 mA within 0.05 to 0.09 V of Vout. The committed shunt at n1 needs 0.73 V of Vout for the same step (1.216 V to 1.951 V at tt, the same bench). Hot is the exception: the sense stage flips at 1.51 V, but the inverter holds lg low until 1.73 V, because ML3's threshold falls at 125 C and the shunt's mobility falls too. The inverter's size and RB set that gap, so they are part of the search. The hand sizes leave ss with 30 mV to spare at the 0.1 mA point and miss at 1 mA, and the divider ratio moves every threshold in proportion.
 
+The candidate of the sizer (Sizer, "Fourth attempt: a driven shunt at n1") differs only in the lower divider resistor (22 um, k = 0.380), which lowers every threshold in proportion. The same calculation and the same bench give:
+
+| Corner | Threshold by hand (V) | Shunt at 0.1 mA, DC bench (V) | Shunt at 1 mA, DC bench (V) | Highest T (V) |
+|---|---|---|---|---|
+| tt | 1.369 | 1.373 | 1.457 | 1.77 |
+| ff | 1.231 | 1.266 | 1.362 | 1.84 |
+| ss | 1.515 | 1.491 | 1.566 | 1.68 |
+| hot | 1.374 | 1.533 | 1.739 | 1.90 |
+| cold | 1.373 | 1.329 | 1.388 | 1.67 |
+
+Every threshold lies inside its window. At ff the hand threshold sits only 6 mV above 1.225 V and the DC bench puts the shunt's onset 0.04 V above it, and at ss the 1 mA point lies 0.11 V under the highest T. The rect bench shows the same order: Vout at +3 dBm, 10 kOhm on the schematic is 1.288 V at ff and 1.503 V at ss (Sizer, "Fourth attempt: a driven shunt at n1").
+
 ## Area
 
 The capacitors take 12400 um2 of MIM. With the diode column, the guard rings, the divider and the routing channels, the block is 139.9 um by 188.7 um, 26400 um2 (`make gds`), within the 40000 um2 row.

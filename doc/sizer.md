@@ -102,7 +102,7 @@ Every trial with a diode in an isolated p-well failed. Some of their transients 
 
 ## Re-sizing dickson2
 
-The committed sizes of `dickson2` are trial 16 of the study `dickson2_n1`, which held the shunt at n1 and every diode body on VSS and searched everything else. The study's start, command and trial table are in `studies/size_dickson2/`. It ran 60 trials with seed 1 and 10 bench runs at a time, at commit bba8180, in 98 minutes on 8 cores that it shared with two shorter studies for its first 42 minutes and with test runs for a few minutes. Every trial completed, and none met every row.
+The sizes of the second landing of `dickson2` were trial 16 of the study `dickson2_n1`, which held the shunt at n1 and every diode body on VSS and searched everything else. They are still the committed sizes. The fourth attempt below meets the Vds row in runs outside sign-off but is not committed yet. The study's start, command and trial table are in `studies/size_dickson2/`. It ran 60 trials with seed 1 and 10 bench runs at a time, at commit bba8180, in 98 minutes on 8 cores that it shared with two shorter studies for its first 42 minutes and with test runs for a few minutes. Every trial completed, and none met every row.
 
 Two earlier launches of the same study are not counted. The first started from a rough start table that put Vout at the square root of 0.2 P RLoad (3.2 V at +3 dBm, 100 kOhm), and its trial 0 ended off its target power at ss after ten transients. The output charges through the chain in tens of periods but discharges only through the load, which takes thousands at 100 kOhm, so the rough start now errs low (the square root of 0.1 P RLoad, at most 0.5 V a diode), and the same trial then settled in 7 transients. That launch was stopped after about ten trials. The second ran 59 trials in two processes that shared one study, and its run folder was lost when the machine was shut down. Its figures are not used here.
 
@@ -172,6 +172,7 @@ Extraction raised the worst PCE by 2.2 points and the peak Vds by 74 mV, against
 | 1 | Shunt at n1 | `dickson2_n1`, every point | 60 | 1.530 V (trial 35, which misses the low-power rows), 1.562 V meeting every other row (trial 44) | 13.73 % (trial 0) |
 | 2 | Stack at VOUT | `dickson2_stack`, five points | 20, one failed at the point cap | 1.713 V (trial 0) | 6.21 % (trial 14) |
 | 3 | Shunt at VOUT | `dickson2_vout`, five points | 20 | 1.938 V (trial 4) | 10.18 % (trial 14) |
+| 4 | Driven shunt at n1, chain held | `dickson2_driven_limiter`, six points | 15, three failed and one stopped | 1.394 V (trial 12), 1.441 V after extraction | 18.23 % (trial 0), 1.543 V after extraction |
 
 The five points of attempts 2 and 3 are ff and hot at 0 dBm, 10 kOhm and ss and cold at +3 dBm, with ss at 10 kOhm as well. They hold the rows that bind and leave out the low-power rows. Every attempt kept the diode bodies on VSS. The fourth change that the architecture offers, D2 to D4 in isolated p-wells on their anodes, cannot be run. Every such transient aborts in ngspice (`miss:isolated_bench`), and signoff can neither compare nor extract an `isolbox` (`isolbox:lvs`, `isolbox:pex`).
 
@@ -179,4 +180,56 @@ All three forms fail for one reason. The reverse peak of every chain diode is ab
 
 The clamp's gate follows VOUT through a fixed ratio, so its drive between the two points grows only by the ratio times the rise of VOUT. For trial 16 that is 0.354 times 1.268 V to 1.723 V (10 kOhm) or 1.995 V (100 kOhm), 0.16 V to 0.26 V. The threshold of the clamp is about 0.1 V higher at ss than at ff (dickson2 first sizes, "Limiter"), which leaves 0.06 V to 0.16 V of net drive, two thirds of a decade to two decades of subthreshold current. The shunt at VOUT adds VOUT itself across ML1, so its window is the 0.28 V between 1.225 V and 1.5 V of output. A stack of diode-connected devices spreads by the count times the threshold shift. The front of each study matches this: at 15 % PCE the shunt at n1 comes within 4 % of the Vds row, the stack within 14 % and the shunt at VOUT within 29 %. Attempts 2 and 3 ran a third of the trials of attempt 1, so their fronts are less explored.
 
-The Vds row stays open in `signoff/pending` as out of reach, with the best figures at the schematic and after extraction. A clamp whose gate is held by a reference rather than by a fixed fraction of VOUT, or isolated wells once they simulate and sign off, are what remains to try.
+These three attempts left the Vds row open. A clamp whose gate is not a fixed fraction of VOUT was what remained to try, and the fourth attempt below meets the row in runs outside sign-off.
+
+### Fourth attempt: a driven shunt at n1
+
+The fourth attempt keeps the shunt ML1 at n1 and drives its gate through a sense stage and an inverter fed from n2 (`driven_n1`), so that the clamp switches within a few tens of millivolts of its threshold instead of over most of a volt. The hand calculation works its threshold at every corner against the window that the Vds and PCE rows leave (dickson2 first sizes, "The window and a driven shunt"). Two studies searched it with the form and every body on VSS held fixed. Their commands, trial tables and corner runs are in `studies/size_dickson2_driven/`.
+
+The first study searched every size from the hand sizes of the limiter on the chain of trial 16. The bench then gave every run a lead of one output time constant, which ends before the limiter's loop has settled at 100 kOhm, so no trial landed on its power there, and the study was stopped after 20 trials. A driven limiter's runs now take a lead of eight time constants, and they restart from the chain nodes alone. The second study held the chain at the sizes of trial 16 and searched the limiter alone. Its trial 0 met every row at the six points of the study, with the peak Vds 4 mV under the row, and extraction raised that peak by 47 mV. Three variants of the start with a larger lower divider resistor were therefore enqueued by hand, and the first of them, trial 12, is the best candidate.
+
+| Trial | Divider, RU and RL | Worst PCE, schematic | Peak Vds at +3 dBm, schematic |
+|---|---|---|---|
+| 0, the hand sizes | 36 um and 20 um | 18.23 % (ff) | 1.496 V (D1, ss, 10 kOhm) |
+| 12, the candidate | 36 um and 22 um | 15.29 % (ff) | 1.394 V (D1, ss, 10 kOhm) |
+
+| Element | Size |
+|---|---|
+| D1 to D4, C1 to C3, COUT | as trial 16 above |
+| ML1 (shunt at n1) | 4 fingers of 10 um, L = 0.22 um |
+| RU, RL (divider, tap ls) | 36 um and 22 um, no bends, ls at 0.380 of VOUT |
+| ML2 (sense) and RA | 1 um by 1 um, 60 um of `rppd` from n2 to la |
+| ML3 (inverter) and RB | 2 um by 0.5 um, 50 um of `rppd` in three segments from n2 to lg |
+
+Trial 12 at all five corners and four conditions (`benches/corners.py`, on the schematic and on the extracted netlist from a rough start table, tables in `studies/size_dickson2_driven/`). The sense stage and the inverter run without the kit's RF model in both, because under it their small gates collapsed ngspice's first time step after a restart in trials 9, 10 and 13.
+
+| Figure | Trial 16, extracted | Trial 12, schematic | Trial 12, extracted |
+|---|---|---|---|
+| Worst PCE at 0 dBm, 10 kOhm | 18.26 % (ff) | 15.40 % (ff) | 16.96 % (ff) |
+| Peak Vds at +3 dBm, every device | 1.649 V (D3, ss, 100 kOhm) | 1.396 V (D1, ss, 10 kOhm) | 1.441 V (D1, ss, 10 kOhm) |
+| Peak Vgs at +3 dBm, every device | 1.649 V (D3) | 1.396 V (D1) | 1.441 V (D1) |
+| Vout at +3 dBm, 10 kOhm, ss | 1.83 V | 1.503 V | 1.546 V |
+| Vout at 0 dBm, 10 kOhm, ff | 1.35 V | 1.238 V | 1.300 V |
+| Worst Vout at -10 dBm, 100 kOhm | 0.892 V (ff) | 0.465 V (cold) | 0.736 V (cold) |
+| Area | 28905 um2 | 32868 um2 | 32868 um2 |
+
+On the schematic every row is met but on_target_low_power at tt, whose search from the rough start ended 2 % off its power. After extraction every row is met but the landing at ss, +3 dBm, 100 kOhm, whose runs still ended in the loop's ringing with a lead of four. A lead of eight lands it in three runs at 1.343 V, and a start table measured on the extracted netlist with that lead lands 19 of the 20 points in one run.
+
+The price of the clamp is efficiency. The clamp holds Vout near its threshold at every corner from 0 dBm up, so the worst PCE falls from 18.26 % to 16.96 %, still 2 points over the row. At -10 dBm the limiter is off, but the divider and the two loads draw from VOUT and n2, and the worst Vout there falls to 0.736 V against the row's 0.4 V. Extraction raised the peak Vds by 45 mV and PCE by 1.6 points, which is why trial 12 rather than trial 0 is the candidate.
+
+Trial 12 is not committed, and `dickson2` keeps the sizes of trial 16 and its open Vds row. Its loop rings for about 200 ns after a change of amplitude, so the bench needs a lead of eight output time constants (887 periods at 100 kOhm, against 235) to land at ss, +3 dBm, 100 kOhm. With a lead of one and the measured start table that point still took ten runs and missed its power. One extracted transient of 887 periods took about two minutes on shared cores in the start-table runs, and the sign-off runs some 60 points of the specification and 30 runs of planted faults, many of which search, so by that estimate the sign-off would take well over its 20 minutes on 8 cores. It was not run. A loop that settles within the usual lead, with a compensating pole on la or lg and its phase margin shown by a step at each corner, is the next step, and the committed sizes move to the driven form only once its sign-off fits the budget.
+
+## Sizing dickson3
+
+`dickson3` has the same specification as `dickson2` with three stages in place of two. Each diode blocks about Vout/3 plus a forward drop, so Vout may reach about 2.5 V at +3 dBm before the Vds row binds, against the 1.225 V that the PCE row needs at 0 dBm (allstagesizer architecture, "Variants"). That window of about 2 times in Vout is wider than the 1.41 times that 3 dB asks of a clamp, so the shunt at n1 of `dickson2`'s second landing suffices and the driven form is not needed. A shunt from VOUT to VSS would block all of Vout, so the shunt sits at n1.
+
+The study `dickson3_n1` held the shunt at n1 and every body on VSS and searched everything else, at the six binding points of the fourth attempt of `dickson2`. Its command and trial table are in `studies/size_dickson3/`. It ran 19 trials, and only its start met every row: `dickson2`'s second-landing sizes in three stages with the upper divider resistor at 60 um (ratio 0.30). The committed `designs/dickson3.toml` is that trial.
+
+| Figure | Schematic, study points | Extracted, study points and tt at -10 dBm |
+|---|---|---|
+| Worst PCE at 0 dBm, 10 kOhm | 19.45 % (ff) | 21.71 % (ff) |
+| Peak Vds and Vgs at +3 dBm | 1.414 V (D3, ss, 100 kOhm) | 1.475 V (D3, ss, 100 kOhm) |
+| Vout at -10 dBm, 100 kOhm, tt | not run | 1.046 V |
+| Area | 38029 um2 | 38029 um2 |
+
+The peak Vds leaves 25 mV after extraction, and the area 1971 um2 under the 40000 um2 row, because three stages add two capacitors to the column. The sign-off run of every row at every corner is in Run times.
