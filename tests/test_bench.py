@@ -709,24 +709,20 @@ def test_drift_of_an_rc_charge(tmp_path, case_cout, predicted):
         assert drift == 0
 
 
-@pytest.mark.parametrize("ratio, taken", [(0.9999, True), (1, False), (0, True), (-0.01, False)])
-def test_drift_ratio_at_its_limits(tmp_path, ratio, taken):
+RATIO_WORDS = {"drift_ratio": "drift_ratio must lie from 0 to below 1", "bound_ratio": "bound_ratio must be at least 1"}
+
+
+@pytest.mark.parametrize("name, ratio, taken", [
+    ("drift_ratio", 0.9999, True), ("drift_ratio", 1, False), ("drift_ratio", 0, True), ("drift_ratio", -0.01, False),
+    ("bound_ratio", 1, True), ("bound_ratio", 0.99, False),
+])
+def test_ratio_setting_at_its_limits(tmp_path, name, ratio, taken):
     deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", start_table(tmp_path / "start.sp", vp=1.4),
-                     dict(RUN_LENGTH, runs_max=1, drift_ratio=ratio))
+                     dict(RUN_LENGTH, runs_max=1, **{name: ratio}))
     if taken:
         assert not ngspice(tmp_path, deck).errors
     else:
-        refused(failed_run(tmp_path, deck), "drift_ratio must lie from 0 to below 1")
-
-
-@pytest.mark.parametrize("ratio, taken", [(1, True), (0.99, False)])
-def test_bound_ratio_at_its_limit(tmp_path, ratio, taken):
-    deck = deck_text(tmp_path, CASES / "rect_rc_input.spice", start_table(tmp_path / "start.sp", vp=1.4),
-                     dict(RUN_LENGTH, runs_max=1, bound_ratio=ratio))
-    if taken:
-        assert not ngspice(tmp_path, deck).errors
-    else:
-        refused(failed_run(tmp_path, deck), "bound_ratio must be at least 1")
+        refused(failed_run(tmp_path, deck), RATIO_WORDS[name])
 
 
 @pytest.fixture(scope="module")

@@ -23,6 +23,17 @@ The sign-off of `dickson2` now takes 18.5 minutes on 8 cores, within the 20 minu
 
 The fault times were read from the first and last file that signoff wrote in each fault's folder. The faults hold the sign-off up, not the specification. The D4 and `coupling_tenth` faults need 1.5 to 2.2 V of amplitude at 0 dBm where the sound block needs 0.88 to 1.0 V, so each corner takes four transients or more from the sound block's start, and `coupling_tenth` runs 314 periods a transient against 189, because its smaller stage capacitors raise the output resistance that its generated bench lines estimate (5934 Ohm against 2870 Ohm). During the 14 minutes of the faults at most three of the eight cores are busy.
 
+## Two blocks at once
+
+`.ci/run` on a clean clone of 9fdbe47 with an empty HOME, on 8 cores, signed off `dickson2` and `dickson3` at once, each with 4 cores, and exited 0 in 1348 s: 5 s to install, 6 s to build, 2 s for `make check`, 363 s of tests (979 passed, 2 xfailed) and 972 s of sign-off.
+
+| Block | Specification | Faults | Sign-off | Verdict |
+|---|---|---|---|---|
+| `dickson2` | 365 s | 606 s | 972 s | SIGNOFF OPEN |
+| `dickson3` | 656 s | none | 657 s | SIGNOFF PASS |
+
+The faults of `dickson2` took as many transients as at 2c22ed2 (29 for `d4_gate_on_source_pce`, 20 each for `coupling_tenth` and `d2_gate_on_source_pce`), in 606 s, 551 s and 388 s, read from the first and last file of each fault's folder. Why they ran faster on 4 cores than on 8 at 2c22ed2 was not traced. The sign-off of `dickson3` took 11 minutes against the 10 minutes that the plan gives it. `dickson1` is not generated yet, and no 2-core run of the two blocks was made.
+
 ## Where the transients went
 
 Counted from the run logs of the two sign-offs above:
