@@ -12,7 +12,7 @@ from pathlib import Path
 from . import model
 from .devices import MIM_AREA_F_PER_UM2, MIM_LARGEST_F, MIM_PERIMETER_F_PER_UM, MimCapacitor, Mosfet, \
     RppdResistor, SizeError
-from .rectifier import BODIES, FORMS, Limiter, from_table
+from .rectifier import BODIES, FORMS, STAGES_OF_DRIVE, Limiter, from_table
 from .spice import NgspiceError, run_decks, with_params
 from .starts import start_text
 
@@ -231,7 +231,7 @@ class Space:
             limiter = Limiter(form, device, *resistors)
         if form == "driven_n1":
             drive = {}
-            for key, load in (("sense", "sense_load"), ("inverter", "inverter_load")):
+            for key, load in STAGES_OF_DRIVE:
                 drive[key] = Mosfet(pick(f"{key}_finger_width_um", 0.5, 10.0, 0.1),
                                     pick(f"{key}_length_um", 0.13, 2.0, 0.005), 1)
                 drive[load] = RppdResistor(0.5, pick(f"{load}_length_um", 2.0, 60.0, 0.5),
@@ -284,7 +284,7 @@ class Space:
         else:
             params["stack_count"] = limiter.count
         if limiter.driven:
-            for key, load in (("sense", "sense_load"), ("inverter", "inverter_load")):
+            for key, load in STAGES_OF_DRIVE:
                 device, resistor = getattr(limiter, key), getattr(limiter, load)
                 if device.fingers != 1 or resistor.width_um != 0.5:
                     raise SizerError(f"the search draws the {key} device in one finger and its load 0.5 um wide")
@@ -306,10 +306,10 @@ def _rounded(rectifier):
                           lower=replace(limiter.lower, length_um=round(limiter.lower.length_um, 3)))
     limiter = replace(limiter, device=mos(limiter.device))
     if limiter.driven:
-        limiter = replace(limiter, sense=mos(limiter.sense), inverter=mos(limiter.inverter),
-                          sense_load=replace(limiter.sense_load, length_um=round(limiter.sense_load.length_um, 3)),
-                          inverter_load=replace(limiter.inverter_load,
-                                                length_um=round(limiter.inverter_load.length_um, 3)))
+        for key, load in STAGES_OF_DRIVE:
+            resistor = getattr(limiter, load)
+            limiter = replace(limiter, **{key: mos(getattr(limiter, key)),
+                                          load: replace(resistor, length_um=round(resistor.length_um, 3))})
     storage, output = rectifier.storage_capacitor, rectifier.output_capacitor
     return replace(rectifier, diode=mos(rectifier.diode), limiter=limiter,
                    storage_capacitor=replace(storage, width_um=round(storage.width_um, 3),
