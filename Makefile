@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 KLAYOUT ?= klayout
-DESIGNS := dickson2 dickson3
+DESIGNS := dickson1 dickson2 dickson3
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(wildcard allstagesizer/*.py allstagesizer/templates/*)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard allstagesizer/layout/*.py)

@@ -23,6 +23,9 @@ DIVIDED = ("shunt_vout", "shunt_n1", "driven_n1")
 STAGES_OF_DRIVE = (("sense", "sense_load"), ("inverter", "inverter_load"))
 BODIES = ("VSS", "anode")
 STAGES = range(1, 7)
+
+# The PCE that the rough start table assumes at every condition
+ROUGH_PCE = 0.03
 PORTS = ("RFIN", "VOUT", "VSS")
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -327,11 +330,12 @@ class Rectifier:
         from .starts import CONDITIONS
 
         # Err low, because the output charges through the chain in tens of periods but
-        # discharges only through the load, which takes thousands at 100 kOhm
+        # discharges only through the load, which takes thousands at 100 kOhm. A PCE of
+        # 3 % errs low at -10 dBm too, where one stage lands near 4 %.
         rows, count = [], 2 * self.stages
         for pin_dbm, rload in CONDITIONS:
             power = 1e-3 * 10 ** (pin_dbm / 10)
-            vout = min(math.sqrt(0.1 * power * rload), 0.5 * count)
+            vout = min(math.sqrt(ROUGH_PCE * power * rload), 0.5 * count)
             vp = vout / count + 0.5
             nodes = [vout * index / count for index in range(1, count)]
             if self.limiter.shunt and not self.limiter.driven:

@@ -2,15 +2,15 @@
 
 allstagesizer sizes and generates integrated Dickson RF-DC rectifiers on IHP SG13G2 (the kit `ihp-sg13g2` under `$PDK_ROOT`). A rectifier is described by its sizes in `designs/NAME.toml`. From that one description the tool writes the schematic netlist, the layout and the LEF, and the project signs the block off over corners and mismatch after extraction.
 
-The first block is `dickson2`, a two-stage rectifier with a shunt limiter on its first stage node, for a harvesting tag that shares its antenna between the radio and the rectifier. The same generator gives `dickson3`, the three-stage block for a second chip, and `dickson1`, the one-stage block, is not generated yet.
+The first block is `dickson2`, a two-stage rectifier with a shunt limiter on its first stage node, for a harvesting tag that shares its antenna between the radio and the rectifier. The same generator gives `dickson1` and `dickson3`, the one-stage and three-stage blocks for a second chip.
 
 | Block | Stages | Area | Worst PCE, 0 dBm, 10 kOhm | Worst Vout, -10 dBm, 100 kOhm | Worst peak Vds and Vgs, +3 dBm | Worst of 40 mismatch samples at tt | Verdict | Run |
 |---|---|---|---|---|---|---|---|---|
-| `dickson1` | 1 | | | | | | not generated | |
+| `dickson1` | 1 | 30721 um2 | 4.00 % (ff), against 15 % | 0.411 V | 1.405 V (D2, ss, 100 kOhm) | 4.37 % | SIGNOFF OPEN | `signoff run signoff/dickson1.toml -j 4` on the work tree that added `dickson1` |
 | `dickson2` | 2 | 28905 um2 | 18.26 % (ff) | 0.890 V | 1.650 V (D3, ss, 100 kOhm), against 1.5 V | 19.58 % | SIGNOFF OPEN | `.ci/run` on a clean clone of ea4fcc4, 8 cores |
 | `dickson3` | 3 | 38029 um2 | 21.71 % (ff) | 0.998 V | 1.475 V (D3, ss, 100 kOhm) | 22.37 % | SIGNOFF PASS | `signoff run signoff/dickson3.toml -j 2` on a clone of 5736fcd with the files of `dickson3` |
 
-Every figure is after extraction, at the worst of the five corners. The rows of `dickson2` that are still open are in `signoff/pending`.
+Every figure is after extraction, at the worst of the five corners. The rows that are still open are in `signoff/pending`. One stage cannot meet the PCE rows beside the Vds row, because each of its diodes blocks Vout plus a forward drop (dickson2 first sizes, "The window of one stage"), so `dickson1` is sized for the most PCE that holds every other row.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -50,7 +50,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `python3 -m allstagesizer size designs/dickson2.toml --trials 100 --seed 1 --workers 8` | an optuna study of the sizes against batch ngspice in `build/size/dickson2/`, and the best feasible sizes in `build/size/dickson2/dickson2.toml` (Sizer guide) |
 | `python3 benches/corners.py designs/dickson2.toml --workers 8` | the rect bench on the schematic at every corner and condition of the specification, a table of the RFIN amplitude and the peaks of Vds, Vgs and the body-referenced voltages, and the worst value of each row; `--cell build/extracted/dickson2.spice` runs the extracted netlist |
 | `make montecarlo SAMPLES=300 SEED=1` | the rect bench over the kit's mismatch at tt, 0 dBm and 10 kOhm on the extracted netlist, one seed a sample from SEED up, its table in `studies/montecarlo/dickson2.csv`, and the worst sample, the mean, the standard deviation and the count below the row's 12 % (Monte Carlo of dickson2) |
-| `make crossings` | every condition of the specification on the extracted netlist at the corner crossings of `studies/crossings/corners.toml`, with the worst value of each row (Corner crossings of dickson2) |
+| `make crossings` | every condition of the specification on the extracted netlist at the corner crossings of `studies/crossings/corners.toml`, with the worst value of each row (Corner crossings) |
 | `make search_vs_random TRIALS=25 SEEDS="1 2 3 4 5"` | sizer studies with optuna's TPE and random samplers, one a seed, all at once, and their comparison (Search against random sampling) |
 | `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice --workers 8` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each corner and condition of the specification, from runs at every corner |
 

@@ -124,6 +124,24 @@ The candidate of the sizer (Sizer, "Fourth attempt: a driven shunt at n1") diffe
 
 Every threshold lies inside its window. At ff the hand threshold sits only 6 mV above 1.225 V and the DC bench puts the shunt's onset 0.04 V above it, and at ss the 1 mA point lies 0.11 V under the highest T. The rect bench shows the same order: Vout at +3 dBm, 10 kOhm on the schematic is 1.288 V at ff and 1.503 V at ss (Sizer, "Fourth attempt: a driven shunt at n1").
 
+### The window of one stage
+
+In one stage (`dickson1`) n1 swings from about minus the forward drop of D1 to Vout plus the forward drop of D2, so each diode blocks Vout plus the drop of the other. The extracted runs of the committed `dickson1` at +3 dBm give those drops as the peak Vds less Vout (`signoff run signoff/dickson1.toml -j 4` on the work tree that added the block):
+
+| Corner, load | Vout (V) | Peak Vds of D2, D1's drop (V) | Peak Vds of D1, D2's drop (V) |
+|---|---|---|---|
+| tt, 10 kOhm | 0.791 | 1.305, 0.514 | 1.309, 0.518 |
+| ss, 10 kOhm | 0.828 | 1.373, 0.545 | 1.402, 0.574 |
+| ss, 100 kOhm | 0.866 | 1.405, 0.539 | 1.340, 0.474 |
+| ff, 100 kOhm | 0.791 | 1.278, 0.488 | 1.164, 0.373 |
+| cold, 100 kOhm | 0.817 | 1.320, 0.503 | 1.276, 0.459 |
+
+D2's drop at 100 kOhm is the smaller one because the shunt at n1 clamps the top of n1. The Vds row therefore holds only while
+
+    Vout(+3 dBm) <= 1.5 V - Vf,
+
+which is about 0.93 V at ss and 0.98 V at tt. The PCE row needs Vout >= 1.225 V at 0 dBm into 10 kOhm, and `pce_mc` needs 1.095 V at tt. At one corner and one load, a limiter whose current rises with the voltages on its nodes cannot make Vout fall when the absorbed power rises, because the absorbed power rises with the amplitude and the top of n1 with both. Vout at +3 dBm is therefore at least Vout at 0 dBm, and the window of one stage, 0.93 V over 1.225 V at ss, is 0.76 times wide where two stages have 1.37 and three about 2. No limiter of the generator's forms can place a threshold in it. Even a clamp that held every corner exactly at 0.93 V would give at most 0.93 V squared over 10 kOhm, 8.6 % of 1 mW. The three studies of the Sizer guide ("Sizing dickson1") stay under that.
+
 ## Area
 
 The capacitors take 12400 um2 of MIM. With the diode column, the guard rings, the divider and the routing channels, the block is 139.9 um by 188.7 um, 26400 um2 (`make gds`), within the 40000 um2 row.

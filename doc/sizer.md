@@ -104,7 +104,7 @@ Every trial with a diode in an isolated p-well failed. Some of their transients 
 
 The sizes of the second landing of `dickson2` were trial 16 of the study `dickson2_n1`, which held the shunt at n1 and every diode body on VSS and searched everything else. They are still the committed sizes. The fourth attempt below meets the Vds row in runs outside sign-off but is not committed yet. The study's start, command and trial table are in `studies/size_dickson2/`. It ran 60 trials with seed 1 and 10 bench runs at a time, at commit bba8180, in 98 minutes on 8 cores that it shared with two shorter studies for its first 42 minutes and with test runs for a few minutes. Every trial completed, and none met every row.
 
-Two earlier launches of the same study are not counted. The first started from a rough start table that put Vout at the square root of 0.2 P RLoad (3.2 V at +3 dBm, 100 kOhm), and its trial 0 ended off its target power at ss after ten transients. The output charges through the chain in tens of periods but discharges only through the load, which takes thousands at 100 kOhm, so the rough start now errs low (the square root of 0.1 P RLoad, at most 0.5 V a diode), and the same trial then settled in 7 transients. That launch was stopped after about ten trials. The second ran 59 trials in two processes that shared one study, and its run folder was lost when the machine was shut down. Its figures are not used here.
+Two earlier launches of the same study are not counted. The first started from a rough start table that put Vout at the square root of 0.2 P RLoad (3.2 V at +3 dBm, 100 kOhm), and its trial 0 ended off its target power at ss after ten transients. The output charges through the chain in tens of periods but discharges only through the load, which takes thousands at 100 kOhm, so the rough start was made to err low (the square root of 0.1 P RLoad, at most 0.5 V a diode), and the same trial then settled in 7 transients. It now takes 0.03 P RLoad, because one stage lands at -10 dBm, 100 kOhm near 4 % PCE (Sizing dickson1). That launch was stopped after about ten trials. The second ran 59 trials in two processes that shared one study, and its run folder was lost when the machine was shut down. Its figures are not used here.
 
 The rows that bind are PCE at ff and peak Vds at ss, +3 dBm, 100 kOhm. The table gives the best worst-case PCE among the trials whose peak Vds stays under a bound, after each third of the study. It stopped moving after 40 trials.
 
@@ -233,3 +233,32 @@ The study `dickson3_n1` held the shunt at n1 and every body on VSS and searched 
 | Area | 38029 um2 | 38029 um2 |
 
 The peak Vds leaves 25 mV after extraction, and the area 1971 um2 under the 40000 um2 row, because three stages add two capacitors to the column. The sign-off run of every row at every corner is in Run times.
+
+On the schematic at all five corners and four conditions (`corners_schematic.csv` in `studies/size_dickson3/`, from `benches/corners.py` with the committed start table, which was measured on the extracted netlist) the worst PCE is 19.45 % (ff), the worst Vout at -10 dBm 0.872 V (cold) and the peak Vds 1.414 V (D3, ss, 100 kOhm). Every row is met but the landing at cold, -10 dBm, which ended 1.9 % under its power because the schematic starts away from the extracted block's entry.
+
+## Sizing dickson1
+
+`dickson1` has the same specification as `dickson2` with one stage. Each of its two diodes blocks Vout plus the forward drop of the other, so the Vds row caps Vout at +3 dBm near 0.93 V at ss, while the PCE row needs 1.225 V at 0 dBm. No limiter whose current rises with its node voltages fits that, because Vout at +3 dBm is at least Vout at 0 dBm (dickson2 first sizes, "The window of one stage"). The studies of `dickson1` therefore look for the highest worst PCE that meets every other row. The sizer's objective is that PCE, and a trial that misses only the PCE row shows as infeasible.
+
+Three studies ran from the same chain, `dickson2`'s second-landing sizes in one stage, each with a limiter form and D2's body on VSS held fixed, at every point of the trial table above. Their commands, starts and trial tables are in `studies/size_dickson1/`.
+
+| Attempt | Form | Study | Trials | Least peak Vds | Best worst PCE with every other row met on the schematic |
+|---|---|---|---|---|---|
+| 1 | Shunt at n1 | `dickson1_n1` | 30 | 1.232 V (trial 28, 2.58 %) | 3.70 % (trial 9, 1.374 V) |
+| 2 | Shunt at VOUT | `dickson1_vout` | 20 | 1.513 V (trial 14, 3.50 %) | none, no trial under 1.5 V |
+| 3 | Driven shunt at n1, fed from VOUT | `dickson1_driven` | 14, two of them stopped | 1.155 V (trial 9, 1.92 %) | 5.88 % (trial 2, 1.499 V) |
+
+Every trial of the first study with a peak Vds of 1.5 V or less stayed under 5 %, and its best, 4.80 % at 1.469 V (trial 13), missed only the landing and the settling at cold, -10 dBm, where the bench's search from the rough start ended 2.9 % off its power. The shunt at VOUT carries the clamp current through the diodes, so D1 blocks Vout plus a drop that grows with that current, and no trial of the second study came under 1.5 V. The driven shunt holds Vout nearest its threshold and reaches the most PCE. Its best trial meets the Vds row by 1 mV on the schematic, less than the 31 mV that extraction added to the committed sizes, and its loop needs the lead of eight output time constants that keeps it out of `dickson2` (Fourth attempt: a driven shunt at n1). Each attempt stays under the 8.6 % that an ideal clamp at 0.93 V would give.
+
+The committed `designs/dickson1.toml` is trial 9 of the first study: the highest worst PCE among the trials that meet every other row with at least 0.1 V of peak Vds to spare for extraction. Extraction raised its peak Vds by 31 mV and its worst PCE by 0.3 points.
+
+| Figure | Schematic, five corners | Extracted, sign-off |
+|---|---|---|
+| Worst PCE at 0 dBm, 10 kOhm | 3.70 % (ff) | 4.00 % (ff) |
+| Peak Vds and Vgs at +3 dBm | 1.374 V (D2, ss, 100 kOhm) | 1.405 V (D2, ss, 100 kOhm) |
+| Worst Vout at -10 dBm, 100 kOhm | 0.396 V (ff) | 0.411 V (ff) |
+| Area | 30721 um2 | 30721 um2 |
+
+On the schematic the block misses the low-power row at ff by 4 mV, a point that the study did not run (it ran ss and cold at -10 dBm). After extraction it meets it by 11 mV. The divider, 63 kOhm from VOUT with its tap at 0.97 of VOUT, loads the output at -10 dBm as much as half of the 100 kOhm load. The schematic runs are `corners_schematic.csv`, made by `benches/corners.py` with the committed start table, and the extracted figures are those of `signoff run signoff/dickson1.toml -j 4` on the work tree that added the block.
+
+The search draws a storage capacitor for one stage too, although one stage has no even node to put it on. Its side changes nothing but the sampler's draws. The first launch of `dickson1_n1` started every trial from the rough start table of the generator at that time, which put Vout at -10 dBm, 100 kOhm at 1.0 V against 0.63 V, and its trial 0 ended its search 30 % under the power there. The rough start now assumes a PCE of 3 % in place of 10 %, and the launch in the table was made after that change.

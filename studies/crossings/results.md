@@ -1,6 +1,6 @@
-# Corner crossings of dickson2
+# Corner crossings
 
-The specification holds `dickson2` at five corners: tt, ff with bcs passives and ss with wcs passives at 27 C, and tt at 125 C and at -40 C. Its ranges also cross where none of the five lies. This study runs every condition of the specification once on the extracted netlist at four such crossings, listed in `corners.toml`:
+The specification holds each block at five corners: tt, ff with bcs passives and ss with wcs passives at 27 C, and tt at 125 C and at -40 C. Its ranges also cross where none of the five lies. This study runs every condition of the specification once on the extracted netlist at four such crossings, listed in `corners.toml`:
 
 | Crossing | Transistors | Passives | Temperature |
 |---|---|---|---|
@@ -28,3 +28,17 @@ which runs `benches/corners.py` with `--corners studies/crossings/corners.toml` 
 The figures at the five corners are those of the CI run of `signoff run signoff/dickson2.toml` on the commit that added the own layout checks. The power and settling rows of the bench were met at every crossing.
 
 Slow and cold is the worst crossing for stress, as ss is at the five corners, and its worst peak is on D3 at +3 dBm into 100 kOhm, as at ss. The Vgs row, which the five corners meet by 1.4 mV, misses by 2 mV at ss_cold, and ss_bcs comes within 5 mV of it. The block was not mended for this. The Vgs peak of D3 is its Vds peak, because its gate is on its drain, and the Vds row is already out of reach at ss after three recorded attempts (Sizer guide, "Three attempts at the stress rows"). No re-sizing for the 2 mV of the Vgs row was tried. Both misses stand in `signoff/pending` under `corners:crossings`, and ss_cold is not a corner of the specification. The lowest PCE stays at ff with bcs passives, and ff with wcs passives comes 0.12 points above it.
+
+## dickson1 and dickson3
+
+`make crossings` runs every block of the Makefile's designs. `dickson3` was run with `make crossings DESIGNS=dickson3 WORKERS=8` on the work tree of 2f9461c, at the lowest priority beside two sizer studies, and its 16 runs took 1516 s. `dickson1` was run with `make crossings DESIGNS=dickson1 WORKERS=4` on the work tree that added the block, and took 107 s. Every run is in `dickson1.csv` and `dickson3.csv`. The five corners are those of the sign-off runs named in the README's table of blocks.
+
+| Row | Limit | `dickson1`, five corners | `dickson1`, crossings | `dickson3`, five corners | `dickson3`, crossings |
+|---|---|---|---|---|---|
+| pce | at least 15 % | 4.00 % (ff), missed | 3.91 % (ff_wcs), missed | 21.71 % (ff) | 21.94 % (ff_wcs) |
+| vout_low_power | at least 0.4 V | 0.411 V (ff) | 0.381 V (ff_hot), missed | 0.998 V | 0.963 V (ff_hot) |
+| ripple | at most 20 mV | 2.37 mV (ff) | 2.60 mV (ss_bcs) | 6.64 mV | 7.43 mV (ss_bcs) |
+| vds_peak | at most 1.5 V | 1.405 V (ss, +3 dBm, 100 kOhm) | 1.424 V (ss_cold, +3 dBm, 10 kOhm) | 1.475 V (ss, +3 dBm, 100 kOhm) | 1.483 V (ss_cold, +3 dBm, 100 kOhm) |
+| vgs_peak | at most 1.65 V | 1.405 V | 1.424 V | 1.475 V | 1.483 V |
+
+`dickson1` misses the low-power row at fast and hot by 19 mV. Its divider of 63 kOhm loads VOUT as much as half of the 100 kOhm load, and fast, hot devices give the least Vout at -10 dBm, as ff does at the five corners, where the row holds by 11 mV. The PCE row is out of reach for one stage at any corner (dickson2 first sizes, "The window of one stage"). `dickson3` meets every row of the specification at every crossing, with 17 mV of peak Vds to spare at ss_cold. Its run at ss_cold, -10 dBm, 100 kOhm landed 1.95 % above its power, outside the bench's 1 % band, because it started from the tt entry of the start table and its search ended at the count of runs. That run's Vout is therefore taken at 2 % more power than the row's. Both misses stand in `signoff/pending` under `corners:crossings`.
