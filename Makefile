@@ -7,7 +7,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SOURCES := $(wildcard allstagesizer/*.py allstagesizer/templates/*)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard allstagesizer/layout/*.py)
 
-.PHONY: all setup netlist gds lef check test signoff characterise montecarlo crossings search_vs_random clean
+.PHONY: all setup netlist gds lef check test signoff characterise montecarlo crossings sweeps trends search_vs_random clean
 
 all: netlist gds
 
@@ -70,6 +70,20 @@ crossings: $(DESIGNS:%=build/extracted/%.spice)
 			--start benches/$$design/start.sp --corners studies/crossings/corners.toml --workers $(WORKERS) \
 			--folder build/crossings/$$design --csv studies/crossings/$$design.csv || exit 1; \
 	done
+
+# RLoad sweeps at 0 dBm available from a 50 Ohm port and tt: the extracted blocks, and the chains
+# of dickson2's sizes without a limiter on the schematic, both sets at once
+sweeps: $(DESIGNS:%=build/extracted/%.spice)
+	$(PYTHON) -m pip install -q -e ".[plot]"
+	@$(PYTHON) benches/sweep.py extracted $(DESIGNS:%=designs/%.toml) --workers 3 --folder build/sweeps/extracted \
+		--csv studies/sweeps/extracted.csv --plot studies/sweeps/extracted.png & extracted=$$!; \
+	$(PYTHON) benches/sweep.py chains designs/dickson2.toml --stages 1 2 3 --workers 3 --folder build/sweeps/chains \
+		--csv studies/sweeps/chains.csv --plot studies/sweeps/chains.png & chains=$$!; \
+	status=0; wait $$extracted || status=1; wait $$chains || status=1; exit $$status
+
+# The four trends of the reference measurements on the committed sweep tables
+trends:
+	$(PYTHON) -m allstagesizer.trends studies/sweeps/extracted.csv studies/sweeps/chains.csv
 
 # The sizer's space of dickson2 with TPE and with random sampling, every study at once, one run each
 TRIALS ?= 25

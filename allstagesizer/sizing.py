@@ -350,18 +350,24 @@ def start_table(rectifier, table):
         return start_text(rectifier.start_names(), rectifier.start_rows(), [f"Rough start: {error}"])
 
 
+def printed_number(deck, label, text):
+    """A figure that a run printed, refused where it is not a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizerError(f"{deck}: {label} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SizerError(f"{deck}: {label} = {text}")
+    return value
+
+
 def bench_figures(log, deck, devices):
     """The figures and the peaks of every MOS that one run printed, each exactly once."""
     figures, peaks = {}, {name: {} for name in PEAKS}
     for device, name, text in FIGURE_LINE.findall(log):
         if name not in FIGURES and name not in PEAKS:
             continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise SizerError(f"{deck}: {device + '.' if device else ''}{name} = {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SizerError(f"{deck}: {device + '.' if device else ''}{name} = {text}")
+        value = printed_number(deck, f"{device + '.' if device else ''}{name}", text)
         place = figures if not device else peaks.get(name)
         key = name if not device else device
         if place is None or key in place:

@@ -49,8 +49,10 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `python3 -m allstagesizer.rules.wells designs/dickson2.toml build/gds/dickson2.gds` | one line for each diode in an isolated p-well, naming the nets of its n-well tie, its p-taps and the substrate; it fails when one is not on the diode's cathode, anode or VSS |
 | `python3 -m allstagesizer size designs/dickson2.toml --trials 100 --seed 1 --workers 8` | an optuna study of the sizes against batch ngspice in `build/size/dickson2/`, and the best feasible sizes in `build/size/dickson2/dickson2.toml` (Sizer guide) |
 | `python3 benches/corners.py designs/dickson2.toml --workers 8` | the rect bench on the schematic at every corner and condition of the specification, a table of the RFIN amplitude and the peaks of Vds, Vgs and the body-referenced voltages, and the worst value of each row; `--cell build/extracted/dickson2.spice` runs the extracted netlist |
-| `make montecarlo SAMPLES=300 SEED=1` | the rect bench over the kit's mismatch at tt, 0 dBm and 10 kOhm on the extracted netlist, one seed a sample from SEED up, its table in `studies/montecarlo/dickson2.csv`, and the worst sample, the mean, the standard deviation and the count below the row's 12 % (Monte Carlo of dickson2) |
+| `make montecarlo SAMPLES=300 SEED=1` | the rect bench over the kit's mismatch at tt, 0 dBm and 10 kOhm on the extracted netlist, one seed a sample from SEED up, its table in `studies/montecarlo/dickson2.csv`, and the worst sample, the mean, the standard deviation and the count below the row's 12 % (Monte Carlo) |
 | `make crossings` | every condition of the specification on the extracted netlist at the corner crossings of `studies/crossings/corners.toml`, with the worst value of each row (Corner crossings) |
+| `make sweeps` | the RLoad sweep at 0 dBm available from a 50 Ohm port at tt, from 1 kOhm to 10 MOhm at 13 loads, of the extracted blocks and of the chains of `dickson2`'s sizes without a limiter, as `studies/sweeps/extracted.csv` and `chains.csv` with a plot of each (RLoad sweeps) |
+| `make trends` | the four trends of the reference measurements on the committed sweep tables, and a line for every file that changed since a table was made |
 | `make search_vs_random TRIALS=25 SEEDS="1 2 3 4 5"` | sizer studies with optuna's TPE and random samplers, one a seed, all at once, and their comparison (Search against random sampling) |
 | `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice --workers 8` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each corner and condition of the specification, from runs at every corner |
 
@@ -90,6 +92,20 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 | `dN.vsb_peak_v`, `dN.vdb_peak_v`, `dN.vgb_peak_v` | Body-referenced peaks of every MOS, which the lv model card limits to 1.6 V. The specification has no row for them, so signoff judges none |
 
 `benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist at every corner and condition of the specification. The bench takes the entry of its own corner, which it knows by the kit's `sg13g2_lv_nmos_ctl` of the MOS section and by the temperature. A mismatch sample at tt takes the tt entry, and a corner without an entry (a crossing, say) takes the tt values of its condition. A run at a corner of the specification then starts at its own answer, and a mismatch sample near it.
+
+### The sweep bench
+
+`benches/sweep.sp` runs a block at one load from a 50 Ohm port at a fixed available power (`pav_dbm`, 0 dBm by default), as the reference measured, because at a fixed absorbed power Vout grows without bound as the load rises. `benches/sweep.py` renders the block's own lines around it, as for the rect bench, and steps the load upward from 1 kOhm to 10 MOhm, each load starting from the settled nodes and the window length of the load below it. Each run restarts from its nodes moved by their drift, RFIN included, because the port's 50 Ohm carries the stage capacitors' current. Near the open-circuit point Vout creeps over thousands of periods, so a run whose window differences shrink by less than 0.95 a window takes windows four times as long next time, up to 1024 periods. The settling estimate ends each load at 0.2 %, within ten runs. The script writes one table for a set of cases, and a case per stage count.
+
+| Column | Meaning |
+|---|---|
+| `vout_v`, `pce_pct` | Mean Vout over the last window, and PCE over the absorbed power |
+| `pabs_uw`, `pav_uw` | Absorbed power at RFIN and the port's available power |
+| `settle_error_pct`, `runs` | Remaining Vout error and the transients that the load took |
+| `rfin_peak_v` | Peak abs(v(RFIN)) over the last windows |
+| `vds_peak_v`, `vds_peak_device`, `over_limit` | Greatest peak abs(Vds) of every MOS, its device, and 1 where it lies above 1.5 V, because the kit's models do not break down |
+
+The table begins with the command, the commit and a digest of every design file and netlist that it was made from. `make trends` and the tests compare those digests with the files as they are now.
 
 ### Running ngspice
 
