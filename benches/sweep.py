@@ -16,7 +16,7 @@ from pathlib import Path
 from allstagesizer import SizeError, load
 from allstagesizer.rectifier import Rectifier
 from allstagesizer.sizing import SizerError, printed_number
-from allstagesizer.spice import NgspiceError, run_deck, with_params
+from allstagesizer.spice import NgspiceError, Run, run_deck, with_params
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches/sweep.sp"
@@ -142,8 +142,9 @@ def run_point(place, rectifier, cell, params, ends, resume):
     if resume and all(path.is_file() for path in (start, deck, log)):
         if start.read_text() == start_lines and deck.read_text() == text:
             try:
-                return (*read_run(log.read_text(), deck, devices, nodes), True)
-            except SweepError:
+                run = Run(deck, log.read_text(errors="replace")).check()
+                return (*read_run(run.log, deck, devices, nodes), True)
+            except (NgspiceError, SweepError):
                 pass
 
     start.write_text(start_lines)
@@ -226,7 +227,7 @@ def write_plot(path, title, rows):
     for axes in (top, bottom):
         axes.grid(True, which="both", alpha=0.3)
         axes.legend()
-    top.set_title(title)
+    top.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     print(f"wrote {path}", flush=True)

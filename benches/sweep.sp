@@ -178,7 +178,7 @@ while sweeping = 1
     quit
   end
 
-  * Mean of every restart node and of the absorbed power over the last three windows
+  * Means of Vout over the last three windows, and the absorbed power over the last
   let s_last = length(time) - 1
   let s_t0 = time[s_last] - 3*t_window
   let s_below = time lt s_t0

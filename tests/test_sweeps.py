@@ -176,3 +176,59 @@ def test_trend_holds(name, check):
     result = check(read_table(TABLES[name]).points)
     print(f"{name}, {result.name}: {result.text}")
     assert result.passed
+
+
+def fake_log(settle, window=24, runs=2):
+    return (LOG.replace("settle_error_pct = 0.100482", f"settle_error_pct = {settle}")
+            .replace("sweep_window = 24", f"sweep_window = {window}").replace("sweep_runs = 1", f"sweep_runs = {runs}"))
+
+
+def test_unsettled_load_goes_on_from_its_end(tmp_path, monkeypatch):
+    # A load left at 0.5 % runs a second deck from its own end and windows, and its runs add up
+    from allstagesizer.spice import Run
+
+    rectifier = load(ROOT / "designs" / "dickson1.toml")
+    cell = rectifier.write_schematic(tmp_path / "dickson1.spice")
+    logs = iter([fake_log(0.5, window=96, runs=10), fake_log(0.1, window=384, runs=3)])
+    decks = []
+
+    def fake_run(deck, kit):
+        decks.append(Path(deck))
+        return Run(Path(deck), next(logs))
+
+    monkeypatch.setattr(SWEEP, "run_deck", fake_run)
+    row = SWEEP.sweep_case("dickson1", rectifier, cell, [1e4], 0.0, tmp_path / "sweep")[0]
+    print(row, [str(deck.relative_to(tmp_path)) for deck in decks])
+    assert [deck.parent.name for deck in decks] == ["load_00", "again_1"]
+    assert "window_start=96" in decks[1].read_text() and row["runs"] == 13
+    assert row["settle_error_pct"] == "0.1"
+
+
+def test_resume_takes_only_an_unchanged_deck(tmp_path, monkeypatch):
+    from allstagesizer.spice import Run
+
+    rectifier = load(ROOT / "designs" / "dickson1.toml")
+    cell = rectifier.write_schematic(tmp_path / "dickson1.spice")
+    place = tmp_path / "load_00"
+    calls = []
+
+    def fake_run(deck, kit):
+        calls.append(deck)
+        (Path(deck).parent / "sweep_1.log").write_text(LOG)
+        return Run(Path(deck), LOG)
+
+    monkeypatch.setattr(SWEEP, "run_deck", fake_run)
+    params = {"rload": "10000", "pav_dbm": "0", "window_start": 0}
+    SWEEP.run_point(place, rectifier, cell, params, None, resume=True)
+    *_, reused = SWEEP.run_point(place, rectifier, cell, params, None, resume=True)
+    print(f"{len(calls)} runs, reused {reused}")
+    assert len(calls) == 1 and reused
+
+    # Another load, another start or a log with an error line runs again
+    *_, reused = SWEEP.run_point(place, rectifier, cell, {**params, "rload": "20000"}, None, resume=True)
+    assert not reused and len(calls) == 2
+    *_, reused = SWEEP.run_point(place, rectifier, cell, {**params, "rload": "20000"}, [0.5, 0.25, 0.48], resume=True)
+    assert not reused and len(calls) == 3
+    (place / "sweep_1.log").write_text(LOG + "Error: the transient stopped short of its 120 periods\n")
+    *_, reused = SWEEP.run_point(place, rectifier, cell, {**params, "rload": "20000"}, [0.5, 0.25, 0.48], resume=True)
+    assert not reused and len(calls) == 4

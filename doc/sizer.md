@@ -250,7 +250,7 @@ Three studies ran from the same chain, `dickson2`'s second-landing sizes in one 
 
 Every trial of the first study with a peak Vds of 1.5 V or less stayed under 5 %, and its best, 4.80 % at 1.469 V (trial 13), missed only the landing and the settling at cold, -10 dBm, where the bench's search from the rough start ended 2.9 % off its power. The shunt at VOUT carries the clamp current through the diodes, so D1 blocks Vout plus a drop that grows with that current, and no trial of the second study came under 1.5 V. The driven shunt holds Vout nearest its threshold and reaches the most PCE. Its best trial meets the Vds row by 1 mV on the schematic, less than the 31 mV that extraction added to the committed sizes, and its loop needs the lead of eight output time constants that keeps it out of `dickson2` (Fourth attempt: a driven shunt at n1). Each attempt stays under the 8.6 % that an ideal clamp at 0.93 V would give.
 
-The committed `designs/dickson1.toml` is trial 9 of the first study: the highest worst PCE among the trials that meet every other row with at least 0.1 V of peak Vds to spare for extraction. Extraction raised its peak Vds by 31 mV and its worst PCE by 0.3 points.
+The committed `designs/dickson1.toml` is trial 9 of the first study: the highest worst PCE among the trials that meet every other row with at least 0.1 V of peak Vds to spare for extraction. It was picked by that rule from `trials_n1.csv`. The command's own pick when no trial is feasible, the least summed excess, was trial 11 (6.60 % with 1.692 V of peak Vds), because it counts the PCE row among the excesses, so for a block whose PCE row is out of reach that pick misses the Vds row. Extraction raised its peak Vds by 31 mV and its worst PCE by 0.3 points.
 
 | Figure | Schematic, five corners | Extracted, sign-off |
 |---|---|---|
