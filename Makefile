@@ -81,8 +81,11 @@ sweeps: $(DESIGNS:%=build/extracted/%.spice)
 		--csv studies/sweeps/chains.csv --plot studies/sweeps/chains.png & chains=$$!; \
 	status=0; wait $$extracted || status=1; wait $$chains || status=1; exit $$status
 
-# The four trends of the reference measurements on the committed sweep tables
-trends:
+# The four trends of the reference measurements on the committed sweep tables, after the
+# netlists that their digests name are written again
+trends: $(DESIGNS:%=build/extracted/%.spice)
+	$(PYTHON) benches/sweep.py chains designs/dickson2.toml --stages 1 2 3 --folder build/sweeps/chains --netlists \
+		--csv build/sweeps/chains.csv
 	$(PYTHON) -m allstagesizer.trends studies/sweeps/extracted.csv studies/sweeps/chains.csv
 
 # The sizer's space of dickson2 with TPE and with random sampling, every study at once, one run each

@@ -4,6 +4,7 @@ import argparse
 import csv
 import hashlib
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +16,9 @@ NUMBERS = tuple(name for name in COLUMNS if name not in ("case", "vds_peak_devic
 MIN_LOADS = 12
 SETTLED_PCT = 0.2
 RATIO = (1.5, 2.0)
+
+# Magic's number of a piece of a net, as in n1__label0xt3
+MAGIC_PIECE = re.compile(r"(__label\d+)xt\d+")
 
 # Table values carry six digits, so a ratio written as exactly 1.5 can come out a hair below it
 RATIO_SLACK = 1e-9
@@ -237,12 +241,32 @@ def peak_pce(points):
 TRENDS = (small_load, large_load, peak_load, peak_pce)
 
 
+def file_digest(path):
+    """The sha256 of a file, and of an extracted netlist without the names that Magic numbers.
+
+    Magic numbers the pieces of a net and the parasitic resistors in the order of the shapes in
+    the GDS, which differs between builds of one layout from two checkouts, so an extracted
+    netlist is digested as its sorted element lines without instance names and piece numbers.
+    """
+    data = Path(path).read_bytes()
+    text = data.decode("utf-8", errors="replace")
+    if not text.split("\n", 1)[0].rstrip().endswith("extracted by Magic"):
+        return hashlib.sha256(data).hexdigest()
+    lines = []
+    for line in text.splitlines():
+        line = MAGIC_PIECE.sub(r"\1", line)
+        if line[:1].upper() in ("X", "R", "C"):
+            line = line.partition(" ")[2]
+        lines.append(line)
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()
+
+
 def changed_files(table, root=ROOT):
     """The paths of a table's digest lines whose files changed or are gone, relative to root."""
     changed = []
     for hexdigest, name in table.digests:
         try:
-            now = hashlib.sha256((Path(root) / name).read_bytes()).hexdigest()
+            now = file_digest(Path(root) / name)
         except OSError:
             now = None
         if now != hexdigest:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from allstagesizer.trends import (Point, TrendError, changed_files, large_load, main, peak_load, peak_pce,
+from allstagesizer.trends import (Point, TrendError, changed_files, file_digest, large_load, main, peak_load, peak_pce,
                                   read_table, small_load, vertex)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -321,3 +321,47 @@ def test_module_runs():
         print(run.stdout + run.stderr)
         assert run.returncode == code
         assert len(run.stderr.splitlines()) == (1 if code == 2 else 0)
+
+
+MAGIC = """* dickson1, extracted by Magic
+.subckt dickson1 RFIN VOUT VSS
+X0 VOUT__label4xt2 VSS__label3xt0 cap_cmim l=69.5u w=69.5u
+X1 n1__label0xt3 n1__label0xt2 VOUT__label4xt1 VSS__label3xt7 sg13_lv_nmos w=47u l=0.25u
+Rw6 n1__label0xt3 n1__label0xt2 5571.36
+Rw7 n1__label0xt1 n1__label0xt0 26.2479
+.ends
+"""
+
+# The same netlist as Magic wrote it from another build: other piece numbers and resistor names
+RENUMBERED = """* dickson1, extracted by Magic
+.subckt dickson1 RFIN VOUT VSS
+X0 VOUT__label4xt2 VSS__label3xt0 cap_cmim l=69.5u w=69.5u
+X1 n1__label0xt2 n1__label0xt1 VOUT__label4xt1 VSS__label3xt7 sg13_lv_nmos w=47u l=0.25u
+Rw6 n1__label0xt1 n1__label0xt0 26.2479
+Rw9 n1__label0xt3 n1__label0xt2 5571.36
+.ends
+"""
+
+
+@pytest.mark.parametrize("other, same", [
+    (RENUMBERED, True),
+    (MAGIC.replace("5571.36", "5571.37"), False),
+    (MAGIC.replace("w=47u", "w=48u"), False),
+    (MAGIC.replace("VOUT__label4xt2 VSS", "VSS__label3xt2 VSS"), False),
+])
+def test_extracted_digest_leaves_out_magic_numbers(tmp_path, other, same):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(MAGIC)
+    second.write_text(other)
+    print(file_digest(first)[:16], file_digest(second)[:16])
+    assert (file_digest(first) == file_digest(second)) is same
+
+
+def test_other_files_digest_whole(tmp_path):
+    # A design file or a chain netlist is digested as it is, so even the order of its lines counts
+    path = tmp_path / "chain1.spice"
+    path.write_text("* chain1: 1-stage Dickson chain without a limiter\nXD1 a b\nXD2 b c\n")
+    assert file_digest(path) == hashlib.sha256(path.read_bytes()).hexdigest()
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text("* chain1: 1-stage Dickson chain without a limiter\nXD2 b c\nXD1 a b\n")
+    assert file_digest(swapped) != file_digest(path)
