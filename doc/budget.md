@@ -32,7 +32,19 @@ The fault times were read from the first and last file that signoff wrote in eac
 | `dickson2` | 365 s | 606 s | 972 s | SIGNOFF OPEN |
 | `dickson3` | 656 s | none | 657 s | SIGNOFF PASS |
 
-The faults of `dickson2` took as many transients as at 2c22ed2 (29 for `d4_gate_on_source_pce`, 20 each for `coupling_tenth` and `d2_gate_on_source_pce`), in 606 s, 551 s and 388 s, read from the first and last file of each fault's folder. Why they ran faster on 4 cores than on 8 at 2c22ed2 was not traced. The sign-off of `dickson3` took 11 minutes against the 10 minutes that the plan gives it. `dickson1` is not generated yet, and no 2-core run of the two blocks was made.
+The faults of `dickson2` took as many transients as at 2c22ed2 (29 for `d4_gate_on_source_pce`, 20 each for `coupling_tenth` and `d2_gate_on_source_pce`), in 606 s, 551 s and 388 s, read from the first and last file of each fault's folder. Why they ran faster on 4 cores than on 8 at 2c22ed2 was not traced. The sign-off of `dickson3` took 11 minutes against the 10 minutes that the plan gives it. No 2-core run of the two blocks was made. The three blocks are measured below.
+
+## Three blocks at once
+
+`.ci/run` signs off `dickson1`, `dickson2` and `dickson3` at once, with a third of the cores each (the first configurations in name order take the remainder). On a clean clone of 9d729eb with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), it exited 0 in 4918 s, over the 60 minutes that the plan allows `.ci/run` on 8 cores: 7 s to install, 12 s to build, 3 s for `make check`, 483 s of tests (979 passed, 2 xfailed) and 4413 s of sign-off. Each block ran with `-j 1`, so three runs shared two cores. Own runs used the other six cores meanwhile.
+
+| Block | Specification | Faults | Sign-off | Verdict |
+|---|---|---|---|---|
+| `dickson1` | 870 s | none | 872 s | SIGNOFF OPEN |
+| `dickson2` | 2264 s | 2148 s | 4413 s | SIGNOFF OPEN |
+| `dickson3` | 3767 s | none | 3768 s | SIGNOFF PASS |
+
+The PCE faults of `dickson2` took 1608 s (`d4_gate_on_source_pce`), 801 s (`coupling_tenth`) and 505 s (`d2_gate_on_source_pce`), read from the first and last file of each fault's folder. The folders of the other three faults held files from across most of the fault stage, so their times were not read.
 
 ## Where the transients went
 
