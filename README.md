@@ -6,9 +6,9 @@ The first block is `dickson2`, a two-stage rectifier with a shunt limiter on its
 
 | Block | Stages | Area | Worst PCE, 0 dBm, 10 kOhm | Worst Vout, -10 dBm, 100 kOhm | Worst peak Vds and Vgs, +3 dBm | Worst of 40 mismatch samples at tt | Verdict | Run |
 |---|---|---|---|---|---|---|---|---|
-| `dickson1` | 1 | 30721 um2 | 4.00 % (ff), against 15 % | 0.411 V | 1.405 V (D2, ss, 100 kOhm) | 4.37 % | SIGNOFF OPEN | `signoff run signoff/dickson1.toml -j 4` on the work tree that added `dickson1` |
-| `dickson2` | 2 | 28905 um2 | 18.26 % (ff) | 0.890 V | 1.650 V (D3, ss, 100 kOhm), against 1.5 V | 19.58 % | SIGNOFF OPEN | `.ci/run` on a clean clone of ea4fcc4, 8 cores |
-| `dickson3` | 3 | 38029 um2 | 21.71 % (ff) | 0.998 V | 1.475 V (D3, ss, 100 kOhm) | 22.37 % | SIGNOFF PASS | `signoff run signoff/dickson3.toml -j 2` on a clone of 5736fcd with the files of `dickson3` |
+| `dickson1` | 1 | 30721 um2 | 4.00 % (ff), against 15 % | 0.411 V | 1.405 V (D2, ss, 100 kOhm) | 4.37 %, against 12 % | SIGNOFF OPEN | `.ci/run` on a clean clone of cf08224, 8 cores |
+| `dickson2` | 2 | 28905 um2 | 18.27 % (ff) | 0.890 V | 1.650 V (D3, ss, 100 kOhm), against 1.5 V | 19.59 % | SIGNOFF OPEN | `.ci/run` on a clean clone of cf08224, 8 cores |
+| `dickson3` | 3 | 38029 um2 | 21.71 % (ff) | 0.998 V | 1.475 V (D3, ss, 100 kOhm) | 22.37 % | SIGNOFF PASS | `.ci/run` on a clean clone of cf08224, 8 cores |
 
 Every figure is after extraction, at the worst of the five corners. The rows that are still open are in `signoff/pending`. One stage cannot meet the PCE rows beside the Vds row, because each of its diodes blocks Vout plus a forward drop (dickson2 first sizes, "The window of one stage"), so `dickson1` is sized for the most PCE that holds every other row. Over 300 mismatch samples at tt (`make montecarlo SAMPLES=300`) the worst PCE is 4.335 % for `dickson1`, 19.544 % for `dickson2` and 22.371 % for `dickson3` (Monte Carlo).
 

@@ -46,6 +46,16 @@ The faults of `dickson2` took as many transients as at 2c22ed2 (29 for `d4_gate_
 
 The PCE faults of `dickson2` took 1608 s (`d4_gate_on_source_pce`), 801 s (`coupling_tenth`) and 505 s (`d2_gate_on_source_pce`), read from the first and last file of each fault's folder. The folders of the other three faults held files from across most of the fault stage, so their times were not read.
 
+On a clean clone of cf08224 with an empty HOME, on all 8 cores, `.ci/run` exited 0 in 2538 s (42 min 18 s): 5 s to install, 8 s to build, 3 s for `make check`, 484 s of tests (1103 passed, 2 xfailed) and 2038 s of sign-off. No own run used the cores meanwhile.
+
+| Block | Cores | Specification | Faults | Sign-off | Budget of the plan | Verdict |
+|---|---|---|---|---|---|---|
+| `dickson1` | 3 | 186 s | none | 187 s | 10 minutes | SIGNOFF OPEN |
+| `dickson2` | 3 | 734 s | 1037 s | 1772 s | 20 minutes | SIGNOFF OPEN |
+| `dickson3` | 2 | 2037 s | none | 2038 s | 10 minutes | SIGNOFF PASS |
+
+The faults of `dickson2` took 1036 s (`d4_gate_on_source_pce`), 949 s (`coupling_tenth`), 683 s (`d2_gate_on_source_pce`), 29 s (`spacing_cut`) and 11 s and 14 s (the two LVS faults), read from the first and last file of each fault's folder. CI is within its 60 minutes, but `dickson2` is 9.5 minutes over its 20, `dickson3` 24 minutes over its 10, and the tests 2 minutes over their 6. The equal split holds the sign-off up: `dickson1` ends after 3 minutes and leaves its 3 cores idle, while `dickson3`, whose 60 runs of three stages are the longest, runs on 2 cores. On 4 cores in the two-block run it took 657 s. A split by each configuration's measured time, or handing the cores of a finished run to the others, is the next step and was not made.
+
 ## Where the transients went
 
 Counted from the run logs of the two sign-offs above:

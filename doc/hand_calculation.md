@@ -140,7 +140,7 @@ D2's drop at 100 kOhm is the smaller one because the shunt at n1 clamps the top 
 
     Vout(+3 dBm) <= 1.5 V - Vf,
 
-which is about 0.93 V at ss and 0.98 V at tt. The PCE row needs Vout >= 1.225 V at 0 dBm into 10 kOhm, and `pce_mc` needs 1.095 V at tt. At one corner and one load, a limiter whose current rises with the voltages on its nodes cannot make Vout fall when the absorbed power rises, because the absorbed power rises with the amplitude and the top of n1 with both. Vout at +3 dBm is therefore at least Vout at 0 dBm, and the window of one stage, 0.93 V over 1.225 V at ss, is 0.76 times wide where two stages have 1.37 and three about 2. No limiter of the generator's forms can place a threshold in it. Even a clamp that held every corner exactly at 0.93 V would give at most 0.93 V squared over 10 kOhm, 8.6 % of 1 mW. The three studies of the Sizer guide ("Sizing dickson1") stay under that.
+which is about 0.93 V at ss and 0.98 V at tt. The PCE row needs Vout >= 1.225 V at 0 dBm into 10 kOhm, and `pce_mc` needs 1.095 V at tt. At one corner and one load, a limiter whose current rises with the voltages on its nodes cannot make Vout fall when the absorbed power rises. The absorbed power rises with the amplitude, so a higher power needs a higher amplitude, and the top of n1, which sets Vout, does not fall when the amplitude rises. Vout at +3 dBm is therefore at least Vout at 0 dBm, and the window of one stage, 0.93 V over 1.225 V at ss, is 0.76 times wide where two stages have 1.37 and three about 2. No limiter of the generator's forms can place a threshold in it. Even a clamp that held every corner exactly at 0.93 V would give at most 0.93 V squared over 10 kOhm, 8.6 % of 1 mW. The three studies of the Sizer guide ("Sizing dickson1") stay under that.
 
 ## Area
 

@@ -9,14 +9,14 @@ The reference measured one and two stages from a 50 Ohm source at a fixed availa
 
 PCE is over the absorbed power, as in the specification, and the absorbed power is printed beside it, because the blocks are not matched to 50 Ohm and absorb 1.5 % to 46 % of the available milliwatt. The README describes the bench ("The sweep bench"). Each table names its command, its commit and a digest of every file that it was made from.
 
-Both tables were written by `benches/sweep.py --resume` at commit 59eb8bc, the command that each names, from the logs of earlier launches with the same bench and the same decks in other run folders, which were copied to `build/sweeps/` with the folder names in the decks changed. The chains' first launch was stopped during the last load of `chain3`, and a resumed launch ran that load alone, in 10 runs of up to 3216 periods (968 s). The launches shared 6 cores with Monte Carlo runs and a 2-core CI run, so the times in their logs say little. Every load settled to 0.2 % or less.
+Both tables were written by `benches/sweep.py --resume` at commit 59eb8bc, the command that each names, from the logs of earlier launches with the same bench and the same decks in other run folders, which were copied to `build/sweeps/` with the folder names in the decks changed. The chains' first launch was ended by the time-out of the command that started it, during the last load of `chain3`, and a resumed launch ran that load alone, in 10 runs of up to 3216 periods (968 s). The launches shared 6 cores with Monte Carlo runs and a 2-core CI run, so the times in their logs say little. Every load settled to 0.2 % or less.
 
 ## Result
 
 | Figure | Extracted blocks | Equal chains |
 |---|---|---|
 | Vout at 1 kOhm, one and two stages | 0.2009 V and 0.1805 V | 0.1912 V and 0.1893 V |
-| Open-circuit Vout, one and two stages, and their ratio | 0.5151 V and 0.8934 V, 1.735 | 0.7907 V and 1.354 V, 1.712 |
+| Open-circuit Vout, one and two stages, and their ratio | 0.5151 V and 0.8934 V, 1.735 | 0.7907 V and 1.354 V, 1.713 |
 | Load of peak PCE, one, two and three stages | 2.43 kOhm, 13.1 kOhm, 19.3 kOhm | 8.45 kOhm, 17.9 kOhm, 28.2 kOhm |
 | Peak PCE, one, two and three stages | 24.47 %, 21.87 %, 18.11 % | 26.25 %, 22.47 %, 19.75 % |
 | Absorbed power at 10 kOhm, each block | 157.4 uW, 138.5 uW, 204.2 uW | 61.5 uW, 148.4 uW, 224.9 uW |
@@ -31,7 +31,11 @@ The load of peak PCE and the peak PCE are those of the parabola in log load thro
 | peak_load | holds | holds |
 | peak_pce | holds | holds |
 
-At 1 kOhm the one-stage chain leads two stages by only 1 %, while the extracted `dickson1` leads `dickson2` by 11 %. The limiters clamp the open-circuit Vout of every block (0.52 V, 0.89 V and 1.12 V against 0.79 V, 1.35 V and 1.78 V of the equal chains), but the two-stage ratio still lies inside 1.5 to 2, because each block's clamp rises with its stage count. The clamp of `dickson1`, with its gate at 0.97 of VOUT, holds its output near 0.51 V from 20 kOhm up and takes up to 205 uW there, which is why its PCE falls fastest with the load.
+Without a limiter the chains' Vout still rises by 4 % to 8 % from 4.64 MOhm to 10 MOhm, so 10 MOhm lies near the open circuit rather than at it, and the ratio of two stages to one was 1.680, 1.698 and 1.713 at the last three loads. At 1 kOhm the one-stage chain leads two stages by only 1 %, while the extracted `dickson1` leads `dickson2` by 11 %. The limiters clamp the open-circuit Vout of every block (0.52 V, 0.89 V and 1.12 V against 0.79 V, 1.35 V and 1.78 V of the equal chains), but the two-stage ratio still lies inside 1.5 to 2, because each block's clamp rises with its stage count. The clamp of `dickson1`, with its gate at 0.97 of VOUT, holds its output near 0.51 V from 20 kOhm up and takes up to 205 uW there, which is why its PCE falls fastest with the load.
+
+![Vout and PCE of the extracted blocks against the load](extracted.png)
+
+![Vout and PCE of the equal chains against the load](chains.png)
 
 ## Where each stage count serves best
 
