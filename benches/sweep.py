@@ -16,12 +16,11 @@ from allstagesizer import SizeError, load
 from allstagesizer.rectifier import Rectifier
 from allstagesizer.sizing import SizerError, printed_number
 from allstagesizer.spice import NgspiceError, Run, run_deck, with_params
-from allstagesizer.trends import file_digest
+from allstagesizer.trends import SETTLED_PCT, file_digest
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches/sweep.sp"
 VDS_LIMIT = 1.5
-SETTLE_LIMIT = 0.2
 FIGURES = ("sweep_runs", "sweep_window", "vout_v", "pabs_uw", "pav_uw", "pce_pct", "settle_error_pct", "rfin_peak_v")
 FIGURE_LINE = re.compile(r"^(?:(\w+)\.)?(\w+) = (\S+)[ \t]*$", re.MULTILINE)
 END_LINE = re.compile(r"^sweep_end(.*)$", re.MULTILINE)
@@ -115,24 +114,27 @@ def read_run(log, deck, devices, nodes):
     pairs = re.findall(r"(\S+) = (\S+)", ends[0])
     if [name for name, _ in pairs] != nodes:
         raise SweepError(f"{deck}: sweep_end names {[name for name, _ in pairs]}, not {nodes}")
-    try:
-        values = [float(value) for _, value in pairs]
-    except ValueError:
-        raise SweepError(f"{deck}: sweep_end holds a value that is not a number") from None
-    if not all(math.isfinite(value) for value in values):
-        raise SweepError(f"{deck}: sweep_end holds a value that is not finite")
+    values = [printed_number(deck, f"sweep_end {name}", value) for name, value in pairs]
     return figures, peaks, values
 
 
-def run_point(place, rectifier, cell, params, ends, resume):
-    """One deck of a load in a folder of its own, or the log of the same deck where it ran before."""
+def run_names(rectifier):
+    """The MOS devices whose peaks a run prints, and the nodes of its sweep_end line."""
+    return ([element.name.lower() for element in rectifier.mosfets()],
+            ["vout", *(f"xdut.{node}" for node in rectifier.restart_nodes)])
+
+
+def run_point(place, rectifier, cell, params, ends, resume, names=None):
+    """One deck of a load in a folder of its own, or the log of the same deck where it ran before.
+
+    names are those of run_names, passed in by a sweep so that its loads do not derive them again.
+    """
     place.mkdir(parents=True, exist_ok=True)
     start, deck, log = place / "start.sp", place / "sweep.sp", place / "sweep_1.log"
     start_lines = start_text(rectifier, ends)
     lines = rectifier.bench_text(body=str(BODY), cell=str(Path(cell).resolve()), start=str(start))
-    text = with_params(lines, params)
-    devices = [element.name.lower() for element in rectifier.mosfets()]
-    nodes = ["vout", *(f"xdut.{node}" for node in rectifier.restart_nodes)]
+    text = with_params(lines, {**params, "settle_limit": f"{SETTLED_PCT:g}"})
+    devices, nodes = names or run_names(rectifier)
 
     # Take a finished log of the same deck and start
     if resume and all(path.is_file() for path in (start, deck, log)):
@@ -155,18 +157,19 @@ def sweep_case(name, rectifier, cell, points, pav_dbm, folder, resume=False, aga
     A load still unsettled after the bench's runs goes on from its own end nodes and windows, again
     times at most, with RFIN restarting from 0 V.
     """
-    ends, window, rows = None, 0, []
+    ends, window, rows, names = None, 0, [], run_names(rectifier)
     for index, rload in enumerate(points):
         place = folder / name / f"load_{index:02d}"
         params = {"rload": f"{rload:.6g}", "pav_dbm": f"{pav_dbm:g}", "window_start": window}
         begun = time.monotonic()
-        figures, peaks, ends, reused = run_point(place, rectifier, cell, params, ends, resume)
+        figures, peaks, ends, reused = run_point(place, rectifier, cell, params, ends, resume, names)
         runs = int(figures["sweep_runs"])
         for more in range(1, again + 1):
-            if figures["settle_error_pct"] <= SETTLE_LIMIT:
+            if figures["settle_error_pct"] <= SETTLED_PCT:
                 break
             params = {**params, "window_start": int(figures["sweep_window"])}
-            figures, peaks, ends, reused = run_point(place / f"again_{more}", rectifier, cell, params, ends, resume)
+            figures, peaks, ends, reused = run_point(place / f"again_{more}", rectifier, cell, params, ends, resume,
+                                                      names)
             runs += int(figures["sweep_runs"])
         figures["sweep_runs"] = runs
         window = int(figures["sweep_window"])

@@ -10,7 +10,7 @@ import pytest
 from allstagesizer import load
 from allstagesizer.sizing import SizerError
 from allstagesizer.spice import run_deck
-from allstagesizer.trends import TRENDS, changed_files, read_table
+from allstagesizer.trends import SETTLED_PCT, TRENDS, changed_files, read_table
 from scripts import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,6 +67,7 @@ def test_run_reads():
     ("sweep_end vout", "sweep_end vout = 0.4\nsweep_end vout", "2 sweep_end lines"),
     ("xdut.lg = 0.513625", "xdut.la = 0.513625", "sweep_end names"),
     ("xdut.n1 = 0.233429", "xdut.n1 = 0.2334x9", "not a number"),
+    ("xdut.n1 = 0.233429", "xdut.n1 = inf", "sweep_end xdut.n1 = inf"),
 ])
 def test_bad_run_fails(old, new, words):
     log = LOG.replace(old, new, 1)
@@ -223,6 +224,9 @@ def test_resume_takes_only_an_unchanged_deck(tmp_path, monkeypatch):
     *_, reused = SWEEP.run_point(place, rectifier, cell, params, None, resume=True)
     print(f"{len(calls)} runs, reused {reused}")
     assert len(calls) == 1 and reused
+
+    # The deck ends a load at the settled limit of the trend checks
+    assert f"\n.param settle_limit={SETTLED_PCT:g}\n.end" in (place / "sweep.sp").read_text()
 
     # Another load, another start or a log with an error line runs again
     *_, reused = SWEEP.run_point(place, rectifier, cell, {**params, "rload": "20000"}, None, resume=True)

@@ -30,7 +30,7 @@ Run the tests:
 
     make setup test
 
-`make setup` installs the package and its Python dependencies (jinja2, spicelib, optuna, pytest) with pip. `.ci/run` does all of the above from a clean tree and runs `make check` on the built layouts. It then signs off every configuration in `signoff/` at once, each `signoff run` with an equal share of the cores and its log in `build/ci/NAME.log`. It prints the open items of `signoff/pending`, the time of each stage and each block's verdict and time, and it fails when a layout check or any sign-off fails.
+`make setup` installs the package and its Python dependencies (jinja2, spicelib, optuna, pytest) with pip. `.ci/run` does all of the above from a clean tree and runs `make check` on the built layouts. It then signs off every configuration in `signoff/` in two lanes that run at once, each lane's runs one after another on its share of the cores, with each `signoff run`'s log in `build/ci/NAME.log`. The lanes and their shares follow each configuration's measured time (Run times, "Three blocks at once"): on 8 cores `dickson2` runs on 4 cores, and `dickson3` and then `dickson1` on the other 4. It prints the open items of `signoff/pending`, the time of each stage and each block's verdict and time, and it fails when a layout check or any sign-off fails.
 
 ## The verdict
 
