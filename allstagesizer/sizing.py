@@ -621,6 +621,15 @@ def write_trials(search, study, path):
     print(f"wrote {path}", flush=True)
 
 
+def miss_order(trial):
+    """Fewest rows missed first, then the least sum of their relative excesses.
+
+    A row that no trial can meet (the PCE row of one stage) then never buys a miss of another.
+    """
+    excesses = [value for value in trial.constraints.values() if value > 0]
+    return len(excesses), sum(excesses)
+
+
 def write_best(search, study, folder):
     """Write the best feasible trial's sizes, or the least violating trial's, and say which."""
     done = [trial for trial in study.get_trials(deepcopy=False) if trial.state.name == "COMPLETE"]
@@ -629,7 +638,7 @@ def write_best(search, study, folder):
     if good:
         best, feasible_found = study.best_trial, True
     elif done:
-        best = min(done, key=lambda trial: sum(max(value, 0) for value in trial.constraints.values()))
+        best = min(done, key=miss_order)
         feasible_found = False
     else:
         print("no trial completed, so no sizes are written", flush=True)

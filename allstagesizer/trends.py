@@ -16,6 +16,7 @@ NUMBERS = tuple(name for name in COLUMNS if name not in ("case", "vds_peak_devic
 MIN_LOADS = 12
 SETTLED_PCT = 0.2
 RATIO = (1.5, 2.0)
+VDS_LIMIT = 1.5
 
 # Magic's number of a piece of a net, as in n1__label0xt3
 MAGIC_PIECE = re.compile(r"(__label\d+)xt\d+")
@@ -33,6 +34,7 @@ class Point:
     rload: float
     vout: float
     pce: float
+    over_limit: bool = False
 
 
 @dataclass(frozen=True)
@@ -93,7 +95,11 @@ def _point(path, number, row):
     if abs(settle) > SETTLED_PCT:
         raise TrendError(f"{path}: line {number}: {row['case']} at {rload:g} Ohm has not settled "
                          f"({settle:g} % error left, over {SETTLED_PCT} %)")
-    return int(stages), Point(rload, values["vout_v"], values["pce_pct"])
+    flag, over = values["over_limit"], values["vds_peak_v"] > VDS_LIMIT
+    if flag not in (0, 1) or bool(flag) != over:
+        raise TrendError(f"{path}: line {number}: over_limit = {row['over_limit']!r} where the peak Vds of "
+                         f"{row['vds_peak_v']} V lies {'above' if over else 'at or below'} {VDS_LIMIT} V")
+    return int(stages), Point(rload, values["vout_v"], values["pce_pct"], bool(flag))
 
 
 def read_table(path):
@@ -215,6 +221,9 @@ def _peaks(points, name, label, figure, holds):
     for stages in counts:
         row = points[stages]
         index = max(range(len(row)), key=lambda place: row[place].pce)
+        # A greatest PCE that the last load shares has not fallen at that end
+        if row[-1].pce == row[index].pce:
+            index = len(row) - 1
         if index in (0, len(row) - 1):
             peaks[stages] = row[index]
             edges.append(f"The peak of {_stage_word(stages)} lies at the {'first' if index == 0 else 'last'} load, "
@@ -294,6 +303,9 @@ def main(argv=None):
     for table in tables:
         loads = len(next(iter(table.points.values())))
         print(f"{table.path}: {table.title} ({', '.join(map(str, table.points))} stages, {loads} loads)", flush=True)
+        flagged = [f"{_stage_word(stages)} at {_ohm(point.rload)}" for stages, row in table.points.items()
+                   for point in row if point.over_limit]
+        print(f"  peak Vds above {VDS_LIMIT} V: {', '.join(flagged) or 'at no point'}", flush=True)
         for check in TRENDS:
             try:
                 result = check(table.points)

@@ -16,11 +16,10 @@ from allstagesizer import SizeError, load
 from allstagesizer.rectifier import Rectifier
 from allstagesizer.sizing import SizerError, printed_number
 from allstagesizer.spice import NgspiceError, Run, run_deck, with_params
-from allstagesizer.trends import SETTLED_PCT, file_digest
+from allstagesizer.trends import SETTLED_PCT, VDS_LIMIT, file_digest
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches/sweep.sp"
-VDS_LIMIT = 1.5
 FIGURES = ("sweep_runs", "sweep_window", "vout_v", "pabs_uw", "pav_uw", "pce_pct", "settle_error_pct", "rfin_peak_v")
 FIGURE_LINE = re.compile(r"^(?:(\w+)\.)?(\w+) = (\S+)[ \t]*$", re.MULTILINE)
 END_LINE = re.compile(r"^sweep_end(.*)$", re.MULTILINE)

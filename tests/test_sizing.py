@@ -202,6 +202,38 @@ def test_isolated_well_is_written_for_a_block_without_sign_off(tmp_path):
     assert found and load(path).isolated == ["D2"]
 
 
+def missing_trial(number, design, misses):
+    """A completed trial of design that misses the rows of misses, {name: relative excess}, and meets the rest."""
+    worst = {row.name: [1.0, "tt/0/10000.0", -misses.get(row.name, 0.1)] for row in SPECIFICATION.rows}
+    for name, excess in misses.items():
+        worst[name][2] = excess
+    distribution = optuna.distributions.IntDistribution(1, 8)
+    return optuna.trial.create_trial(params={"diode_fingers": number}, distributions={"diode_fingers": distribution},
+                                     value=1.0, user_attrs={"design": design.design_text(), "worst": worst},
+                                     constraints={row.name: worst[row.name][2] for row in SPECIFICATION.rows})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("one, two, picked", [
+    ({"pce": 0.73}, {"pce": 0.66, "vds_peak": 0.03}, "one"),
+    ({"pce": 0.73}, {"pce": 0.72}, "two"),
+    ({"pce": 0.5, "vds_peak": 0.01}, {"pce": 0.4, "vout_low_power": 0.2}, "one"),
+])
+def test_infeasible_pick_misses_fewest_rows(tmp_path, order, one, two, picked):
+    # Trial one has 1 finger and trial two 2, so the sizes written tell which was picked
+    designs = {"one": dataclasses.replace(DICKSON2, name="nokit_study", diode=dataclasses.replace(DICKSON2.diode, fingers=1)),
+               "two": dataclasses.replace(DICKSON2, name="nokit_study", diode=dataclasses.replace(DICKSON2.diode, fingers=2))}
+    trials = [missing_trial(1, designs["one"], one), missing_trial(2, designs["two"], two)]
+    study = optuna.create_study(direction="maximize")
+    for index in order:
+        study.add_trial(trials[index])
+    search = Search(designs["one"], SPECIFICATION, TABLE, tmp_path, 1, (TT,))
+    path, found = sizing.write_best(search, study, tmp_path)
+    print(path.read_text().splitlines()[1])
+    assert not found and path.name == "nokit_study.infeasible.toml"
+    assert load(path).diode.fingers == designs[picked].diode.fingers
+
+
 def test_random_candidates_are_legal_and_read_back():
     study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=4))
     space = Space(DICKSON2, TABLE)

@@ -182,6 +182,33 @@ def test_peak_at_an_end_fails(trend, stages, peak_at, words):
     assert f"at the {words} load" in result.text
 
 
+@pytest.mark.parametrize("trend", [peak_load, peak_pce])
+@pytest.mark.parametrize("top, words", [((10, 11), "last"), ((0, 1), "first")])
+def test_flat_top_at_an_end_fails(trend, top, words):
+    # The greatest PCE held by the two loads at one end has not fallen there
+    points = chains({2: {"peak_at": top[1]}})
+    row = list(points[2])
+    row[top[0]] = Point(row[top[0]].rload, row[top[0]].vout, row[top[1]].pce)
+    points[2] = tuple(row)
+    result = trend(points)
+    print(f"{result.name}: {result.text}")
+    assert not result.passed
+    assert f"2 stages lies at the {words} load" in result.text
+
+
+def test_flat_top_inside_is_a_peak():
+    # Two equal greatest points inside the sweep peak between them
+    points = chains()
+    row = list(points[2])
+    row[6] = Point(row[6].rload, row[6].vout, row[5].pce)
+    points[2] = tuple(row)
+    for trend in (peak_load, peak_pce):
+        result = trend(points)
+        print(f"{result.name}: {result.text}")
+        assert result.passed and "lies at the" not in result.text
+    assert vertex(*row[4:7]).rload == pytest.approx(math.sqrt(LOADS[5] * LOADS[6]), rel=1e-9)
+
+
 @pytest.mark.parametrize("trend", [small_load, large_load, peak_load, peak_pce])
 @pytest.mark.parametrize("counts, words", [((1, 3), "no 2 stages case"), ((2, 3), "no 1 stage case"),
                                            ((1,), "no 2 stages case")])
@@ -223,6 +250,10 @@ REFUSALS = [
     ("repeated load", swap(f"chain2,2,{LOADS[1]:.6g},", f"chain2,2,{LOADS[2]:.6g},"), "repeats a load"),
     ("few loads", drop(f"chain2,2,{LOADS[4]:.6g},"), "11 loads, fewer than 12"),
     ("other loads", swap(f"chain3,3,{LOADS[6]:.6g},", "chain3,3,5000,"), "other loads"),
+    ("flag at or below the limit", swap(",0.667,d1,0\n", ",0.667,d1,1\n"),
+     "over_limit = '1' where the peak Vds of 0.667 V lies at or below 1.5 V"),
+    ("no flag above the limit", swap(",0.667,d1,0\n", ",1.5001,d1,0\n"), "of 1.5001 V lies above 1.5 V"),
+    ("flag of 2", swap(",0.667,d1,0\n", ",1.6,d1,2\n"), "over_limit = '2'"),
     ("header only", drop("chain"), "no data row"),
     ("comments only", lambda text: drop("chain")(drop("case,")(text)), "no CSV header"),
 ]
@@ -257,6 +288,16 @@ def test_unreadable_file_is_refused(tmp_path, name, content, words):
     with pytest.raises(TrendError, match=words) as error:
         read_table(path)
     print(error.value)
+
+
+@pytest.mark.parametrize("peak, flag, shown", [("1.5", "0", "at no point"), ("1.5001", "1", "1 stage at 1 kOhm")])
+def test_peak_vds_at_its_limit_is_read(tmp_path, capsys, peak, flag, shown):
+    path = write_sweep(tmp_path, edit=swap(",0.667,d1,0\n", f",{peak},d1,{flag}\n"))
+    assert read_table(path).points[1][0].over_limit is (flag == "1")
+    main([str(path), "--root", str(tmp_path)])
+    out = capsys.readouterr().out
+    print(out)
+    assert f"peak Vds above 1.5 V: {shown}\n" in out
 
 
 def test_settle_error_at_its_limit_is_judged(tmp_path):

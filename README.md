@@ -105,7 +105,7 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 | `rfin_peak_v` | Peak abs(v(RFIN)) over the last windows |
 | `vds_peak_v`, `vds_peak_device`, `over_limit` | Greatest peak abs(Vds) of every MOS, its device, and 1 where it lies above 1.5 V, because the kit's models do not break down |
 
-The table begins with the command, the commit and a digest of every design file and netlist that it was made from. `make trends` and the tests compare those digests with the files as they are now.
+The table begins with the command, the commit and a digest of every design file and netlist that it was made from. `make trends` and the tests compare those digests with the files as they are now. `make trends` (`allstagesizer/trends.py`) refuses a table whose `over_limit` disagrees with its `vds_peak_v`, prints the points flagged above 1.5 V, and judges the four trends. A greatest PCE at the first or last load, or shared with it, is no peak, because PCE has not fallen at that end.
 
 ### Running ngspice
 

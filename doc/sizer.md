@@ -77,7 +77,7 @@ After its trials the command writes the best feasible trial to `build/size/NAME/
 
     diff designs/dickson2.toml build/size/dickson2/dickson2.toml
 
-When no trial meets every row, the command writes the trial with the least summed excess to `NAME.infeasible.toml` instead and ends with exit code 1. The last line of the printout says where the worst PCE lands against the stretch row of 30 % and against the bounds that the architecture gives a clamp, about 27 % with bulk diodes and 36 % with isolated wells.
+When no trial meets every row, the command writes the trial that misses the fewest rows, and of those the least summed excess, to `NAME.infeasible.toml` instead and ends with exit code 1. A row that no trial meets, such as the PCE row of one stage, then never leads the pick to a trial that also misses another row. The last line of the printout says where the worst PCE lands against the stretch row of 30 % and against the bounds that the architecture gives a clamp, about 27 % with bulk diodes and 36 % with isolated wells.
 
 The written sizes are judged at the binding corners on the schematic only. Run the candidate at all five corners and sign it off before you commit it.
 
@@ -250,7 +250,7 @@ Three studies ran from the same chain, `dickson2`'s second-landing sizes in one 
 
 Every trial of the first study with a peak Vds of 1.5 V or less stayed under 5 %, and its best, 4.80 % at 1.469 V (trial 13), missed only the landing and the settling at cold, -10 dBm, where the bench's search from the rough start ended 2.9 % off its power. The shunt at VOUT carries the clamp current through the diodes, so D1 blocks Vout plus a drop that grows with that current, and no trial of the second study came under 1.5 V. The driven shunt holds Vout nearest its threshold and reaches the most PCE. Its best trial meets the Vds row by 1 mV on the schematic, less than the 31 mV that extraction added to the committed sizes, and its loop needs the lead of eight output time constants that keeps it out of `dickson2` (Fourth attempt: a driven shunt at n1). Each attempt stays under the 8.6 % that an ideal clamp at 0.93 V would give.
 
-The committed `designs/dickson1.toml` is trial 9 of the first study: the highest worst PCE among the trials that meet every other row with at least 0.1 V of peak Vds to spare for extraction. It was picked by that rule from `trials_n1.csv`. The command's own pick when no trial is feasible, the least summed excess, was trial 11 (6.60 % with 1.692 V of peak Vds), because it counts the PCE row among the excesses, so for a block whose PCE row is out of reach that pick misses the Vds row. Extraction raised its peak Vds by 31 mV and its worst PCE by 0.3 points.
+The committed `designs/dickson1.toml` is trial 9 of the first study: the highest worst PCE among the trials that meet every other row with at least 0.1 V of peak Vds to spare for extraction. It was picked by that rule from `trials_n1.csv`. The command's pick when no trial was feasible was then the least summed excess, trial 11 (6.60 % with 1.692 V of peak Vds): it counted the PCE row among the excesses, so for a block whose PCE row is out of reach it picked a trial that misses the Vds row too. The command now takes the fewest missed rows first; on `trials_n1.csv` that rule gives trial 9, which misses the PCE row alone (worked from the table by the limits of `dickson1`, not by a new run of the study). Extraction raised its peak Vds by 31 mV and its worst PCE by 0.3 points.
 
 | Figure | Schematic, five corners | Extracted, sign-off |
 |---|---|---|
