@@ -253,21 +253,38 @@ TRENDS = (small_load, large_load, peak_load, peak_pce)
 def file_digest(path):
     """The sha256 of a file, and of an extracted netlist without the names that Magic numbers.
 
-    Magic numbers the pieces of a net and the parasitic resistors in the order of the shapes in
-    the GDS, which differs between builds of one layout from two checkouts, so an extracted
-    netlist is digested as its sorted element lines without instance names and piece numbers.
+    Two extractions of one GDS can number the pieces of a net and name the parasitic elements
+    differently, and can hang a coupling capacitor on another piece of the same net (about one
+    run in three of `make build/extracted/dickson2.spice` on one GDS gave two capacitors of
+    1.2653 fF from RFIN to two pieces of n1 where the others gave one of 2.53061 fF). An
+    extracted netlist is therefore digested as its sorted element lines without instance names
+    and piece numbers, with the capacitors between the same two nets summed to 4 digits.
     """
     data = Path(path).read_bytes()
     text = data.decode("utf-8", errors="replace")
     if not text.split("\n", 1)[0].rstrip().endswith("extracted by Magic"):
         return hashlib.sha256(data).hexdigest()
-    lines = []
+    lines, capacitors = [], {}
     for line in text.splitlines():
         line = MAGIC_PIECE.sub(r"\1", line)
-        if line[:1].upper() in ("X", "R", "C"):
+        kind = line[:1].upper()
+        if kind in ("X", "R", "C"):
             line = line.partition(" ")[2]
+        fields = line.split()
+        if kind == "C" and len(fields) == 3 and _is_number(fields[2]):
+            pair = tuple(sorted(fields[:2]))
+            capacitors[pair] = capacitors.get(pair, 0.0) + float(fields[2])
+            continue
         lines.append(line)
+    lines += [f"C {low} {high} {farad:.4g}" for (low, high), farad in capacitors.items()]
     return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()
+
+
+def _is_number(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
 
 
 def changed_files(table, root=ROOT):

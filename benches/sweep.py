@@ -132,7 +132,7 @@ def run_point(place, rectifier, cell, params, ends, resume, names=None):
     start, deck, log = place / "start.sp", place / "sweep.sp", place / "sweep_1.log"
     start_lines = start_text(rectifier, ends)
     lines = rectifier.bench_text(body=str(BODY), cell=str(Path(cell).resolve()), start=str(start))
-    text = with_params(lines, {**params, "settle_limit": f"{SETTLED_PCT:g}"})
+    text = with_params(lines, params)
     devices, nodes = names or run_names(rectifier)
 
     # Take a finished log of the same deck and start

@@ -6,8 +6,8 @@
 * Run length in time constants of Cout and (RLoad parallel Rout), as in the rect bench.
 * Near the open-circuit point the diodes barely conduct and Vout creeps far slower than
 * that, so each run restarts from its nodes moved by the drift that they still show, and
-* the settling estimate, not the length, ends the point. benches/sweep.py sets settle_limit
-* (in %) to the settled limit of the trend checks, allstagesizer.trends.SETTLED_PCT.
+* the settling estimate, not the length, ends the point. settle_limit (in %) is the settled
+* limit of the trend checks, allstagesizer.trends.SETTLED_PCT, which a test holds it to.
 .param lead_tau=1 window_tau=0.5 window_min=8 runs_max=10 settle_limit=0.2
 
 * Near the open-circuit point the output creeps over thousands of periods, and window

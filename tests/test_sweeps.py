@@ -2,6 +2,7 @@
 
 import hashlib
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -205,6 +206,13 @@ def test_unsettled_load_goes_on_from_its_end(tmp_path, monkeypatch):
     assert row["settle_error_pct"] == "0.1"
 
 
+def test_bench_settles_to_the_limit_of_the_trend_checks():
+    # The sweep ends a load where the trend checks take it as settled, and the driver runs again past it
+    found = re.findall(r"^\.param .*\bsettle_limit=(\S+)", SWEEP.BODY.read_text(), re.MULTILINE)
+    print(f"settle_limit = {found}, trend checks {SETTLED_PCT} %")
+    assert [float(value) for value in found] == [SETTLED_PCT]
+
+
 def test_resume_takes_only_an_unchanged_deck(tmp_path, monkeypatch):
     from allstagesizer.spice import Run
 
@@ -225,8 +233,6 @@ def test_resume_takes_only_an_unchanged_deck(tmp_path, monkeypatch):
     print(f"{len(calls)} runs, reused {reused}")
     assert len(calls) == 1 and reused
 
-    # The deck ends a load at the settled limit of the trend checks
-    assert f"\n.param settle_limit={SETTLED_PCT:g}\n.end" in (place / "sweep.sp").read_text()
 
     # Another load, another start or a log with an error line runs again
     *_, reused = SWEEP.run_point(place, rectifier, cell, {**params, "rload": "20000"}, None, resume=True)

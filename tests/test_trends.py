@@ -370,16 +370,22 @@ X0 VOUT__label4xt2 VSS__label3xt0 cap_cmim l=69.5u w=69.5u
 X1 n1__label0xt3 n1__label0xt2 VOUT__label4xt1 VSS__label3xt7 sg13_lv_nmos w=47u l=0.25u
 Rw6 n1__label0xt3 n1__label0xt2 5571.36
 Rw7 n1__label0xt1 n1__label0xt0 26.2479
+Cw0 RFIN__label5xt0 n1__label0xt1 1.2653e-15
+Cw1 RFIN__label5xt0 n1__label0xt3 1.2653e-15
+Cw2 RFIN__label5xt0 VSS 1.53983e-14
 .ends
 """
 
-# The same netlist as Magic wrote it from another build: other piece numbers and resistor names
+# The same netlist as Magic wrote it from another build: other piece numbers and element names,
+# and the two capacitors from RFIN to n1 as one on one piece, as Magic printed it
 RENUMBERED = """* dickson1, extracted by Magic
 .subckt dickson1 RFIN VOUT VSS
 X0 VOUT__label4xt2 VSS__label3xt0 cap_cmim l=69.5u w=69.5u
 X1 n1__label0xt2 n1__label0xt1 VOUT__label4xt1 VSS__label3xt7 sg13_lv_nmos w=47u l=0.25u
 Rw6 n1__label0xt1 n1__label0xt0 26.2479
 Rw9 n1__label0xt3 n1__label0xt2 5571.36
+Cw0 VSS RFIN__label5xt1 1.53983e-14
+Cw3 RFIN__label5xt1 n1__label0xt2 2.53061e-15
 .ends
 """
 
@@ -389,6 +395,9 @@ Rw9 n1__label0xt3 n1__label0xt2 5571.36
     (MAGIC.replace("5571.36", "5571.37"), False),
     (MAGIC.replace("w=47u", "w=48u"), False),
     (MAGIC.replace("VOUT__label4xt2 VSS", "VSS__label3xt2 VSS"), False),
+    (MAGIC.replace("n1__label0xt3 1.2653e-15", "n1__label0xt3 1.2663e-15"), False),
+    (MAGIC.replace("RFIN__label5xt0 n1__label0xt3", "RFIN__label5xt0 VOUT__label4xt3"), False),
+    (MAGIC.replace("Cw2 RFIN__label5xt0 VSS 1.53983e-14", "Cw2 RFIN__label5xt0 VSS 1.53983e-14 m=2"), False),
 ])
 def test_extracted_digest_leaves_out_magic_numbers(tmp_path, other, same):
     first, second = tmp_path / "first.spice", tmp_path / "second.spice"
