@@ -213,6 +213,18 @@ def test_bench_settles_to_the_limit_of_the_trend_checks():
     assert [float(value) for value in found] == [SETTLED_PCT]
 
 
+def test_commit_is_read_before_the_table_is_written(tmp_path, monkeypatch):
+    # The table itself must not make the work tree read as changed
+    table, seen = tmp_path / "chains.csv", []
+    monkeypatch.setattr(SWEEP, "commit_line", lambda: seen.append(table.exists()) or "abc1234")
+    monkeypatch.setattr(SWEEP, "sweep_case", lambda name, rectifier, *rest: [
+        SWEEP.point_row(name, rectifier.stages, 1e4, dict.fromkeys(SWEEP.FIGURES, 1.0), {"d1": 1.0})])
+    assert SWEEP.main(["chains", str(ROOT / "designs/dickson2.toml"), "--stages", "1", "--folder",
+                       str(tmp_path / "runs"), "--csv", str(table)]) == 0
+    print(table.read_text())
+    assert seen == [False] and "# commit: abc1234\n" in table.read_text()
+
+
 def test_resume_takes_only_an_unchanged_deck(tmp_path, monkeypatch):
     from allstagesizer.spice import Run
 
