@@ -9,7 +9,7 @@ The reference measured one and two stages from a 50 Ohm source at a fixed availa
 
 PCE is over the absorbed power, as in the specification, and the absorbed power is printed beside it, because the blocks are not matched to 50 Ohm and absorb 1.5 % to 46 % of the available milliwatt. The README describes the bench ("The sweep bench"). Each table names its command, its commit and a digest of every file that it was made from.
 
-Both tables were written by `benches/sweep.py --resume` at commit 59eb8bc, the command that each names, from the logs of earlier launches with the same bench and the same decks in other run folders, which were copied to `build/sweeps/` with the folder names in the decks changed. The chains' first launch was ended by the time-out of the command that started it, during the last load of `chain3`, and a resumed launch ran that load alone, in 10 runs of up to 3216 periods (968 s). The launches shared 6 cores with Monte Carlo runs and a 2-core CI run, so the times in their logs say little. Every load settled to 0.2 % or less.
+Both tables were written by `benches/sweep.py --resume`, the command that each names, the chains' at commit 59eb8bc and the extracted blocks' at 59eb8bc and again at 9f044c8, from the same logs, when the digest of an extracted netlist came to sum the capacitors between two nets (every row the same, only the digest and commit lines new). The logs are those of earlier launches with the same bench and the same decks in other run folders, which were copied to `build/sweeps/` with the folder names in the decks changed. The chains' first launch was ended by the time-out of the command that started it, during the last load of `chain3`, and a resumed launch ran that load alone, in 10 runs of up to 3216 periods (968 s). The launches shared 6 cores with Monte Carlo runs and a 2-core CI run, so the times in their logs say little. Every load settled to 0.2 % or less.
 
 ## Result
 
