@@ -220,9 +220,11 @@ def missing_trial(number, design, misses):
     ({"pce": 0.5, "vds_peak": 0.01}, {"pce": 0.4, "vout_low_power": 0.2}, "one"),
 ])
 def test_infeasible_pick_misses_fewest_rows(tmp_path, order, one, two, picked):
-    # Trial one has 1 finger and trial two 2, so the sizes written tell which was picked
-    designs = {"one": dataclasses.replace(DICKSON2, name="nokit_study", diode=dataclasses.replace(DICKSON2.diode, fingers=1)),
-               "two": dataclasses.replace(DICKSON2, name="nokit_study", diode=dataclasses.replace(DICKSON2.diode, fingers=2))}
+    # The two trials' diodes differ by a finger, so the sizes written tell which was picked
+    fingers = {"one": DICKSON2.diode.fingers, "two": DICKSON2.diode.fingers - 1}
+    designs = {name: dataclasses.replace(DICKSON2, name="nokit_study",
+                                         diode=dataclasses.replace(DICKSON2.diode, fingers=count))
+               for name, count in fingers.items()}
     trials = [missing_trial(1, designs["one"], one), missing_trial(2, designs["two"], two)]
     study = optuna.create_study(direction="maximize")
     for index in order:
