@@ -118,6 +118,19 @@ def test_bad_input_fails(tmp_path, capsys, case, words):
     assert code == 1 and words in error and "Traceback" not in error
 
 
+@pytest.mark.parametrize("given, default", [([], "build/extracted/nokit_mc.spice"),
+                                            (["--cell", "cells/dickson2.spice"], "benches/nokit_mc/start.sp")])
+def test_default_netlist_and_start_are_the_blocks_own(tmp_path, capsys, given, default):
+    # A block without an extracted netlist or a start table of its own is refused by those paths
+    design = tmp_path / "nokit_mc.toml"
+    design.write_text(DESIGN.read_text().replace('name = "dickson2"', 'name = "nokit_mc"', 1))
+    arguments = [str(design), "--limits", str(ROOT / "signoff/dickson2.limits.toml"), "--folder", str(tmp_path / "run")]
+    code = MONTECARLO.main(arguments + [str(ROOT / part) if part.endswith(".spice") else part for part in given])
+    error = capsys.readouterr().err.strip()
+    print(f"exit {code}, {error}")
+    assert code == 1 and error == f"montecarlo: no file at {ROOT / default}"
+
+
 def test_short_header_is_refused(tmp_path):
     table = tmp_path / "samples.csv"
     table.write_text("sample,seed,pce_pct\n1,1,18.0\n")
@@ -165,7 +178,8 @@ def test_seed_of_each_sample(tmp_path, capsys, monkeypatch, first, seeds):
     table = tmp_path / "samples.csv"
     code = MONTECARLO.main([str(DESIGN), "--cell", str(ROOT / "cells" / "dickson2.spice"), "--samples", "3",
                             "--seed", str(first), "--folder", str(tmp_path / "run"), "--csv", str(table)])
-    capsys.readouterr()
+    out = capsys.readouterr().out
+    assert f"seeds {seeds[0]} to {seeds[-1]}," in out
     with table.open() as stream:
         rows = [(int(row["sample"]), int(row["seed"])) for row in csv.DictReader(stream)]
     print(f"--seed {first}: decks {written}, table {rows}")

@@ -6,6 +6,7 @@ import sys
 import tomllib
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -270,6 +271,20 @@ def test_gds_without_isolbox_cells_fails(isolated, tmp_path):
     assert "the GDS places 0 isolbox cells, the element table has 3 isolboxes" in result.failures
 
 
+def test_extra_wells_fit_no_isolbox(isolated, tmp_path):
+    # The GDS of D2 to D4 in isolated p-wells against a design that isolates D3 alone
+    _, gds = isolated
+    table = tomllib.loads(SHUNT_N1.read_text())
+    table["diode"]["bodies"] = ["VSS", "VSS", "anode", "VSS"]
+    design = tmp_path / "one_isolated.toml"
+    design.write_text(toml_text(table))
+    result = wells.check(design, gds)
+    report(result)
+    unpaired = [failure for failure in result.failures if "fits no isolbox of the element table: NWell on " in failure]
+    assert not result.passed and len(unpaired) == 2
+    assert "the GDS places 3 isolbox cells, the element table has 1 isolboxes" in result.failures
+
+
 def test_plain_gds_for_isolated_design_fails(isolated, plain):
     design, _ = isolated
     result = wells.check(design, plain)
@@ -375,6 +390,21 @@ def test_command_line(isolated, tmp_path):
 def test_wells_pair_with_the_best_fitting_element(scores, chosen):
     print(f"scores {scores} give {wells.assign(scores)}")
     assert wells.assign(scores) == chosen
+
+
+def test_agreement_against_a_hand_count():
+    # An exact source or drain net counts 2, a net joined with another 1, and NWell and isosub 1 each
+    def net(*labels):
+        return SimpleNamespace(labels=set(labels))
+
+    box = SimpleNamespace(nets=("n1", "n2", "VSS"))
+    diode = SimpleNamespace(nets=("n1", "n1", "n2", "n1"))
+    exact = {"source and drain": [net("n1"), net("n2")], "NWell": [net("n2")], "isosub": [net("n1")]}
+    joined = {"source and drain": [net("n1"), net("n2", "n3")], "NWell": [net("n2", "n3")], "isosub": [net("n1")]}
+    apart = {"source and drain": [net("n3"), net("VOUT")], "NWell": [net("VOUT")], "isosub": [net("n3")]}
+    found = [wells.agreement(nets, box, diode) for nets in (exact, joined, apart)]
+    print(f"exact, joined and apart score {found}")
+    assert found == [2 + 2 + 1 + 1, 2 + 1 + 0 + 1, 0]
 
 
 def isolbox_cell(layout):
