@@ -254,9 +254,9 @@ def file_digest(path):
     """The sha256 of a file, and of an extracted netlist without the names that Magic numbers.
 
     Two extractions of one GDS can number the pieces of a net and name the parasitic elements
-    differently, and can hang a coupling capacitor on another piece of the same net (about one
-    run in three of `make build/extracted/dickson2.spice` on one GDS gave two capacitors of
-    1.2653 fF from RFIN to two pieces of n1 where the others gave one of 2.53061 fF). An
+    differently, and can hang a coupling capacitor on another piece of the same net (5 of 10
+    runs of `make build/extracted/dickson2.spice` from the tests on one GDS gave one capacitor
+    of 2.53061 fF from RFIN to n1 where the others gave two of 1.2653 fF to two pieces). An
     extracted netlist is therefore digested as its sorted element lines without instance names
     and piece numbers, with the capacitors between the same two nets summed to 4 digits.
     """

@@ -36,7 +36,7 @@ First review
      - Stage capacitors at a tenth of their size cannot fail the PCE row, because the bench holds the absorbed power.
      - high
      - Planted anyway as the fault ``coupling_tenth``. The design is not weakened to catch it.
-     - The fault entry. It escapes on ``dickson2``, listed in ``signoff/pending``. On the first sizes the worst PCE was 17.9 % with and without it (ff, where the source amplitude rose from 1.0 V to 1.7 V). On the sizes of the sizer it is 19.41 % with it against 18.26 % without (ff, 0.88 V to 1.50 V).
+     - The fault entry. It escapes on ``dickson2``, listed in ``signoff/pending``. On the first sizes the worst PCE was 17.9 % with and without it (ff, where the source amplitude rose from 1.0 V to 1.7 V). On the sizes of the sizer it is 19.40 % with it against 18.26 % without (ff, 0.88 V to 1.50 V) in the 8-core CI run of 75f2845, and earlier sign-offs of the same sizes gave 19.41 %.
    * - 5
      - D2 with its gate on its source leaves a working doubler, and D4 on its source starves the block into a void run.
      - high

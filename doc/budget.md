@@ -54,7 +54,23 @@ On a clean clone of cf08224 with an empty HOME, on all 8 cores, `.ci/run` exited
 | `dickson2` | 3 | 734 s | 1037 s | 1772 s | 20 minutes | SIGNOFF OPEN |
 | `dickson3` | 2 | 2037 s | none | 2038 s | 10 minutes | SIGNOFF PASS |
 
-The faults of `dickson2` took 1036 s (`d4_gate_on_source_pce`), 949 s (`coupling_tenth`), 683 s (`d2_gate_on_source_pce`), 29 s (`spacing_cut`) and 11 s and 14 s (the two LVS faults), read from the first and last file of each fault's folder. CI is within its 60 minutes, but `dickson2` is 9.5 minutes over its 20, `dickson3` 24 minutes over its 10, and the tests 2 minutes over their 6. The equal split holds the sign-off up: `dickson1` ends after 3 minutes and leaves its 3 cores idle, while `dickson3`, whose 60 runs of three stages are the longest, runs on 2 cores. On 4 cores in the two-block run it took 657 s. A split by each configuration's measured time, or handing the cores of a finished run to the others, is the next step and was not made.
+The faults of `dickson2` took 1036 s (`d4_gate_on_source_pce`), 949 s (`coupling_tenth`), 683 s (`d2_gate_on_source_pce`), 29 s (`spacing_cut`) and 11 s and 14 s (the two LVS faults), read from the first and last file of each fault's folder. CI is within its 60 minutes, but `dickson2` is 9.5 minutes over its 20, `dickson3` 24 minutes over its 10, and the tests 2 minutes over their 6. The equal split holds the sign-off up: `dickson1` ends after 3 minutes and leaves its 3 cores idle, while `dickson3`, whose 60 runs of three stages are the longest, runs on 2 cores. On 4 cores in the two-block run it took 657 s. The next section splits the cores by each configuration's measured time.
+
+## Two lanes
+
+`.ci/run` now signs off in two lanes that run at once, each lane's configurations one after another on its share of the cores. Each configuration weighs the core-seconds that its sign-off took in the 8-core run of cf08224 above (`dickson1` 561, `dickson2` 5316, `dickson3` 4076), the heaviest goes first into the lane that weighs less so far, and each lane gets cores in proportion to its weight. On 8 cores that gives `dickson2` 4 cores, and `dickson3` and then `dickson1` the other 4; on 2 cores one core each.
+
+On a clean clone of 75f2845 with an empty HOME, on all 8 cores, `.ci/run` exited 0 in 2291 s (38 min 11 s): 7 s to install, 10 s to build, 3 s for `make check`, 577 s of tests (1125 passed, 2 xfailed) and 1694 s of sign-off. Two own test runs on one core (68 s and a few seconds) overlapped its tests; none ran during its sign-off. The clone's folder had no `../shared/lock` beside it, so its lock item read N/A and the lock was not compared in this run.
+
+| Block | Lane, cores | Specification | Faults | Sign-off | Budget of the plan | Verdict |
+|---|---|---|---|---|---|---|
+| `dickson2` | 1, 4 | 688 s | 1004 s | 1694 s | 20 minutes | SIGNOFF OPEN |
+| `dickson3` | 2, 4 | 1223 s in all | none | 1223 s | 10 minutes | SIGNOFF PASS |
+| `dickson1` | 2, 4, after `dickson3` | 164 s in all | none | 164 s | 10 minutes | SIGNOFF OPEN |
+
+The faults of `dickson2` took 1004 s (`d4_gate_on_source_pce`), 942 s (`coupling_tenth`), 701 s (`d2_gate_on_source_pce`), 31 s (`spacing_cut`) and 13 s each (the two LVS faults), read from the first and last file of each fault's folder after the run. The sign-off stage took 1694 s against 1870 s (d8e4b27) and 2038 s (cf08224) with the equal split, and lane 2 ended after 1387 s. `dickson2` is the long pole: its 60 runs of the specification took 2639 core-seconds (81 transients, read from the run folders), which 4 cores finish in 688 s, and its D4 fault then runs its five corners one after another on one core. That fault took 833 s in the 8-core sign-off of `dickson2` alone at 2c22ed2 and 1004 s here, while the other lane kept 4 more cores busy. So in CI `dickson2` is 8 minutes over its 20 and `dickson3` 10 minutes over its 10.
+
+Each block alone on the 8 cores that the plan's budgets name: `signoff run signoff/dickson3.toml -j 8` on the same clone, with nothing else running, took 563 s and gave SIGNOFF PASS, within its 10 minutes; `dickson2` alone took 1109 s at 2c22ed2 (above), within its 20. `dickson1` was not run alone; on 4 cores it took 164 s.
 
 ## Where the transients went
 
@@ -89,6 +105,8 @@ Two runs of the same block differ by where the search lands in its band (0.5 % e
 A landing anywhere in the band therefore moves PCE by up to about 0.4 % of its value and Vout by up to 0.3 %, plus at most the 0.2 % of unsettled output that the settled rows allow. Every change above lies within that, so no figure of the sound design other than the +3 dBm peaks changed beyond the spread of its landing. The on_target and settled figures are themselves the landing and the settling error. Both stayed within their rows (power error -0.50 % to +0.46 %, settling error at most 0.017 %). Two runs of one deck under different load also differ, by up to 1e-3 % of absorbed power (the trial sign-off before 2c22ed2 against the CI run).
 
 The stress peaks now land at or above the target, from +0.11 % (cold, 100 kOhm) to +0.46 % (tt, 10 kOhm). D3's peak at ss, +3 dBm, 100 kOhm rose from 1.6486 V to 1.6496 V for a landing 0.28 % above the target, about 3.8 mV for 1 % of power. The Vgs row (1.65 V) is met by 0.36 mV in this run. A landing in the top quarter of the band, above about +0.37 %, would miss it, so a new start table or new sizes can still flip this row.
+
+The extracted netlist itself can differ between two extractions of one GDS. In the CI run of 92e9173 and in 5 of 10 later runs of the test that rebuilds the netlists (`test_committed_tables_are_current`, on a clone of that commit), `make build/extracted/dickson2.spice` hung two coupling capacitors on one piece of n1 where the other runs hung them on two pieces joined by the wiring's resistance, for example one capacitor of 2.53061 fF from RFIN to n1 in place of two of 1.2653 fF, 359 lines in place of 364. 15 runs of the same make command from the shell all gave the 364-line form; why the test's runs differ was not traced. Every device, every resistor and each sum of the capacitors between two nets was the same. How much this moves a figure of the sign-off was not measured; the pieces of n1 are joined by tens of ohms, against the 50 Ohm source and the diodes' kilohms. The digest of an extracted netlist in the sweep tables sums the capacitors between two nets, so that both forms read as the same netlist.
 
 ## Two sign-offs at once
 
