@@ -70,6 +70,8 @@ On a clean clone of 75f2845 with an empty HOME, on all 8 cores, `.ci/run` exited
 
 The faults of `dickson2` took 1004 s (`d4_gate_on_source_pce`), 942 s (`coupling_tenth`), 701 s (`d2_gate_on_source_pce`), 31 s (`spacing_cut`) and 13 s each (the two LVS faults), read from the first and last file of each fault's folder after the run. The sign-off stage took 1694 s against 1870 s (d8e4b27) and 2038 s (cf08224) with the equal split, and lane 2 ended after 1387 s. `dickson2` is the long pole: its 60 runs of the specification took 2639 core-seconds (81 transients, read from the run folders), which 4 cores finish in 688 s, and its D4 fault then runs its five corners one after another on one core. That fault took 833 s in the 8-core sign-off of `dickson2` alone at 2c22ed2 and 1004 s here, while the other lane kept 4 more cores busy. So in CI `dickson2` is 8 minutes over its 20 and `dickson3` 10 minutes over its 10.
 
+On a clean clone of 50ef003 with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` exited 0 in 5618 s: 8 s to install, 10 s to build, 4 s for `make check`, 573 s of tests (1125 passed, 2 xfailed) and 5023 s of sign-off, with one core a lane. `dickson2` took 5023 s (specification 2378 s and faults 2644 s, its six faults sharing one core; by the first and last file of each fault's folder `d4_gate_on_source_pce` spanned 1850 s, `coupling_tenth` 962 s and `d2_gate_on_source_pce` 745 s), and lane 2 took 4913 s (`dickson3` 4239 s, then `dickson1` 674 s). That is 700 s more than the equal split at 9d729eb (4918 s), but the two are not a fair comparison: during this run the other six cores ran two 6-core CI runs of later commits, a heavier load than the own runs beside the run of 9d729eb.
+
 Each block alone on the 8 cores that the plan's budgets name: `signoff run signoff/dickson3.toml -j 8` on the same clone, with nothing else running, took 563 s and gave SIGNOFF PASS, within its 10 minutes; `dickson2` alone took 1109 s at 2c22ed2 (above), within its 20. `dickson1` was not run alone; on 4 cores it took 164 s.
 
 ## Where the transients went
