@@ -204,9 +204,7 @@ def test_isolated_well_is_written_for_a_block_without_sign_off(tmp_path):
 
 def missing_trial(number, design, misses):
     """A completed trial of design that misses the rows of misses, {name: relative excess}, and meets the rest."""
-    worst = {row.name: [1.0, "tt/0/10000.0", -misses.get(row.name, 0.1)] for row in SPECIFICATION.rows}
-    for name, excess in misses.items():
-        worst[name][2] = excess
+    worst = {row.name: [1.0, "tt/0/10000.0", misses.get(row.name, -0.1)] for row in SPECIFICATION.rows}
     distribution = optuna.distributions.IntDistribution(1, 8)
     return optuna.trial.create_trial(params={"diode_fingers": number}, distributions={"diode_fingers": distribution},
                                      value=1.0, user_attrs={"design": design.design_text(), "worst": worst},

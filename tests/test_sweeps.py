@@ -245,7 +245,6 @@ def test_resume_takes_only_an_unchanged_deck(tmp_path, monkeypatch):
     print(f"{len(calls)} runs, reused {reused}")
     assert len(calls) == 1 and reused
 
-
     # Another load, another start or a log with an error line runs again
     *_, reused = SWEEP.run_point(place, rectifier, cell, {**params, "rload": "20000"}, None, resume=True)
     assert not reused and len(calls) == 2
