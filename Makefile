@@ -40,9 +40,10 @@ check: gds
 setup:
 	$(PYTHON) -m pip install -q -e ".[test]"
 
-# Name each test as it runs and show what it prints
+# One worker a core, each test named as it ends, and what every test printed at the end
+TEST_WORKERS ?= $(shell nproc)
 test:
-	$(PYTHON) -m pytest -v -s
+	$(PYTHON) -m pytest -n $(TEST_WORKERS) --dist loadgroup -v -rA
 
 signoff: all
 	@status=0; for design in $(DESIGNS); do signoff run signoff/$$design.toml || status=1; done; exit $$status

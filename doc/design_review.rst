@@ -3,7 +3,7 @@ Design review findings
 
 The plan of allstagesizer went through two design reviews before design work, and the first landing was read again after it. The first hunted three kinds of failure (ordinary operation, limits and errors, budgets), and the second read the plan and the specification again. This table is the project's own record of every finding. It gives the case that failed, its severity, the fix or the reason for none, and the test or run that now covers it. Where the covering part is not built yet, the step of the plan's order of work that builds it is named, and a row of ``signoff/pending`` holds the item open.
 
-Findings 1 to 11 come from the first review, as written up in its report. Findings 12 to 16 come from the second review, findings 17 to 21 from the review of the first landing, and findings 22 to 25 from a review of the changed plan. Each of findings 12 to 21 was checked against the design as it now stands, with the shortest run that shows it where a run was possible.
+Findings 1 to 11 come from the first review, as written up in its report. Findings 12 to 16 come from the second review, findings 17 to 21 from the review of the first landing, findings 22 to 25 from a review of the changed plan, and findings 26 to 30 from a review of the fifth step at the Vds row, the antenna switch, the views and the budgets. Row W1 is a finding of the project's own sizing work, not of a review. Each of findings 12 to 21 was checked against the design as it now stands, with the shortest run that shows it where a run was possible.
 
 First review
 ------------
@@ -131,7 +131,7 @@ Review of the first landing
    * - 18
      - Every MOS ran with ``rfmode=0``, without the gate resistance and non-quasi-static network of the kit's RF model.
      - medium
-     - The generator writes ``rfmode=1`` on every MOS but the sense stage and inverter of a driven limiter (finding 26), and signoff carries each device's setting into the extracted netlist. The finger-count comparison was repeated under it (dickson2 first sizes, "Diodes").
+     - The generator writes ``rfmode=1`` on every MOS but the sense stage and inverter of a driven limiter (row W1), and signoff carries each device's setting into the extracted netlist. The finger-count comparison was repeated under it (dickson2 first sizes, "Diodes").
      - ``test_schematic_has_every_device_once`` and the committed netlist. The sign-off run of ``.ci/run`` judges every row with it.
    * - 19
      - The bodies of D2 to D4 sit on VSS, so their body-referenced voltages pass the 1.6 V of the lv model card (2.06 V on D3 at tt, 0 dBm, 10 kOhm) and no figure showed it.
@@ -152,7 +152,7 @@ Review of the first landing
 Review of the budget, the fourth limiter attempt, the variants and the sweeps
 -----------------------------------------------------------------------------
 
-Findings 22 to 25 come from a review of the changed plan, from the budget of the sign-off to the load sweeps. Finding 26 is the window of the limiter that the fourth attempt at the Vds row closed.
+Findings 22 to 25 come from a review of the changed plan, from the budget of the sign-off to the load sweeps. Row W1 is the window of the limiter that the fourth attempt at the Vds row closed.
 
 .. list-table::
    :header-rows: 1
@@ -167,12 +167,12 @@ Findings 22 to 25 come from a review of the changed plan, from the budget of the
      - The sizer's space lets each diode sit in an isolated p-well, which looks better on the schematic (15.5 % at ff and 1.48 V at ss against 1.649 V with bulk diodes). A study left free picks the wells for the fourth attempt or for ``dickson3``, and that block then fails lvs, because signoff refuses the ``isolbox``. The figures that chose the wells come from a model written for reverse bias only.
      - high
      - Every study of a block that is signed off holds every body on VSS while the ``isolbox`` rows of ``signoff/pending`` stand. Isolated wells stay a schematic study for the body-to-gate variant.
-     - The ``--fix`` of each recorded study command in the Sizer guide. The sizer's refusal of a design file with an isolated well for a block that has a sign-off configuration, with its test, is built with the fourth attempt at the Vds row (plan step 5, "dickson2's Vds row, fourth attempt: a limiter that switches within the window").
+     - The ``--fix`` of each recorded study command in the Sizer guide, and ``test_isolated_well_is_refused_for_a_signed_off_block`` and ``test_isolated_well_is_written_for_a_block_without_sign_off`` in ``tests/test_sizing.py``.
    * - 23
      - A sweep table judged stale by file age. A clean clone gives every file the checkout time and CI rebuilds the netlists before the tests, so such a test fails on every landing, while a table made from an old checkout passes.
      - medium
      - Each sweep table records a digest of the design file, the committed netlist and the bench deck that made it, and a test computes them again.
-     - Not built. The staleness test, with a changed design file as its failing case, comes with the load sweeps (plan step 6, "RLoad sweeps of the three blocks and the four trends of the reference measurements", and the ``trend:`` rows).
+     - ``test_committed_tables_are_current`` in ``tests/test_sweeps.py``, which extracts every block again and compares every digest, and ``test_changed_and_missing_files`` in ``tests/test_trends.py``, whose failing cases are a changed and a missing file.
    * - 24
      - The Vgs row passed by 1.4 mV (D3, whose Vgs peak is its Vds peak, 1.6486 V against 1.65 V), while the search took any landing within 0.5 % of 2 mW and the stress peak moves by roughly 6 mV across that band. A new start table could land the same block lower or higher and flip the row.
      - medium
@@ -183,8 +183,48 @@ Findings 22 to 25 come from a review of the changed plan, from the budget of the
      - medium
      - A run is starved only when one transient at the amplitude cap absorbs less than the target, because absorbed power rises with amplitude. The search then stops and prints its figures, which fail the on_target row. Every other search keeps its ten runs and the extension of an unsettled run, and the start table holds a measured entry for every corner and condition. The D4 fault turned out not to be starved on the extracted block (9.3 mW at the 3 V cap at ff). Its runs were slow because its output decays from the pre-charge through the load and never read as settled, so every run now restarts from its nodes moved by the drift that their window means predict, and an unsettled landing is first run again for the usual length before the long extension.
      - ``test_starved_block_stops_after_its_run_at_the_cap`` and ``test_slow_healthy_search_lands_within_ten_runs`` in ``tests/test_bench.py``, and the fault ``d4_gate_on_source_pce`` in the sign-off run.
-   * - 26
+   * - W1
      - The Vds row missed after extraction (1.649 V on D3 at ss, +3 dBm, 100 kOhm) with every limiter whose gate is a fixed fraction of VOUT. At +3 dBm each diode blocks about Vout/2 plus a forward drop of 0.62 V (tt) to 0.66 V (ss), so Vout may reach 1.68 V at ss, while the PCE row needs 1.225 V at ff. Such a clamp needs most of a volt of Vout to go from 0.1 mA to 1 mA (1.216 V to 1.951 V for the shunt of trial 16 at tt), which no threshold fits at both corners.
      - high
      - The limiter form ``driven_n1`` drives the shunt at n1 through a sense stage and an inverter fed from n2, so that the shunt goes from 0.1 mA to 1 mA within about 0.08 V. Its threshold is one gate-source voltage near the zero-temperature-coefficient point over the divider ratio, which moves by 1.22 times between ff and ss against the 1.37 that the window allows. Trial 12 of its study meets every row at every corner after extraction, but it is not committed, because its loop rings for about 200 ns and the bench then needs a lead of eight output time constants, which by estimate puts the sign-off past its budget (the ``dickson2:spec:vds_peak`` row of ``signoff/pending``). Its runs take that longer lead and restart from the chain alone, and its sense stage and inverter run without the kit's RF model, which collapsed ngspice's first time step on their small gates (the one exception to finding 18).
      - The hand calculation against ``benches/limiter_dc.sp`` at every corner (dickson2 first sizes, "The window and a driven shunt"), ``test_clamp_points_against_a_lone_shunt``, the design-file cases of the form in ``tests/test_design.py``, ``benches/corners.py`` on the schematic and the extracted netlist at every corner (Sizer, "Fourth attempt: a driven shunt at n1"), The Vds row stays open for the committed sizes until a driven loop that settles within the usual lead is signed off.
+
+Review of the fifth step, the antenna switch, the views and the budgets
+-----------------------------------------------------------------------
+
+Findings 26 to 30 come from a review of the plan from the fifth step at the Vds row of ``dickson2`` to the budgets, with schematic runs of its own. Each is covered by a later issue, named here by its title, and its covering test or run is added to its row when that issue lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The quick switch sizes (series 100 um, shunt 25 um, 10 kOhm gate resistors) with ``dickson2`` into 100 kOhm at 0 dBm available from 50 Ohm, every node and control at 0 V, left Vout at 0.95 mV (tt) and 0.07 mV (cold) after 3000 periods. The floating series gate follows ANT, so its abs(Vgs) and abs(Vgd) stay under 0.37 V. Pre-charged to 0.8 V the system held 0.68 V, so it is bistable, and a gate bias from VOUT has no gain at 0 V.
+     - high
+     - The series gate of the rectifier path is biased from the RF itself, for example by a small detector on ANT that charges it through its ``rppd``, with VOUT adding once it rises and SEL_RX overriding both. The start-up transient from 0 V runs on the schematic at the five corners and the crossings before the layout.
+     - Not built. The schematic start-up runs come with "spdt: the series-shunt antenna switch, sized, laid out and signed off on its S-parameters", and the startup and settled_startup rows of ``spdt`` with "spdt with dickson2 attached: the start-up and large-signal rows, within the 2-core budget". Open as ``spdt:startup`` in ``signoff/pending``.
+   * - 27
+     - Trial 12 of ``dickson2_driven_limiter`` on the schematic at ss, 100 kOhm, with the amplitude stepped to 0.98 V, settled to 0.2 % in 1.5 to 2.2 output time constants at 1.491 V without compensation. With 0.5 pF or 2 pF on lg it took 6.6 to 7.2 and settled at 1.642 to 1.657 V, which brings D1 to the 1.5 V row. The loop senses VOUT, so the output pole is already inside it, and a capacitor on lg strips the RF that ML1's gate-drain capacitance couples from n1.
+     - high
+     - No pole is added to the sense stage or the inverter. A step bench on the extracted trial 12 at each corner finds whether the ringing comes from the loop or from the restart that leaves la, lg and ls to the initial solution. A restart cause is mended in the bench and a loop cause by a lower gain (ML3 or RB), and the clamp level at +3 dBm is printed beside trial 12's.
+     - Not built. The step bench and the sign-off of the driven form come with "dickson2's Vds row, fifth step: the driven limiter committed and signed off". Open as ``dickson2:spec:vds_peak`` in ``signoff/pending``.
+   * - 28
+     - The 2-core CI run of 50ef003 took 5618 s, leaving 1582 s (lane 1) and 1692 s (lane 2) before the 120 minutes after which a run does not land. The plan's 10 minutes on 8 cores for ``spdt`` are 4800 core-seconds, about 133 minutes in all, and a start-up run that waits out 0.2 % from 0 V at 100 kOhm needs about 4700 periods, 425 to 640 s a corner on the extracted netlists.
+     - high
+     - Budgets are kept in core-seconds against the 2-core lanes as well as in minutes on 8 cores. The start-up run settles by drift restarts once the path conducts, the stress runs start from a measured start table with both states in one run and at 100 kOhm only, and the tests run in parallel. Nothing lands that takes a 2-core ``.ci/run`` past 100 minutes.
+     - The tests run with one worker a core (``make test``), timed on 8 and 2 cores in Run times, "Tests in parallel". The 2-core run with the driven ``dickson2`` comes with "dickson2's Vds row, fifth step", and the one with ``spdt`` with "spdt with dickson2 attached".
+   * - 29
+     - The plan's fallback kept trial 16 and named the Vds row out of reach with trial 12's figures, but trial 12 meets that row after extraction (1.441 V against 1.5 V at every corner). Only a row shown out of reach may stand at a release, so ``dickson2`` could never be released. The cost that kept trial 12 out came from a lead of eight output time constants on every run, faults included, where only ss, +3 dBm, 100 kOhm needed it.
+     - high
+     - If the ringing cannot be removed, trial 12 lands with the long lead on the runs at +3 dBm into 100 kOhm alone (about 440 core-seconds more), and the Vds row is never called out of reach while a recorded design meets it.
+     - Not built. The sign-off of the driven form with a lead for each condition, timed on 8 and 2 cores, and the settled_stress row at ss, +3 dBm, 100 kOhm come with "dickson2's Vds row, fifth step".
+   * - 30
+     - A 50 Ohm port at +3 dBm available has an open-circuit amplitude of 0.894 V, and absorbing 1 mW into 10 kOhm needs 0.938 V at tt on the extracted trial 16 (a schematic run at +3 dBm available into 10 kOhm absorbed 541 uW). Sweeps from -20 to +3 dBm available never reach 0 dBm absorbed at 10 kOhm, so a model that refuses points outside its fit refuses the comparison at the design point.
+     - medium
+     - The fit takes the 50 Ohm sweeps at available powers from -20 to +9 dBm and the rect bench's extracted runs at the conditions of the specification, and holds back every third load and the run at 0 dBm, 10 kOhm.
+     - Not built. The held-back comparison at 0 dBm, 10 kOhm and the refusal past the stated range come with "A Verilog-A model of Vout(Pin, RLoad) for every rectifier, compiled by OpenVAF". Open as ``view:veriloga`` in ``signoff/pending``.

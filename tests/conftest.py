@@ -28,10 +28,17 @@ def misses(text, root=ROOT):
 
 
 def pytest_collection_modifyitems(config, items):
-    # A listed miss still runs. It may fail without failing the suite, and a pass fails it, so that its row goes.
     listed = misses(PENDING.read_text())
     for item in items:
+        # A listed miss still runs. It may fail without failing the suite, and a pass fails it, so that its row goes.
         node = item.nodeid
         row = listed.get(node) or listed.get(node.split("[")[0])
         if row:
             item.add_marker(pytest.mark.xfail(reason=row, strict=True))
+
+        # Keep the users of a module's fixture on one worker
+        # Such a fixture runs ngspice, KLayout or a server once for its module, and each worker that ran one of
+        # its tests would run it again (make test runs with --dist loadgroup).
+        if any(definition.scope == "module" for definitions in item._fixtureinfo.name2fixturedefs.values()
+               for definition in definitions):
+            item.add_marker(pytest.mark.xdist_group(item.nodeid.split("::")[0]))

@@ -220,3 +220,25 @@ def test_two_samples_on_the_schematic(tmp_path, capsys):
     print(f"PCE of seeds 1 and 2: {values}")
     assert values[0] != values[1]
     assert all(10 < value < 40 for value in values)
+
+
+@pytest.mark.parametrize("given", [True, False], ids=["folder given", "default folder"])
+def test_samples_run_in_their_folder(tmp_path, capsys, monkeypatch, given):
+    # A run writes its decks and table under --folder, or under build/montecarlo/NAME of the project
+    # without it. The mutation draw of seed 20261226 turned the "or" of the folder into "and", which
+    # every other case let through.
+    figures = {name: value for name, value in sample(0, 19.0).items() if name not in ("sample", "seed")}
+    decks = []
+    monkeypatch.setattr(MONTECARLO, "run_decks", lambda found, workers, kit, finished: decks.extend(found) or [
+        Run(deck, "") for deck in found])
+    monkeypatch.setattr(MONTECARLO, "bench_figures", lambda log, deck, devices: dict(figures))
+    monkeypatch.setattr(MONTECARLO, "ROOT", tmp_path / "project")
+    folder = tmp_path / "run" if given else tmp_path / "project" / "build" / "montecarlo" / "dickson2"
+    arguments = [str(DESIGN), "--cell", str(ROOT / "cells" / "dickson2.spice"), "--start",
+                 str(ROOT / "benches" / "dickson2" / "start.sp"), "--limits", str(LIMITS), "--samples", "2"]
+    code = MONTECARLO.main(arguments + (["--folder", str(folder)] if given else []))
+    captured = capsys.readouterr()
+    print(captured.out + captured.err, [str(deck.relative_to(tmp_path)) for deck in decks])
+    assert code == 0
+    assert [deck.parent for deck in decks] == [folder / "sample_0001", folder / "sample_0002"]
+    assert (folder / "samples.csv").is_file()
