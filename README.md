@@ -30,7 +30,7 @@ Run the tests:
 
     make setup test
 
-`make setup` installs the package and its Python dependencies (jinja2, spicelib, optuna, pytest, pytest-xdist) with pip. `make test` runs the tests with one worker a core (`TEST_WORKERS`, by default what `nproc` gives), names each test as it ends and prints what every test printed at the end. The tests of a module that share a fixture of that module (a kit run, a layout build, a PostgreSQL server) stay on one worker, and every test runs in a folder of its own. `.ci/run` does all of the above from a clean tree and runs `make check` on the built layouts. It then signs off every configuration in `signoff/` in two lanes that run at once, each lane's runs one after another on its share of the cores, with each `signoff run`'s log in `build/ci/NAME.log`. The lanes and their shares follow each configuration's measured time (Run times, "Three blocks at once"): on 8 cores `dickson2` runs on 4 cores, and `dickson3` and then `dickson1` on the other 4. It prints the open items of `signoff/pending`, the time of each stage and each block's verdict and time, and it fails when a layout check or any sign-off fails.
+`make setup` installs the package and its Python dependencies (jinja2, spicelib, optuna, pytest, pytest-xdist) with pip. `make test` runs the tests with one worker a core (`TEST_WORKERS`, by default what `nproc` gives), names each test as it ends and prints what every test printed at the end. The tests of a module that share a fixture of that module (a kit run, a layout build, a PostgreSQL server) stay on one worker, and every test writes into a folder of its own, but for the test of the sweep tables, which extracts the three blocks into `build/extracted` as `make` does. `.ci/run` does all of the above from a clean tree and runs `make check` on the built layouts. It then signs off every configuration in `signoff/` in two lanes that run at once, each lane's runs one after another on its share of the cores, with each `signoff run`'s log in `build/ci/NAME.log`. The lanes and their shares follow each configuration's measured time (Run times, "Three blocks at once"): on 8 cores `dickson2` runs on 4 cores, and `dickson3` and then `dickson1` on the other 4. It prints the open items of `signoff/pending`, the time of each stage and each block's verdict and time, and it fails when a layout check or any sign-off fails.
 
 ## The verdict
 
