@@ -108,7 +108,29 @@ A landing anywhere in the band therefore moves PCE by up to about 0.4 % of its v
 
 The stress peaks now land at or above the target, from +0.11 % (cold, 100 kOhm) to +0.46 % (tt, 10 kOhm). D3's peak at ss, +3 dBm, 100 kOhm rose from 1.6486 V to 1.6496 V for a landing 0.28 % above the target, about 3.8 mV for 1 % of power. The Vgs row (1.65 V) is met by 0.36 mV in this run. A landing in the top quarter of the band, above about +0.37 %, would miss it, so a new start table or new sizes can still flip this row.
 
-The extracted netlist itself can differ between two extractions of one GDS. In the CI run of 92e9173 and in 5 of 10 later runs of the test that rebuilds the netlists (`test_committed_tables_are_current`, on a clone of that commit), `make build/extracted/dickson2.spice` hung two coupling capacitors on one piece of n1 where the other runs hung them on two pieces joined by the wiring's resistance, for example one capacitor of 2.53061 fF from RFIN to n1 in place of two of 1.2653 fF, 359 lines in place of 364. 15 runs of the same make command from the shell all gave the 364-line form; why the test's runs differ was not traced. Every device, every resistor and each sum of the capacitors between two nets was the same. How much this moves a figure of the sign-off was not measured; the pieces of n1 are joined by tens of ohms, against the 50 Ohm source and the diodes' kilohms. The digest of an extracted netlist in the sweep tables sums the capacitors between two nets, so that both forms read as the same netlist.
+The extracted netlist itself can differ between two extractions of one GDS. In the CI run of 92e9173 and in 5 of 10 later runs of the test that rebuilds the netlists (`test_committed_tables_are_current`), `make build/extracted/dickson2.spice` hung two coupling capacitors on one piece of n1 where the other runs hung them on two pieces joined by the wiring's resistance, for example one capacitor of 2.53061 fF from RFIN to n1 in place of two of 1.2653 fF, 359 lines in place of 364. Every device, every resistor and each sum of the capacitors between two nets is the same in both forms.
+
+The form is decided inside `signoff extract`. Magic's resistance extraction numbers the pieces of n1 in an order that follows the memory layout of its process, and signoff spreads the coupling of a net over the pieces in the order of their names. Whether the pieces ahead of the MIM plate's piece reach half of a share (0.505 against 0.481) depends on which two pieces come first, so the numbering picks the form. Under `setarch -R` (no address randomisation) every condition gave one netlist byte for byte, and the form then followed the bytes of the environment and the lengths of the paths. Under normal address randomisation each environment gives a draw with odds of its own. 588 extractions were run in a clone of f4ef639, one or two at a time, and Magic alone on one flat GDS with signoff's own script showed the same steps:
+
+| Condition of `make build/extracted/dickson2.spice` | Runs | 359 lines |
+|---|---|---|
+| From the shell, output to a file, a pipe or a terminal | 26 | 1 |
+| From the shell, with another extraction running at once | 8 | 0 |
+| From a Python script that captures its output, with the variables that pytest and pyenv's shim add | 10 | 7 |
+| Under pytest, `tests/test_sweeps.py -k committed` | 20 | 5 |
+| With `env -i` (PATH, HOME and PDK_ROOT only) | 18 | 18 |
+| With `env -i` and a dummy variable of 0 to 256 characters, `setarch -R`, one run a length | 257 | 178 |
+
+Pipes against a terminal, the time stamp of the GDS and other runs at once did not change the odds. The folder and the file names change them only through their lengths. No mend lies in the project's call, because fixing the environment and the address layout in the Makefile would fix the form on one machine and one path only, and signoff extracts again in its own run. The `extraction:n1_pieces` row of `signoff/pending` holds it open. The rect bench on both forms, at the start table's amplitude (one transient each), gave:
+
+| Figure | tt, 0 dBm, 10 kOhm, 364 lines | 359 lines | ss, +3 dBm, 100 kOhm, 364 lines | 359 lines |
+|---|---|---|---|---|
+| PCE | 19.8509 % | 19.8617 % | 2.26681 % | 2.26784 % |
+| Vout | 1.40779 V | 1.40775 V | 2.12968 V | 2.12963 V |
+| Absorbed-power error | -0.162 % | -0.222 % | +0.280 % | +0.229 % |
+| Greatest change of a peak Vds or Vgs | | 0.06 mV (D2) | | 0.12 mV (D2); D3 1.64965 V in both |
+
+The 359-line form absorbs 0.05 % to 0.06 % less at the same amplitude, which is nearly all of its higher PCE, so the two forms lie far inside the spread of a landing above. A second run of the 364-line form at both points gave every figure again exactly. The digest of an extracted netlist in the sweep tables sums the capacitors between two nets, so that both forms read as the same netlist, and `test_committed_tables_are_current` passed in all 23 pytest runs of the trace with either form.
 
 ## Two sign-offs at once
 
