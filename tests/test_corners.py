@@ -119,3 +119,16 @@ def test_garbled_ngspice_line_fails(tmp_path, capsys, monkeypatch):
     error = capsys.readouterr().err.strip()
     print(error)
     assert code == 1 and "vout_v = '1.4O' is not a number" in error
+
+
+@pytest.mark.parametrize("given", [True, False], ids=["folder given", "default folder"])
+def test_points_run_in_their_folder(tmp_path, capsys, monkeypatch, given):
+    # The runs go under --folder, or under build/corners/NAME of the project without it, as the Monte Carlo's
+    folders = []
+    monkeypatch.setattr(CORNERS, "run_points", lambda rectifier, folder, *rest: folders.append(folder) or {})
+    monkeypatch.setattr(CORNERS, "ROOT", tmp_path / "project")
+    folder = tmp_path / "run" if given else tmp_path / "project" / "build" / "corners" / "dickson2"
+    arguments = [str(DESIGN), "--limits", str(ROOT / "signoff" / "dickson2.limits.toml"), "--points", "tt:0:10e3"]
+    code = CORNERS.main(arguments + (["--folder", str(folder)] if given else []))
+    print(capsys.readouterr().out, folders)
+    assert code == 0 and folders == [folder] and (folder / "corners.csv").is_file()

@@ -253,3 +253,18 @@ def test_resume_takes_only_an_unchanged_deck(tmp_path, monkeypatch):
     (place / "sweep_1.log").write_text(LOG + "Error: the transient stopped short of its 120 periods\n")
     *_, reused = SWEEP.run_point(place, rectifier, cell, {**params, "rload": "20000"}, [0.5, 0.25, 0.48], resume=True)
     assert not reused and len(calls) == 4
+
+
+@pytest.mark.parametrize("given", [True, False], ids=["folder given", "default folder"])
+def test_loads_run_in_their_folder(tmp_path, monkeypatch, given):
+    # The runs go under --folder, or under build/sweeps/SET of the project without it
+    folders = []
+    monkeypatch.setattr(SWEEP, "commit_line", lambda: "abc1234")
+    monkeypatch.setattr(SWEEP, "ROOT", tmp_path / "project")
+    monkeypatch.setattr(SWEEP, "sweep_case", lambda name, rectifier, cell, points, pav_dbm, folder, *rest: folders.append(
+        folder) or [SWEEP.point_row(name, rectifier.stages, 1e4, dict.fromkeys(SWEEP.FIGURES, 1.0), {"d1": 1.0})])
+    folder = tmp_path / "run" if given else tmp_path / "project" / "build" / "sweeps" / "chains"
+    arguments = ["chains", str(ROOT / "designs/dickson2.toml"), "--stages", "1", "--csv", str(tmp_path / "chains.csv")]
+    assert SWEEP.main(arguments + (["--folder", str(folder)] if given else [])) == 0
+    print(folders)
+    assert folders == [folder]
