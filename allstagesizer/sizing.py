@@ -418,6 +418,18 @@ def layout_area(rectifier, folder):
     return float(found[0])
 
 
+def point_deck(rectifier, folder, corner, pin_dbm, rload, cell, start, body):
+    """The block's rect bench at one corner and condition, in a folder of its own under folder."""
+    place = folder / f"{corner['name']}_{pin_dbm:+g}dbm_{rload:g}"
+    place.mkdir(parents=True, exist_ok=True)
+    corner_path = place / "body.sp"
+    corner_path.write_text(corner_body(corner, body))
+    deck = place / "rect.sp"
+    lines = rectifier.bench_text(body=str(corner_path), cell=str(cell), start=str(start))
+    deck.write_text(with_params(lines, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}"}))
+    return deck
+
+
 def run_points(rectifier, folder, specification, points, table, workers, cell=None, start=None):
     """Run the candidate's bench at each point, workers at a time, and return {point: figures}.
     The netlist is the schematic and the start table the model's unless cell or start name others."""
@@ -427,16 +439,8 @@ def run_points(rectifier, folder, specification, points, table, workers, cell=No
         start = folder / "start.sp"
         start.write_text(start_table(rectifier, table))
     body = BODY.read_text()
-    decks = []
-    for corner, pin_dbm, rload in points:
-        place = folder / f"{corner}_{pin_dbm:+g}dbm_{rload:g}"
-        place.mkdir(exist_ok=True)
-        corner_path = place / "body.sp"
-        corner_path.write_text(corner_body(specification.corners[corner], body))
-        deck = place / "rect.sp"
-        lines = rectifier.bench_text(body=str(corner_path), cell=str(cell), start=str(start))
-        deck.write_text(with_params(lines, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}"}))
-        decks.append(deck)
+    decks = [point_deck(rectifier, folder, specification.corners[corner], pin_dbm, rload, cell, start, body)
+             for corner, pin_dbm, rload in points]
     devices = [element.name.lower() for element in rectifier.mosfets()]
     runs = run_decks(decks, workers=workers, kit=True)
     found = {}

@@ -15,6 +15,10 @@ CONDITIONS = ((0, 10e3), (-10, 100e3), (3, 10e3), (3, 100e3))
 CORNER_KEY = "sg13g2_lv_nmos_ctl"
 KIT_MOS_LIB = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 
+# The start line that the rect bench prints after its search, and its pairs of node and value
+START_LINE = re.compile(r"^s_start (.*)$", re.MULTILINE)
+START_PAIR = re.compile(r"(\S+) = (\S+)(?=\s|$)")
+
 TEMPLATES = Environment(loader=FileSystemLoader(Path(__file__).parent / "templates"), undefined=StrictUndefined,
                         trim_blocks=True, keep_trailing_newline=True)
 
@@ -105,3 +109,31 @@ def start_text(names, rows, header, corners=()):
         header=header, conditions=list(enumerate(CONDITIONS)), scale_first=CONDITIONS[0][1],
         scale_most=vout_most / base[1], params=params, names=names, entries=entries, corner_key=CORNER_KEY,
         width=4 + len(names))
+
+
+def number(text, label, name):
+    """A finite number, or a refusal that names the run and the value."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise RuntimeError(f"{label}: {name} = {text!r} is not a number")
+    return value
+
+
+def start_values(log, names, label):
+    """The start values of one run, in the order of names, from its s_start line."""
+    lines = START_LINE.findall(log)
+    if len(lines) != 1:
+        raise RuntimeError(f"{label}: the run printed {len(lines)} start lines, not one")
+    found = {}
+    for node, value in START_PAIR.findall(lines[0]):
+        name = node.removeprefix("xdut.")
+        if name in found:
+            raise RuntimeError(f"{label}: the start line names {name} twice")
+        found[name] = number(value, label, name)
+    if list(found) != names:
+        raise RuntimeError(f"{label}: the start line names {', '.join(found) or 'nothing'}, "
+                           f"not {', '.join(names)}")
+    return [found[name] for name in names]

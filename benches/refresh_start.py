@@ -2,7 +2,6 @@
 """Rewrite a block's rect bench start table from runs of its bench at every corner."""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -10,45 +9,15 @@ import tempfile
 from pathlib import Path
 
 from allstagesizer import SizeError, load
-from allstagesizer.sizing import SizerError, corner_body, load_specification
-from allstagesizer.spice import run_decks, with_params
-from allstagesizer.starts import CONDITIONS, CornerStart, kit_key, start_text
+from allstagesizer.sizing import SizerError, load_specification, point_deck
+from allstagesizer.spice import run_decks
+from allstagesizer.starts import CONDITIONS, CornerStart, kit_key, number, start_text, start_values
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "rect.sp"
 
-START_LINE = re.compile(r"^s_start (.*)$", re.MULTILINE)
-START_PAIR = re.compile(r"(\S+) = (\S+)(?=\s|$)")
 FIGURE_LINE = re.compile(r"^(pabs_error_pct|settle_error_pct) = (.*?)\s*$", re.MULTILINE)
 RUNS_LINE = re.compile(r"^s_search runs = (\S+)", re.MULTILINE)
-
-
-def number(text, label, name):
-    """A finite number, or a refusal that names the run and the value."""
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise RuntimeError(f"{label}: {name} = {text!r} is not a number")
-    return value
-
-
-def start_values(log, names, label):
-    """The start values of one run, in the order of names, from its s_start line."""
-    lines = START_LINE.findall(log)
-    if len(lines) != 1:
-        raise RuntimeError(f"{label}: the run printed {len(lines)} start lines, not one")
-    found = {}
-    for node, value in START_PAIR.findall(lines[0]):
-        name = node.removeprefix("xdut.")
-        if name in found:
-            raise RuntimeError(f"{label}: the start line names {name} twice")
-        found[name] = number(value, label, name)
-    if list(found) != names:
-        raise RuntimeError(f"{label}: the start line names {', '.join(found) or 'nothing'}, "
-                           f"not {', '.join(names)}")
-    return [found[name] for name in names]
 
 
 def check_figures(log, label):
@@ -63,18 +32,6 @@ def check_figures(log, label):
     if abs(pabs_error) > 1 or settle_error > 0.2:
         raise RuntimeError(f"{label}: off target ({pabs_error} %) or unsettled ({settle_error} %)")
     return int(number(runs[0], label, "runs"))
-
-
-def condition_deck(rectifier, cell, start, work, corner, pin_dbm, rload):
-    """The block's bench at one corner and condition, in a folder of its own."""
-    folder = work / f"{corner['name']}_{pin_dbm:+g}dbm_{rload:g}"
-    folder.mkdir()
-    body = folder / "body.sp"
-    body.write_text(corner_body(corner, BODY.read_text()))
-    text = rectifier.bench_text(body=str(body), cell=str(cell), start=str(start))
-    deck = folder / "rect.sp"
-    deck.write_text(with_params(text, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}"}))
-    return deck
 
 
 def settled_start(rectifier, run, corner, pin_dbm, rload):
@@ -156,7 +113,9 @@ def main(argv=None):
     with tempfile.TemporaryDirectory(prefix="rect_start_") as work:
         work = Path(work)
         start = first_start(rectifier, table, work)
-        decks = [condition_deck(rectifier, cell, start, work, *point) for point in points]
+        body = BODY.read_text()
+        decks = [point_deck(rectifier, work, corner, pin_dbm, rload, cell, start, body)
+                 for corner, pin_dbm, rload in points]
         try:
             runs = run_decks(decks, workers=arguments.workers, kit=True)
             values = [settled_start(rectifier, run, *point) for run, point in zip(runs, points)]
