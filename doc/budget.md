@@ -11,7 +11,7 @@ The cost of signing off `dickson2` is set by the bench runs on the extracted net
 | `.ci/run` on a clean clone of 2c22ed2, empty HOME, 8 cores | 1598 s | 477 s | 275 s | 833 s | 1109 s |
 | `.ci/run` on a clean clone of 2c22ed2, empty HOME, 2 cores (`taskset -c 0,1`) | 3147 s | 520 s | 1142 s | 1470 s | 2614 s |
 
-The sign-off of `dickson2` now takes 18.5 minutes on 8 cores, within the 20 minutes that the plan gives it, and `.ci/run` 52.5 minutes on 2 cores. Both CI runs gave the same value for every item of the specification. The tests run on one core whatever the machine has, and at 477 s they are over the 6 minutes that the plan gives them. DRC, LVS, extraction, the LEF and the lock take about 12 s of it. The faults take three quarters, and their time is the time of the slowest fault:
+The sign-off of `dickson2` now takes 18.5 minutes on 8 cores, within the 20 minutes that the plan gives it, and `.ci/run` 52.5 minutes on 2 cores. Both CI runs gave the same value for every item of the specification. At that commit the tests ran on one core whatever the machine had, and at 477 s they were over the 6 minutes that the plan gives them. They now run with one worker a core (Tests in parallel). DRC, LVS, extraction, the LEF and the lock take about 12 s of it. The faults take three quarters, and their time is the time of the slowest fault:
 
 | Fault | Transients, bd64fcf | bd64fcf, 6 cores | Transients, 2c22ed2 | 2c22ed2, 8 cores | 2c22ed2, 2 cores |
 |---|---|---|---|---|---|
@@ -73,6 +73,18 @@ The faults of `dickson2` took 1004 s (`d4_gate_on_source_pce`), 942 s (`coupling
 On a clean clone of 50ef003 with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` exited 0 in 5618 s: 8 s to install, 10 s to build, 4 s for `make check`, 573 s of tests (1125 passed, 2 xfailed) and 5023 s of sign-off, with one core a lane. `dickson2` took 5023 s (specification 2378 s and faults 2644 s, its six faults sharing one core; by the first and last file of each fault's folder `d4_gate_on_source_pce` spanned 1850 s, `coupling_tenth` 962 s and `d2_gate_on_source_pce` 745 s), and lane 2 took 4913 s (`dickson3` 4239 s, then `dickson1` 674 s). That is 700 s more than the equal split at 9d729eb (4918 s), but the two are not a fair comparison: during this run the other six cores ran two 6-core CI runs of later commits, a heavier load than the own runs beside the run of 9d729eb.
 
 Each block alone on the 8 cores that the plan's budgets name: `signoff run signoff/dickson3.toml -j 8` on the same clone, with nothing else running, took 563 s and gave SIGNOFF PASS, within its 10 minutes; `dickson2` alone took 1109 s at 2c22ed2 (above), within its 20. `dickson1` was not run alone; on 4 cores it took 164 s.
+
+## Tests in parallel
+
+`make test` runs the tests under pytest-xdist with one worker a core. The tests of a module that share a fixture of that module (a kit run, a layout build, a PostgreSQL server) are one group and stay on one worker, so that no worker runs such a fixture again. Every test writes into a folder of its own, each worker that needs PostgreSQL starts a server of its own, and only `test_committed_tables_are_current` writes into the project's `build/extracted`.
+
+| Run | Cores | Tests | Time |
+|---|---|---|---|
+| `.ci/run` on a clean clone of 3879337, one worker | 8 | 1129 passed, 2 xfailed | 600 s |
+| `.ci/run` on a clean clone of f4ef639, empty HOME | 8 | 1131 passed, 2 xfailed | 118 s |
+| `make test` in a clean clone of f148cee, empty HOME, `taskset -c 0,1` | 2 | 1153 passed, 2 xfailed | 456 s |
+
+During the 8-core run a trace of the extraction ran on two further cores, one extraction at a time, and during the 2-core run four ngspice runs of the limiter step bench used cores 2 to 7. The longest group is the kit's blocks of `tests/test_bench.py` (`kit_runs`, three kit-model runs of the rect bench in one fixture, 117 s in the 8-core run), and it sets the floor of the 8-core time. Every test file also passed alone, one pytest process a file without xdist, four files at once on cores 2 to 5 (work tree of eb30e88).
 
 ## Where the transients went
 
