@@ -29,11 +29,6 @@ ROUGH_PCE = 0.03
 PORTS = ("RFIN", "VOUT", "VSS")
 TEMPLATES = Path(__file__).parent / "templates"
 
-# Lead of a bench run for the driven limiter, in output time constants. The loop rings for about
-# 200 ns after a change of amplitude. On the extracted block at ss, +3 dBm, 100 kOhm a lead of four
-# (514 periods) ended in that ringing and read as unsettled, and a lead of eight (887) settled.
-DRIVEN_LEAD_TAU = 8
-
 # Frequency and diode resistance behind the output resistance estimate of the bench's run length
 RF_HZ = 2.45e9
 DIODE_OHM_UM = 64.5e3
@@ -167,19 +162,14 @@ class Rectifier:
 
     @property
     def inner_nodes(self):
-        """Every node of the block that is not a port, each labelled in the layout and probed by the bench."""
-        return self.chain[1:-1] + self.limiter_nodes
+        """Every node of the block that is not a port, each labelled in the layout, probed by the bench and
+        pre-charged and restarted from by it.
 
-    @property
-    def restart_nodes(self):
-        """Inner nodes that the bench pre-charges and restarts from.
-
-        The driven limiter's nodes are left to the initial solution. They hold almost no charge, and
-        a pre-charge that disagrees with the gain stages collapsed ngspice's first time step.
+        A driven limiter restarts from its own nodes too. Left to the initial solution, its gate took 1.5 to
+        3 output time constants to return after each restart, and the shunt's current, which sets the
+        absorbed power at the clamp, with it (Sizer, "Fifth step: the driven limiter's restart").
         """
-        if self.limiter.driven:
-            return self.chain[1:-1]
-        return self.inner_nodes
+        return self.chain[1:-1] + self.limiter_nodes
 
     @property
     def feed(self):
@@ -247,11 +237,6 @@ class Rectifier:
 
     def mosfets(self):
         return [element for element in self.elements() if element.kind == "sg13_lv_nmos"]
-
-    @property
-    def lead_tau(self):
-        """Lead of each bench run in output time constants where the bench's own lead is too short."""
-        return DRIVEN_LEAD_TAU if self.limiter.driven else None
 
     @property
     def output_resistance_ohm(self):
@@ -338,7 +323,10 @@ class Rectifier:
             vout = min(math.sqrt(ROUGH_PCE * power * rload), 0.5 * count)
             vp = vout / count + 0.5
             nodes = [vout * index / count for index in range(1, count)]
-            if self.limiter.shunt and not self.limiter.driven:
+            if self.limiter.driven:
+                # shunt off, sense gate on the divider, sense drain at the feed node
+                nodes += [0.0, self.limiter.ratio * vout, nodes[1] if self.stages > 1 else vout]
+            elif self.limiter.shunt:
                 nodes.append(self.limiter.ratio * vout)
             elif not self.limiter.shunt:
                 nodes += [vout * (self.limiter.count - index) / self.limiter.count
@@ -347,7 +335,7 @@ class Rectifier:
         return rows
 
     def start_names(self):
-        return ["vp", "vout", *self.restart_nodes]
+        return ["vp", "vout", *self.inner_nodes]
 
 
 def _number(value):

@@ -28,9 +28,12 @@ BAND_PCT = 0.2
 WINDOW_TAU = 0.5
 WINDOW_MIN = 8
 
-# Runs of each case: the continuous run steps up and back, each restart starts at the high amplitude
+# Runs of each case
+# The continuous run steps up and back. Each restart runs at the high amplitude, from the end of the
+# continuous run's low segment (a step as the search takes it) or of its high one (a run again at the
+# amplitude that it landed on), from the chain's nodes alone or from the limiter's nodes too.
 SEGMENTS = ("first", "up", "back")
-RESTARTS = ("restart", "restart_held")
+RESTARTS = {"step": (1, False), "step_held": (1, True), "again": (2, False), "again_held": (2, True)}
 COLUMNS = ("corner", "rload", "run", "vp_low_v", "vp_high_v", "tau_ns", "vout_tau", "lg_tau", "n1_tau",
            "vout_v", "lg_v", "n1_amplitude_v")
 
@@ -241,17 +244,17 @@ def main(argv=None):
                 rows[case].append({"corner": corner["name"], "rload": rload, "run": f"continuous, {segment}",
                              "vp_low_v": vp_low, "vp_high_v": vp_high, "tau_ns": tau * 1e9,
                              **segment_row(waves, segment_index * count / F_RF, count, per_tau)})
-            chain = nodes_at(waves, ["vout", *rectifier.restart_nodes], count / F_RF)
-            held = chain + nodes_at(waves, [node for node in rectifier.inner_nodes
-                                            if node not in rectifier.restart_nodes], count / F_RF)
             params = {"rload": f"{rload:g}", "vp_low": f"{vp_high:.6g}", "vp_high": f"{vp_high:.6g}",
                       "n_low": count, "n_high": 0, "n_back": 0}
-            restarts += [step_deck(rectifier, place / restart, f"{restart} at the high amplitude", cell, body, nodes,
-                                   params) for restart, nodes in zip(RESTARTS, (chain, held))]
+            for restart, (segments, held) in RESTARTS.items():
+                names = ["vout", *rectifier.chain[1:-1], *(rectifier.limiter_nodes if held else [])]
+                restarts.append(step_deck(rectifier, place / restart, f"{restart} at the high amplitude", cell, body,
+                                          nodes_at(waves, names, segments * count / F_RF), params))
         print(f"restarting {len(restarts)} runs at the high amplitude, {arguments.workers} at a time", flush=True)
         for index, run in enumerate(run_decks(restarts, workers=arguments.workers, kit=True)):
             corner, rload, vp_low, vp_high, tau, count, *_ = plans[index // len(RESTARTS)]
-            rows[index // len(RESTARTS)].append({"corner": corner["name"], "rload": rload, "run": RESTARTS[index % len(RESTARTS)],
+            rows[index // len(RESTARTS)].append({"corner": corner["name"], "rload": rload,
+                                                 "run": list(RESTARTS)[index % len(RESTARTS)],
                          "vp_low_v": vp_high, "vp_high_v": vp_high, "tau_ns": tau * 1e9,
                          **segment_row(read_run(run, rectifier), 0.0, count, tau * F_RF)})
     except (SizeError, OSError, RuntimeError) as error:

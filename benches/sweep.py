@@ -120,7 +120,7 @@ def read_run(log, deck, devices, nodes):
 def run_names(rectifier):
     """The MOS devices whose peaks a run prints, and the nodes of its sweep_end line."""
     return ([element.name.lower() for element in rectifier.mosfets()],
-            ["vout", *(f"xdut.{node}" for node in rectifier.restart_nodes)])
+            ["vout", *(f"xdut.{node}" for node in rectifier.inner_nodes)])
 
 
 def run_point(place, rectifier, cell, params, ends, resume, names=None):

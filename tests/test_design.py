@@ -462,8 +462,10 @@ def test_driven_shunt_at_n1(table):
         "RU": ("VOUT", "ls", "VSS"), "RL": ("ls", "VSS", "VSS"), "RA": ("n2", "la", "VSS"), "RB": ("n2", "lg", "VSS"),
         "ML1": ("n1", "lg", "VSS", "VSS"), "ML2": ("la", "ls", "VSS", "VSS"), "ML3": ("lg", "la", "VSS", "VSS")}
     assert rectifier.inner_nodes == ["n1", "n2", "n3", "lg", "ls", "la"]
-    assert rectifier.start_names() == ["vp", "vout", "n1", "n2", "n3"]
-    assert all(len(row) == 5 for row in rectifier.start_rows())
+    assert rectifier.start_names() == ["vp", "vout", "n1", "n2", "n3", "lg", "ls", "la"]
+    rows = rectifier.start_rows()
+    assert all(len(row) == 8 for row in rows)
+    assert [row[5:] for row in rows[:1]] == [[0.0, pytest.approx(rectifier.limiter.ratio * rows[0][1]), rows[0][3]]]
     text = rectifier.schematic_text()
     assert "XML2 la ls VSS VSS sg13_lv_nmos w=1u l=1u ng=1 rfmode=0" in text
     assert "XML3 lg la VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 rfmode=0" in text
@@ -475,12 +477,12 @@ def test_driven_shunt_at_n1(table):
     _, peaks = rectifier.peaks()
     assert [name for name, _ in peaks][-3:] == ["ml1", "ml2", "ml3"]
 
-    # Its runs take a longer lead, set after the shared body so that it wins, and start from the chain alone
+    # Its runs start from the limiter's nodes too, with the bench's own lead
     bench = rectifier.bench_text()
-    assert ".ic v(vout)={ic_vout} v(xdut.n1)={ic_n1} v(xdut.n2)={ic_n2} v(xdut.n3)={ic_n3}\n" in bench
-    assert "set restart_nodes = ( vout xdut.n1 xdut.n2 xdut.n3 )" in bench
-    assert bench.index(".param lead_tau=8") > bench.index(".include ../rect.sp")
-    assert ".param lead_tau" not in from_table(table).bench_text()
+    assert (".ic v(vout)={ic_vout} v(xdut.n1)={ic_n1} v(xdut.n2)={ic_n2} v(xdut.n3)={ic_n3} v(xdut.lg)={ic_lg} "
+            "v(xdut.ls)={ic_ls} v(xdut.la)={ic_la}\n") in bench
+    assert "set restart_nodes = ( vout xdut.n1 xdut.n2 xdut.n3 xdut.lg xdut.ls xdut.la )" in bench
+    assert ".param lead_tau" not in bench
     assert dict(peaks)["ml3"]["vds"] == "vecmax(abs(p_lg))"
 
 

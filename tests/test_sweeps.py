@@ -102,7 +102,7 @@ def test_bare_chain_has_no_limiter():
     print(text)
     assert [element.name for element in chain.mosfets()] == ["D1", "D2", "D3", "D4", "D5", "D6"]
     assert "XRU " not in text and "XML1 " not in text
-    assert chain.restart_nodes == ["n1", "n2", "n3", "n4", "n5"]
+    assert chain.inner_nodes == ["n1", "n2", "n3", "n4", "n5"]
     assert text.splitlines()[0] == "* chain3: 3-stage Dickson chain without a limiter"
 
 

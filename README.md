@@ -49,6 +49,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `python3 -m allstagesizer.rules.wells designs/dickson2.toml build/gds/dickson2.gds` | one line for each diode in an isolated p-well, naming the nets of its n-well tie, its p-taps and the substrate; it fails when one is not on the diode's cathode, anode or VSS |
 | `python3 -m allstagesizer size designs/dickson2.toml --trials 100 --seed 1 --workers 8` | an optuna study of the sizes against batch ngspice in `build/size/dickson2/`, and the best feasible sizes in `build/size/dickson2/dickson2.toml` (Sizer guide) |
 | `python3 benches/corners.py designs/dickson2.toml --workers 8` | the rect bench on the schematic at every corner and condition of the specification, a table of the RFIN amplitude and the peaks of Vds, Vgs and the body-referenced voltages, and the worst value of each row; `--cell build/extracted/dickson2.spice` runs the extracted netlist |
+| `python3 benches/limiter_step.py designs/dickson2.toml --cell build/extracted/dickson2.spice --workers 8` | the limiter step bench at every corner of the specification and at 10 and 100 kOhm, with the settling times of Vout, lg and the amplitude of n1 and the clamp level, in `build/limiter_step/dickson2/step.csv` (The limiter step bench) |
 | `make montecarlo SAMPLES=300 SEED=1` | the rect bench over the kit's mismatch at tt, 0 dBm and 10 kOhm on the extracted netlist, one seed a sample from SEED up, its table in `studies/montecarlo/dickson2.csv`, and the worst sample, the mean, the standard deviation and the count below the row's 12 % (Monte Carlo) |
 | `make crossings` | every condition of the specification on the extracted netlist at the corner crossings of `studies/crossings/corners.toml`, with the worst value of each row (Corner crossings) |
 | `make sweeps` | the RLoad sweep at 0 dBm available from a 50 Ohm port at tt, from 1 kOhm to 10 MOhm at 13 loads, of the extracted blocks and of the chains of `dickson2`'s sizes without a limiter, as `studies/sweeps/extracted.csv` and `chains.csv` with a plot of each (RLoad sweeps) |
@@ -81,7 +82,7 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 
 ### The bench
 
-`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). A block with a driven limiter restarts from its chain nodes alone and leaves the limiter's nodes to the initial solution, and its runs take a lead of eight output time constants in place of one, because the limiter's loop rings for several hundred periods after a change of amplitude. A run that has not settled still bounds the search when its log power lies further from the target than 50 times its settle error (`bound_ratio`). Below the threshold of a sharp limiter a run at 100 kOhm settles slowly, and without such a low end the search overshoots. A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
+`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). The restart nodes of a block with a driven limiter include the limiter's own nodes, because its gate, left to the initial solution, took several output time constants to come back after each restart (Sizer guide, "Fifth step: the driven limiter's restart"). A run that has not settled still bounds the search when its log power lies further from the target than 50 times its settle error (`bound_ratio`). Below the threshold of a sharp limiter a run at 100 kOhm settles slowly, and without such a low end the search overshoots. A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
 
 | Figure | Meaning |
 |---|---|
@@ -92,6 +93,18 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 | `dN.vsb_peak_v`, `dN.vdb_peak_v`, `dN.vgb_peak_v` | Body-referenced peaks of every MOS, which the lv model card limits to 1.6 V. The specification has no row for them, so signoff judges none |
 
 `benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist at every corner and condition of the specification. The bench takes the entry of its own corner, which it knows by the kit's `sg13g2_lv_nmos_ctl` of the MOS section and by the temperature. A mismatch sample at tt takes the tt entry, and a corner without an entry (a crossing, say) takes the tt values of its condition. A run at a corner of the specification then starts at its own answer, and a mismatch sample near it.
+
+### The limiter step bench
+
+`benches/limiter_step.sp` times how a block with a limiter settles after a change of its input amplitude, because the rect bench's search changes the amplitude from run to run and can only land where each run settles. `benches/limiter_step.py` first lands the rect bench at the low power (0 dBm) and the high power (+3 dBm) of each corner and load, then runs the block from its landing at the low amplitude, steps it to the high amplitude and back, each for 12 output time constants, and restarts it at the high amplitude four ways:
+
+| Run | Starts from | At |
+|---|---|---|
+| `continuous` | the landing at the low power, stepped up and back at whole periods | low, high, low |
+| `step`, `step_held` | the end of the low segment, the chain's nodes alone or the limiter's nodes too | high |
+| `again`, `again_held` | the end of the high segment, the chain's nodes alone or the limiter's nodes too | high |
+
+For each run it prints how long Vout, lg (each as a mean over a period) and the amplitude of n1 (half of its peak-to-peak in a period) take to stay within 0.2 % of their final values, in output time constants of the rect bench (Cout times RLoad parallel Rout), and the final values. The final value is the mean of the last half time constant, and a run whose last half time constant spans more than the band reads as not settled. The Vout of the `continuous` run's high segment is the clamp level at the +3 dBm amplitude.
 
 ### The sweep bench
 
