@@ -1590,3 +1590,39 @@ def test_transient_stops_at_the_point_cap(tmp_path, points_cap, cut):
         assert not run.lines
     else:
         taken(run)
+
+
+@pytest.mark.parametrize("lead, code", [("0", 2), ("-1", 2), ("nan", 2), ("x", 2)])
+def test_refresh_refuses_a_bad_lead(tmp_path, capsys, lead, code):
+    refresh = load_refresh()
+    table = tmp_path / "start.sp"
+    try:
+        found = refresh.main([str(N1), "--cell", str(CASES / "rect_sources.spice"), "--table", str(table),
+                              "--lead-tau", lead])
+    except SystemExit as error:
+        found = error.code
+    print(capsys.readouterr().err)
+    assert found == code
+    assert not table.exists()
+
+
+def test_refresh_runs_with_its_lead(tmp_path, monkeypatch):
+    # A lead just above 0 runs, every deck carries it after the bench's own, and the header names it
+    refresh = load_refresh()
+    decks = []
+
+    def run_decks(found, **options):
+        decks.extend(deck.read_text() for deck in found)
+        return original(found, **options)
+
+    original = refresh.run_decks
+    monkeypatch.setattr(refresh, "run_decks", run_decks)
+    table = tmp_path / "start.sp"
+    code = refresh.main([str(N1), "--cell", str(CASES / "rect_sources.spice"), "--table", str(table),
+                         "--workers", "4", "--lead-tau", "0.01"])
+    assert code == 0
+    assert len(decks) == 20
+    assert all(text.rstrip().endswith(".param lead_tau=0.01\n.end") for text in decks)
+    assert "* Each run took a lead of 0.01 output time constants (--lead-tau).\n" in table.read_text()
+    for (pin_dbm, _), row in zip(CONDITIONS, stored_rows(table.read_text())):
+        check_sources_start(pin_dbm, list(row.values()))
