@@ -29,6 +29,16 @@ ROUGH_PCE = 0.03
 PORTS = ("RFIN", "VOUT", "VSS")
 TEMPLATES = Path(__file__).parent / "templates"
 
+# Search settings of the driven limiter's bench runs (Sizer, "Fifth step: the driven limiter's restart").
+# Its absorbed power rises as the 22nd to 23rd power of the amplitude at the clamp (mismatch samples
+# at tt, 0 dBm, 10 kOhm), against the bench's first guess of 4.5, so the search's first step starts
+# from a slope of 20. At +3 dBm into 10 kOhm its loop still rings after the restart, and runs with a
+# lead of one or two output time constants read as unsettled at some corner where a lead of four
+# landed every corner in one run; only that condition takes the longer lead.
+DRIVEN_SLOPE_START = 20
+DRIVEN_STRESS_LEAD_TAU = 4
+DRIVEN_STRESS_CONDITION = (3, 10e3)
+
 # Frequency and diode resistance behind the output resistance estimate of the bench's run length
 RF_HZ = 2.45e9
 DIODE_OHM_UM = 64.5e3
@@ -237,6 +247,18 @@ class Rectifier:
 
     def mosfets(self):
         return [element for element in self.elements() if element.kind == "sg13_lv_nmos"]
+
+    @property
+    def search_lines(self):
+        """Settings of the bench's search that the block needs beyond the shared body's, as
+        (comment, name, value) with value as the bench's expression, or an empty list."""
+        if not self.limiter.driven:
+            return []
+        pin_dbm, rload = DRIVEN_STRESS_CONDITION
+        return [("The power rises steeply with the amplitude at the clamp", "slope_start", f"{DRIVEN_SLOPE_START:g}"),
+                ("The loop rings after a restart at the stress condition", "lead_tau",
+                 f"{{abs(pin_dbm - ({pin_dbm:g})) < 0.01 && abs(rload/{rload:g} - 1) < 0.001 ? "
+                 f"{DRIVEN_STRESS_LEAD_TAU:g} : 1}}")]
 
     @property
     def output_resistance_ohm(self):

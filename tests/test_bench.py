@@ -1626,3 +1626,35 @@ def test_refresh_runs_with_its_lead(tmp_path, monkeypatch):
     assert "* Each run took a lead of 0.01 output time constants (--lead-tau).\n" in table.read_text()
     for (pin_dbm, _), row in zip(CONDITIONS, stored_rows(table.read_text())):
         check_sources_start(pin_dbm, list(row.values()))
+
+
+@pytest.mark.parametrize("pin_dbm, rload, lead_tau", [(3, 10e3, 4), (3, 100e3, 1), (0, 10e3, 1), (2.9, 10e3, 1),
+                                                      (3, 11e3, 1)])
+def test_driven_block_takes_its_lead_at_the_stress_condition(tmp_path, pin_dbm, rload, lead_tau):
+    # The committed driven dickson2 on the stand-in, with a resistor on every inner node that it
+    # lacks: four output time constants of lead at +3 dBm into 10 kOhm, the body's one elsewhere
+    assert DICKSON2.limiter.driven
+    cell = tmp_path / "stand_in.spice"
+    extra = "".join(f"R{node.upper()} {node} VSS 1k\n" for node in DICKSON2.inner_nodes
+                    if f"\nR{node.upper()} " not in (CASES / "rect_rc_input.spice").read_text())
+    cell.write_text((CASES / "rect_rc_input.spice").read_text().replace(".ends dickson2", extra + ".ends dickson2"))
+    start = start_table(tmp_path / "start.sp", vp=1.0, rectifier=DICKSON2)
+    deck = deck_text(tmp_path, cell, start, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}", "runs_max": 1},
+                     rectifier=DICKSON2)
+    assert ".param slope_start=20\n" in deck
+    run = ngspice(tmp_path, deck)
+    assert not run.errors
+    farad, ohm = (float(value) for value in re.search(r"^\.param cout=(\S+)p rout=(\S+)$", deck, re.MULTILINE).groups())
+    tau = farad * 1e-12 * rload * ohm / (rload + ohm)
+    window = max(8, math.ceil(0.5 * tau / PERIOD))
+    periods = math.ceil(lead_tau * tau / PERIOD) + 3 * window
+    found = re.search(r"^s_run 1 vp = \S+ periods = (\S+)", run.log, re.MULTILINE)
+    assert found, "no period count in the first run line"
+    print(f"{pin_dbm:+g} dBm, {rload:g} Ohm: {found.group(1)} periods, expected {periods}")
+    assert int(float(found.group(1))) == periods
+
+
+def test_driven_lead_falls_back_to_the_body_lead():
+    body = float(re.search(r"^\.param lead_tau=(\S+) ", BODY.read_text(), re.MULTILINE).group(1))
+    (comment, name, value), = [line for line in DICKSON2.search_lines if line[1] == "lead_tau"]
+    assert value.endswith(f" : {body:g}}}")
