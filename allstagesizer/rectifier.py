@@ -32,11 +32,11 @@ TEMPLATES = Path(__file__).parent / "templates"
 # Search settings of the driven limiter's bench runs (Sizer, "Fifth step: the driven limiter's restart").
 # Its absorbed power rises as the 22nd to 23rd power of the amplitude at the clamp (mismatch samples
 # at tt, 0 dBm, 10 kOhm), against the bench's first guess of 4.5, so the search's first step starts
-# from a slope of 20. At +3 dBm into 10 kOhm its loop still rings after the restart, and runs with a
-# lead of one or two output time constants read as unsettled at some corner where a lead of four
-# landed every corner in one run; only that condition takes the longer lead.
+# from a slope of 20. At +3 dBm into 10 kOhm its loop still rings after the restart: runs with a lead
+# of one output time constant read as unsettled at four corners and with a lead of two at cold, where
+# a lead of three landed in one run; only that condition takes the longer lead.
 DRIVEN_SLOPE_START = 20
-DRIVEN_STRESS_LEAD_TAU = 4
+DRIVEN_STRESS_LEAD_TAU = 3
 DRIVEN_STRESS_CONDITION = (3, 10e3)
 
 # Frequency and diode resistance behind the output resistance estimate of the bench's run length

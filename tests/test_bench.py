@@ -1628,11 +1628,11 @@ def test_refresh_runs_with_its_lead(tmp_path, monkeypatch):
         check_sources_start(pin_dbm, list(row.values()))
 
 
-@pytest.mark.parametrize("pin_dbm, rload, lead_tau", [(3, 10e3, 4), (3, 100e3, 1), (0, 10e3, 1), (2.9, 10e3, 1),
+@pytest.mark.parametrize("pin_dbm, rload, lead_tau", [(3, 10e3, 3), (3, 100e3, 1), (0, 10e3, 1), (2.9, 10e3, 1),
                                                       (3, 11e3, 1)])
 def test_driven_block_takes_its_lead_at_the_stress_condition(tmp_path, pin_dbm, rload, lead_tau):
     # The committed driven dickson2 on the stand-in, with a resistor on every inner node that it
-    # lacks: four output time constants of lead at +3 dBm into 10 kOhm, the body's one elsewhere
+    # lacks: three output time constants of lead at +3 dBm into 10 kOhm, the body's one elsewhere
     assert DICKSON2.limiter.driven
     cell = tmp_path / "stand_in.spice"
     extra = "".join(f"R{node.upper()} {node} VSS 1k\n" for node in DICKSON2.inner_nodes

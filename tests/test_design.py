@@ -484,7 +484,7 @@ def test_driven_shunt_at_n1(table):
             "v(xdut.ls)={ic_ls} v(xdut.la)={ic_la}\n") in bench
     assert "set restart_nodes = ( vout xdut.n1 xdut.n2 xdut.n3 xdut.lg xdut.ls xdut.la )" in bench
     assert bench.index(".param slope_start=20\n") > bench.index(".include ../rect.sp")
-    assert ".param lead_tau={abs(pin_dbm - (3)) < 0.01 && abs(rload/10000 - 1) < 0.001 ? 4 : 1}\n" in bench
+    assert ".param lead_tau={abs(pin_dbm - (3)) < 0.01 && abs(rload/10000 - 1) < 0.001 ? 3 : 1}\n" in bench
     assert ".param slope_start" not in from_table(table).bench_text()
     assert ".param lead_tau" not in from_table(table).bench_text()
     assert dict(peaks)["ml3"]["vds"] == "vecmax(abs(p_lg))"
