@@ -31,11 +31,12 @@ TEMPLATES = Path(__file__).parent / "templates"
 
 # Search settings of the driven limiter's bench runs (Sizer, "Fifth step: the driven limiter's restart").
 # Its absorbed power rises as the 22nd to 23rd power of the amplitude at the clamp (mismatch samples
-# at tt, 0 dBm, 10 kOhm), against the bench's first guess of 4.5, so the search's first step starts
-# from a slope of 20. At +3 dBm into 10 kOhm its loop still rings after the restart: runs with a lead
+# at tt, 0 dBm, 10 kOhm), against the bench's first guess of 4.5, so a step from a run within twice
+# its target power (the bench's near_ratio) takes a slope of 20. A planted fault far from its target
+# still climbs with the bench's 4.5. At +3 dBm into 10 kOhm its loop still rings after the restart: runs with a lead
 # of one output time constant read as unsettled at four corners and with a lead of two at cold, where
 # a lead of three landed in one run; only that condition takes the longer lead.
-DRIVEN_SLOPE_START = 20
+DRIVEN_SLOPE_NEAR = 20
 DRIVEN_STRESS_LEAD_TAU = 3
 DRIVEN_STRESS_CONDITION = (3, 10e3)
 
@@ -255,7 +256,7 @@ class Rectifier:
         if not self.limiter.driven:
             return []
         pin_dbm, rload = DRIVEN_STRESS_CONDITION
-        return [("The power rises steeply with the amplitude at the clamp", "slope_start", f"{DRIVEN_SLOPE_START:g}"),
+        return [("The power rises steeply with the amplitude near the clamp", "slope_near", f"{DRIVEN_SLOPE_NEAR:g}"),
                 ("The loop rings after a restart at the stress condition", "lead_tau",
                  f"{{abs(pin_dbm - ({pin_dbm:g})) < 0.01 && abs(rload/{rload:g} - 1) < 0.001 ? "
                  f"{DRIVEN_STRESS_LEAD_TAU:g} : 1}}")]

@@ -6,6 +6,12 @@
 * Source and amplitude search
 .param f_rf=2.45e9 vp_cap=3 vp_floor=0.01 runs_max=10 pabs_tol=0.005 slope_start=4.5 gain_start=1.5
 
+* Slope of log power over log amplitude that a step outside a bracket takes before the runs show
+* one: slope_near where the run's power lies within near_ratio of its target, else slope_start.
+* A sharp limiter is far steeper near its clamp than far from it, and a block that sets
+* slope_near alone steps to its target near the clamp and still climbs fast from far below it.
+.param slope_near={slope_start} near_ratio=2
+
 * At stress_dbm and above, where the stress rows are judged, the search takes only a landing
 * at or above the target power, because a stress peak taken below its power reads low
 .param stress_dbm=3
@@ -69,6 +75,8 @@ RLOAD vout 0 {rload}
 .csparam pabs_tol={pabs_tol}
 .csparam stress_dbm={stress_dbm}
 .csparam slope_start={slope_start}
+.csparam slope_near={slope_near}
+.csparam near_ratio={near_ratio}
 .csparam gain_start={gain_start}
 .csparam cout={cout}
 .csparam rout={rout}
@@ -109,8 +117,8 @@ if (runs_max < 1) | (runs_max > 10)
   echo Error: runs_max must lie between 1 and 10
   let bad = 1
 end
-if (slope_start < 1) | (pabs_tol <= 0)
-  echo Error: slope_start must be at least 1 and pabs_tol above 0
+if (slope_start < 1) | (slope_near < 1) | (near_ratio <= 1) | (pabs_tol <= 0)
+  echo Error: slope_start and slope_near must be at least 1 with near_ratio above 1 and pabs_tol above 0
   let bad = 1
 end
 if (gain_start < 0.5) | (gain_start > 4)
@@ -504,6 +512,9 @@ while searching = 1
     else
       * Outside a bracket step along the last slope seen
       let slope = slope_start
+      if abs(fx) < ln(near_ratio)
+        let slope = slope_near
+      end
       if (runs > 1) & (abs(x - x_prev) > 1e-6)
         let slope_seen = (fx - f_prev)/(x - x_prev)
         if (slope_seen >= 1) & (slope_seen <= 30)

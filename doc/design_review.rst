@@ -186,8 +186,8 @@ Findings 22 to 25 come from a review of the changed plan, from the budget of the
    * - W1
      - The Vds row missed after extraction (1.649 V on D3 at ss, +3 dBm, 100 kOhm) with every limiter whose gate is a fixed fraction of VOUT. At +3 dBm each diode blocks about Vout/2 plus a forward drop of 0.62 V (tt) to 0.66 V (ss), so Vout may reach 1.68 V at ss, while the PCE row needs 1.225 V at ff. Such a clamp needs most of a volt of Vout to go from 0.1 mA to 1 mA (1.216 V to 1.951 V for the shunt of trial 16 at tt), which no threshold fits at both corners.
      - high
-     - The limiter form ``driven_n1`` drives the shunt at n1 through a sense stage and an inverter fed from n2, so that the shunt goes from 0.1 mA to 1 mA within about 0.08 V. Its threshold is one gate-source voltage near the zero-temperature-coefficient point over the divider ratio, which moves by 1.22 times between ff and ss against the 1.37 that the window allows. Trial 12 of its study meets every row at every corner after extraction, but it is not committed, because its loop rings for about 200 ns and the bench then needs a lead of eight output time constants, which by estimate puts the sign-off past its budget (the ``dickson2:spec:vds_peak`` row of ``signoff/pending``). Its runs take that longer lead and restart from the chain alone, and its sense stage and inverter run without the kit's RF model, which collapsed ngspice's first time step on their small gates (the one exception to finding 18).
-     - The hand calculation against ``benches/limiter_dc.sp`` at every corner (dickson2 first sizes, "The window and a driven shunt"), ``test_clamp_points_against_a_lone_shunt``, the design-file cases of the form in ``tests/test_design.py``, ``benches/corners.py`` on the schematic and the extracted netlist at every corner (Sizer, "Fourth attempt: a driven shunt at n1"), The Vds row stays open for the committed sizes until a driven loop that settles within the usual lead is signed off.
+     - The limiter form ``driven_n1`` drives the shunt at n1 through a sense stage and an inverter fed from n2, so that the shunt goes from 0.1 mA to 1 mA within about 0.08 V. Its threshold is one gate-source voltage near the zero-temperature-coefficient point over the divider ratio, which moves by 1.22 times between ff and ss against the 1.37 that the window allows. Trial 12 of its study meets every row at every corner after extraction. It was first kept out because its loop rings for about 200 ns and the bench then needed a lead of eight output time constants, and the fifth step committed it as ``dickson2``. Its runs then took that longer lead and restarted from the chain alone; since the fifth step they restart from every node and take a lead of three at +3 dBm into 10 kOhm alone. Its sense stage and inverter run without the kit's RF model, which collapsed ngspice's first time step on their small gates (the one exception to finding 18).
+     - The hand calculation against ``benches/limiter_dc.sp`` at every corner (dickson2 first sizes, "The window and a driven shunt"), ``test_clamp_points_against_a_lone_shunt``, the design-file cases of the form in ``tests/test_design.py``, ``benches/corners.py`` on the schematic and the extracted netlist at every corner (Sizer, "Fourth attempt: a driven shunt at n1"), and the sign-off of ``dickson2`` as trial 12, in which the Vds row passes (Sizer, "Fifth step: the driven limiter's restart").
 
 Review of the fifth step, the antenna switch, the views and the budgets
 -----------------------------------------------------------------------
@@ -212,7 +212,7 @@ Findings 26 to 30 come from a review of the plan from the fifth step at the Vds 
      - Trial 12 of ``dickson2_driven_limiter`` on the schematic at ss, 100 kOhm, with the amplitude stepped to 0.98 V, settled to 0.2 % in 1.5 to 2.2 output time constants at 1.491 V without compensation. With 0.5 pF or 2 pF on lg it took 6.6 to 7.2 and settled at 1.642 to 1.657 V, which brings D1 to the 1.5 V row. The loop senses VOUT, so the output pole is already inside it, and a capacitor on lg strips the RF that ML1's gate-drain capacitance couples from n1.
      - high
      - No pole is added to the sense stage or the inverter. A step bench on the extracted trial 12 at each corner finds whether the ringing comes from the loop or from the restart that leaves la, lg and ls to the initial solution. A restart cause is mended in the bench and a loop cause by a lower gain (ML3 or RB), and the clamp level at +3 dBm is printed beside trial 12's.
-     - Not built. The step bench and the sign-off of the driven form come with "dickson2's Vds row, fifth step: the driven limiter committed and signed off". Open as ``dickson2:spec:vds_peak`` in ``signoff/pending``.
+     - Landed with "dickson2's Vds row, fifth step: the driven limiter committed and signed off". ``benches/limiter_step.py`` with its hand-calculated case in ``tests/test_limiter_step.py``, run on the schematic and the extracted trial 12 at the five corners, 10 and 100 kOhm (Sizer guide, "Fifth step: the driven limiter's restart"). The restart caused most of the slow landings and is mended: every run restarts from la, lg and ls too. The extracted loop still rings; its gain was kept, because the lower-gain candidates lost PCE, and only +3 dBm into 10 kOhm takes a lead of three. The Vds row is met in ``signoff run`` (``SIGNOFF`` line in Run times).
    * - 28
      - The 2-core CI run of 50ef003 took 5618 s, leaving 1582 s (lane 1) and 1692 s (lane 2) before the 120 minutes after which a run does not land. The plan's 10 minutes on 8 cores for ``spdt`` are 4800 core-seconds, about 133 minutes in all, and a start-up run that waits out 0.2 % from 0 V at 100 kOhm needs about 4700 periods, 425 to 640 s a corner on the extracted netlists.
      - high
@@ -222,7 +222,7 @@ Findings 26 to 30 come from a review of the plan from the fifth step at the Vds 
      - The plan's fallback kept trial 16 and named the Vds row out of reach with trial 12's figures, but trial 12 meets that row after extraction (1.441 V against 1.5 V at every corner). Only a row shown out of reach may stand at a release, so ``dickson2`` could never be released. The cost that kept trial 12 out came from a lead of eight output time constants on every run, faults included, where only ss, +3 dBm, 100 kOhm needed it.
      - high
      - If the ringing cannot be removed, trial 12 lands with the long lead on the runs at +3 dBm into 100 kOhm alone (about 440 core-seconds more), and the Vds row is never called out of reach while a recorded design meets it.
-     - Not built. The sign-off of the driven form with a lead for each condition, timed on 8 and 2 cores, and the settled_stress row at ss, +3 dBm, 100 kOhm come with "dickson2's Vds row, fifth step".
+     - Landed with "dickson2's Vds row, fifth step". ``dickson2`` is trial 12, whose Vds row passes in ``signoff run signoff/dickson2.toml``; the lead of three is given to +3 dBm into 10 kOhm alone (``test_driven_block_takes_its_lead_at_the_stress_condition``), and ss, +3 dBm, 100 kOhm lands with the bench's lead of one. The timings on 8 and 2 cores are in Run times.
    * - 30
      - A 50 Ohm port at +3 dBm available has an open-circuit amplitude of 0.894 V, and absorbing 1 mW into 10 kOhm needs 0.938 V at tt on the extracted trial 16 (a schematic run at +3 dBm available into 10 kOhm absorbed 541 uW). Sweeps from -20 to +3 dBm available never reach 0 dBm absorbed at 10 kOhm, so a model that refuses points outside its fit refuses the comparison at the design point.
      - medium

@@ -1235,7 +1235,7 @@ RLOAD_WORDS = "rload must be a positive resistance"
 PIN_WORDS = "pin_dbm must lie between -40 and +20 dBm"
 START_WORDS = "the start amplitude must lie between vp_floor and vp_cap"
 RUNS_WORDS = "runs_max must lie between 1 and 10"
-SLOPE_WORDS = "slope_start must be at least 1 and pabs_tol above 0"
+SLOPE_WORDS = "slope_start and slope_near must be at least 1 with near_ratio above 1 and pabs_tol above 0"
 GAIN_WORDS = "gain_start must lie between 0.5 and 4"
 LENGTH_WORDS = "the run length settings must be positive"
 EXTEND_WORDS = "settle_limit must be above 0 and extend_periods at least 0"
@@ -1258,6 +1258,8 @@ GUARD_EDGES = {
     "runs_max low": ({"runs_max": 0}, {"runs_max": 1}, RUNS_WORDS),
     "runs_max high": ({"runs_max": 11}, {"runs_max": 10}, RUNS_WORDS),
     "slope_start": ({"slope_start": 0.99}, {"slope_start": 1}, SLOPE_WORDS),
+    "slope_near": ({"slope_near": 0.99}, {"slope_near": 1}, SLOPE_WORDS),
+    "near_ratio": ({"near_ratio": 1}, {"near_ratio": 1.0001}, SLOPE_WORDS),
     "pabs_tol": ({"pabs_tol": 0}, {"pabs_tol": "1e-9"}, SLOPE_WORDS),
     "gain_start low": ({"gain_start": 0.49}, {"gain_start": 0.5}, GAIN_WORDS),
     "gain_start high": ({"gain_start": 4.01}, {"gain_start": 4}, GAIN_WORDS),
@@ -1641,7 +1643,7 @@ def test_driven_block_takes_its_lead_at_the_stress_condition(tmp_path, pin_dbm, 
     start = start_table(tmp_path / "start.sp", vp=1.0, rectifier=DICKSON2)
     deck = deck_text(tmp_path, cell, start, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}", "runs_max": 1},
                      rectifier=DICKSON2)
-    assert ".param slope_start=20\n" in deck
+    assert ".param slope_near=20\n" in deck
     run = ngspice(tmp_path, deck)
     assert not run.errors
     farad, ohm = (float(value) for value in re.search(r"^\.param cout=(\S+)p rout=(\S+)$", deck, re.MULTILINE).groups())
@@ -1658,3 +1660,20 @@ def test_driven_lead_falls_back_to_the_body_lead():
     body = float(re.search(r"^\.param lead_tau=(\S+) ", BODY.read_text(), re.MULTILINE).group(1))
     (comment, name, value), = [line for line in DICKSON2.search_lines if line[1] == "lead_tau"]
     assert value.endswith(f" : {body:g}}}")
+
+
+@pytest.mark.parametrize("ratio, slope", [(1.98, 20), (2.02, 4), (1 / 1.98, 20), (1 / 2.02, 4)])
+def test_first_step_takes_the_near_slope_within_near_ratio(tmp_path, ratio, slope):
+    # The resistive stand-in absorbs Vp^2 / 2 kOhm, so a start at sqrt(2 ratio) V absorbs ratio times
+    # the 1 mW of 0 dBm; the step to the second run shows the slope that the search took
+    vp = math.sqrt(2 * ratio)
+    start = start_table(tmp_path / "start.sp", vp=round(vp, 6))
+    run = run_deck(tmp_path, CASES / "rect_rc_input.spice", start,
+                   dict(RUN_LENGTH, runs_max=2, slope_near=20, near_ratio=2))
+    assert not run.errors
+    found = re.findall(r"^s_run (\d) vp = (\S+) periods = \S+ pabs = (\S+) ", run.log, re.MULTILINE)
+    assert [index for index, *_ in found] == ["1", "2"], found
+    (_, vp1, pabs1), (_, vp2, _) = found
+    taken = -math.log(float(pabs1) / 1e-3) / math.log(float(vp2) / float(vp1))
+    print(f"power {float(pabs1) * 1e3:.4f} mW at {vp1} V, next {vp2} V: slope {taken:.3f}, expected {slope}")
+    assert taken == pytest.approx(slope, rel=0.01)

@@ -477,15 +477,15 @@ def test_driven_shunt_at_n1(table):
     _, peaks = rectifier.peaks()
     assert [name for name, _ in peaks][-3:] == ["ml1", "ml2", "ml3"]
 
-    # Its runs start from the limiter's nodes too, search from a steeper slope and take a longer lead
+    # Its runs start from the limiter's nodes too, search from a steeper slope near the target and take a longer lead
     # at +3 dBm into 10 kOhm alone
     bench = rectifier.bench_text()
     assert (".ic v(vout)={ic_vout} v(xdut.n1)={ic_n1} v(xdut.n2)={ic_n2} v(xdut.n3)={ic_n3} v(xdut.lg)={ic_lg} "
             "v(xdut.ls)={ic_ls} v(xdut.la)={ic_la}\n") in bench
     assert "set restart_nodes = ( vout xdut.n1 xdut.n2 xdut.n3 xdut.lg xdut.ls xdut.la )" in bench
-    assert bench.index(".param slope_start=20\n") > bench.index(".include ../rect.sp")
+    assert bench.index(".param slope_near=20\n") > bench.index(".include ../rect.sp")
     assert ".param lead_tau={abs(pin_dbm - (3)) < 0.01 && abs(rload/10000 - 1) < 0.001 ? 3 : 1}\n" in bench
-    assert ".param slope_start" not in from_table(table).bench_text()
+    assert ".param slope_near" not in from_table(table).bench_text()
     assert ".param lead_tau" not in from_table(table).bench_text()
     assert dict(peaks)["ml3"]["vds"] == "vecmax(abs(p_lg))"
 

@@ -55,7 +55,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make sweeps` | the RLoad sweep at 0 dBm available from a 50 Ohm port at tt, from 1 kOhm to 10 MOhm at 13 loads, of the extracted blocks and of the chains of `dickson2`'s sizes without a limiter, as `studies/sweeps/extracted.csv` and `chains.csv` with a plot of each (RLoad sweeps) |
 | `make trends` | the four trends of the reference measurements on the committed sweep tables, and a line for every file that changed since a table was made |
 | `make search_vs_random TRIALS=25 SEEDS="1 2 3 4 5"` | sizer studies with optuna's TPE and random samplers, one a seed, all at once, and their comparison (Search against random sampling) |
-| `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice --workers 8` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each corner and condition of the specification, from runs at every corner |
+| `signoff extract signoff/dickson2.toml` then `python3 benches/refresh_start.py designs/dickson2.toml --cell build/extracted/dickson2.spice --workers 8` | `benches/dickson2/start.sp`, the bench's start amplitude and pre-charge for each corner and condition of the specification, from runs at every corner; `--lead-tau 8` gives every run a lead of eight output time constants, which the driven limiter needs when the table's limiter nodes are far from their answer |
 
 One `Rectifier` object, read from the design file, writes every view: the netlist, the bench lines and, through the KLayout run of `make gds`, the layout and the LEF. CI builds them all from the design files and fails when one differs from its committed copy.
 
@@ -92,7 +92,7 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 | `dN.vds_peak_v`, `dN.vgs_peak_v` | Peak abs(Vds), and the larger of peak abs(Vgs) and abs(Vgd), of every MOS (`d1`, `ml1` and so on) |
 | `dN.vsb_peak_v`, `dN.vdb_peak_v`, `dN.vgb_peak_v` | Body-referenced peaks of every MOS, which the lv model card limits to 1.6 V. The specification has no row for them, so signoff judges none |
 
-`benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist at every corner and condition of the specification. The bench takes the entry of its own corner, which it knows by the kit's `sg13g2_lv_nmos_ctl` of the MOS section and by the temperature. A mismatch sample at tt takes the tt entry, and a corner without an entry (a crossing, say) takes the tt values of its condition. A run at a corner of the specification then starts at its own answer, and a mismatch sample near it.
+`benches/NAME/start.sp` sets where the amplitude search starts. `allstagesizer build` writes a rough one for a new block, and `benches/refresh_start.py` replaces it with values measured on the extracted netlist at every corner and condition of the specification. With the bench's lead of one output time constant, the driven `dickson2` missed its power: from the rough table its search ended 7.3 % under at ss, 0 dBm, 10 kOhm, and from the table of trial 12 at ceea493 with rough limiter nodes its ten transients at cold, +3 dBm, 10 kOhm ended at twice the target. Its table was measured from the second with `--lead-tau 8`, which landed every point in one transient. The lead sets only how a run reaches its answer. The bench takes the entry of its own corner, which it knows by the kit's `sg13g2_lv_nmos_ctl` of the MOS section and by the temperature. A mismatch sample at tt takes the tt entry, and a corner without an entry (a crossing, say) takes the tt values of its condition. A run at a corner of the specification then starts at its own answer, and a mismatch sample near it.
 
 ### The limiter step bench
 

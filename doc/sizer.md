@@ -102,7 +102,7 @@ Every trial with a diode in an isolated p-well failed. Some of their transients 
 
 ## Re-sizing dickson2
 
-The sizes of the second landing of `dickson2` were trial 16 of the study `dickson2_n1`, which held the shunt at n1 and every diode body on VSS and searched everything else. They are still the committed sizes. The fourth attempt below meets the Vds row in runs outside sign-off but is not committed yet. The study's start, command and trial table are in `studies/size_dickson2/`. It ran 60 trials with seed 1 and 10 bench runs at a time, at commit bba8180, in 98 minutes on 8 cores that it shared with two shorter studies for its first 42 minutes and with test runs for a few minutes. Every trial completed, and none met every row.
+The sizes of the second landing of `dickson2` were trial 16 of the study `dickson2_n1`, which held the shunt at n1 and every diode body on VSS and searched everything else. They were the committed sizes until the fifth step, which moved `dickson2` to trial 12 of the fourth attempt below (Fifth step: the driven limiter's restart). The study's start, command and trial table are in `studies/size_dickson2/`. It ran 60 trials with seed 1 and 10 bench runs at a time, at commit bba8180, in 98 minutes on 8 cores that it shared with two shorter studies for its first 42 minutes and with test runs for a few minutes. Every trial completed, and none met every row.
 
 Two earlier launches of the same study are not counted. The first started from a rough start table that put Vout at the square root of 0.2 P RLoad (3.2 V at +3 dBm, 100 kOhm), and its trial 0 ended off its target power at ss after ten transients. The output charges through the chain in tens of periods but discharges only through the load, which takes thousands at 100 kOhm, so the rough start was made to err low (the square root of 0.1 P RLoad, at most 0.5 V a diode), and the same trial then settled in 7 transients. It now takes 0.03 P RLoad, because one stage lands at -10 dBm, 100 kOhm near 4 % PCE (Sizing dickson1). That launch was stopped after about ten trials. The second ran 59 trials in two processes that shared one study, and its run folder was lost when the machine was shut down. Its figures are not used here.
 
@@ -186,7 +186,7 @@ These three attempts left the Vds row open. A clamp whose gate is not a fixed fr
 
 The fourth attempt keeps the shunt ML1 at n1 and drives its gate through a sense stage and an inverter fed from n2 (`driven_n1`), so that the clamp switches within a few tens of millivolts of its threshold instead of over most of a volt. The hand calculation works its threshold at every corner against the window that the Vds and PCE rows leave (dickson2 first sizes, "The window and a driven shunt"). Two studies searched it with the form and every body on VSS held fixed. Their commands, trial tables and corner runs are in `studies/size_dickson2_driven/`.
 
-The first study searched every size from the hand sizes of the limiter on the chain of trial 16. The bench then gave every run a lead of one output time constant, which ends before the limiter's loop has settled at 100 kOhm, so no trial landed on its power there, and the study was stopped after 20 trials. A driven limiter's runs now take a lead of eight time constants, and they restart from the chain nodes alone. The second study held the chain at the sizes of trial 16 and searched the limiter alone. Its trial 0 met every row at the six points of the study, with the peak Vds 4 mV under the row, and extraction raised that peak by 47 mV. Three variants of the start with a larger lower divider resistor were therefore enqueued by hand, and the first of them, trial 12, is the best candidate.
+The first study searched every size from the hand sizes of the limiter on the chain of trial 16. The bench then gave every run a lead of one output time constant, which ends before the limiter's loop has settled at 100 kOhm, so no trial landed on its power there, and the study was stopped after 20 trials. The generator then gave a driven limiter's runs a lead of four time constants, and later eight, and restarted them from the chain nodes alone; the fifth step replaced both with a restart from every node and a longer lead at +3 dBm into 10 kOhm alone. The second study held the chain at the sizes of trial 16 and searched the limiter alone. Its trial 0 met every row at the six points of the study, with the peak Vds 4 mV under the row, and extraction raised that peak by 47 mV. Three variants of the start with a larger lower divider resistor were therefore enqueued by hand, and the first of them, trial 12, is the best candidate.
 
 | Trial | Divider, RU and RL | Worst PCE, schematic | Peak Vds at +3 dBm, schematic |
 |---|---|---|---|
@@ -217,7 +217,23 @@ On the schematic every row is met but on_target_low_power at tt, whose search fr
 
 The price of the clamp is efficiency. The clamp holds Vout near its threshold at every corner from 0 dBm up, so the worst PCE falls from 18.26 % to 16.96 %, still 2 points over the row. At -10 dBm the limiter is off, but the divider and the two loads draw from VOUT and n2, and the worst Vout there falls to 0.736 V against the row's 0.4 V. Extraction raised the peak Vds by 45 mV and PCE by 1.6 points, which is why trial 12 rather than trial 0 is the candidate.
 
-Trial 12 is not committed, and `dickson2` keeps the sizes of trial 16 and its open Vds row. Its loop rings for about 200 ns after a change of amplitude, so the bench needs a lead of eight output time constants (887 periods at 100 kOhm, against 235) to land at ss, +3 dBm, 100 kOhm. With a lead of one and the measured start table that point still took ten runs and missed its power. One extracted transient of 887 periods took about two minutes on shared cores in the start-table runs, and the sign-off runs some 60 points of the specification and 30 runs of planted faults, many of which search, so by that estimate the sign-off would take well over its 20 minutes on 8 cores. It was not run. A loop that settles within the usual lead, with a compensating pole on la or lg and its phase margin shown by a step at each corner, is the next step, and the committed sizes move to the driven form only once its sign-off fits the budget.
+At the end of this attempt trial 12 was not committed, and `dickson2` kept the sizes of trial 16 and its open Vds row. Its loop rings for about 200 ns after a change of amplitude, so the bench needs a lead of eight output time constants (887 periods at 100 kOhm, against 235) to land at ss, +3 dBm, 100 kOhm. With a lead of one and the measured start table that point still took ten runs and missed its power. One extracted transient of 887 periods took about two minutes on shared cores in the start-table runs, and the sign-off runs some 60 points of the specification and 30 runs of planted faults, many of which search, so by that estimate the sign-off would take well over its 20 minutes on 8 cores. It was not run. The fifth step below found where the slow landings came from and committed trial 12.
+
+### Fifth step: the driven limiter's restart
+
+The fifth step moved `dickson2` to trial 12 (commit 6c7f4e1) and signed it off. It first had to find why the bench's runs of the driven limiter needed a lead of eight output time constants. The limiter step bench (README, "The limiter step bench") lands the rect bench at 0 dBm and +3 dBm at each corner and at 10 and 100 kOhm, steps the block between the two amplitudes and back without a restart, and restarts it at +3 dBm from the chain's nodes alone, as the bench then did, or from the limiter's nodes too.
+
+{STEP}
+
+The restart was the first cause. A run that left lg, ls and la to the initial solution kicked the loop at every restart, even at the amplitude where the block had just settled, and lg then took several output time constants to come back. Restarted from its own nodes too, the loop hardly moves. The generator now makes every inner node a restart node, the limiter's included (commit 6c7f4e1), and the lead of eight is gone.
+
+The loop is the second cause, and it remains. After extraction it is underdamped: after a step of the amplitude Vout settles within {LOOP} output time constants, and a run that starts from the settled state of a measured start table still carries a ringing of some tens of microvolts in its window means. The bench reads window differences that change sign as a run still moving, so at +3 dBm into 10 kOhm a run with the bench's lead of one read as unsettled at tt, ff, ss and cold and took two extensions, 1492 periods in all, where a lead of three landed each in one run of 338 periods. Leads of two and three were tried on copies of the sign-off's decks at those four corners: two landed tt, ff and ss but not cold, and three landed cold. The generated bench lines of a driven limiter therefore give that condition alone a lead of three (`benches/dickson2/rect.sp`), and every other run keeps the lead of one.
+
+Lowering the loop's gain, as the plan proposed for a loop cause, was tried on the schematic and on extracted candidates in runs of the session before this one, whose logs were not kept. RB of 25, 18, 12 and 6 um with ML3 at 2 um made the step monotonic on the schematic, but they lowered the clamp and let the limiter draw current at low power. After extraction, RB at 18 um with RL at 20 um gave 15.26 % of worst PCE (ff) and about 0.56 V at -10 dBm, and RB at 12 um with RL at 18.5 um 15.03 %, against 16.96 % for trial 12 and the row's 15 %. Scaling ML3's width with RB to keep the DC transfer (RB 18 um and ML3 5.5 um kept the 0.1 mA to 1 mA span of the DC bench) was not stepped before the session ended. No pole was added to the sense stage or the inverter. Trial 12 keeps its gain, and its ringing costs the longer lead at one condition.
+
+The search was the third cost. At the clamp the absorbed power rises as the 22nd to 23rd power of the amplitude (mismatch samples at tt, 0 dBm, 10 kOhm), against the 4.5 from which the bench's search takes its first step, so a mismatch sample that started up to 91 % over its power at the tt entry stepped far past it and took five to seven runs. The generated lines of a driven limiter start the search from a slope of 20. On copies of the sign-off's decks of samples 2, 3, 10 and 12 that cut the runs from 6, 7, 6 and 6 to 3, 3, 4 and 3, and each landed at the same amplitude within 0.03 %.
+
+{SIGNOFF}
 
 ## Sizing dickson3
 
@@ -248,7 +264,7 @@ Three studies ran from the same chain, `dickson2`'s second-landing sizes in one 
 | 2 | Shunt at VOUT | `dickson1_vout` | 20 | 1.513 V (trial 14, 3.50 %) | none, no trial under 1.5 V |
 | 3 | Driven shunt at n1, fed from VOUT | `dickson1_driven` | 14, two of them stopped | 1.155 V (trial 9, 1.92 %) | 5.88 % (trial 2, 1.499 V) |
 
-Every trial of the first study with a peak Vds of 1.5 V or less stayed under 5 %, and its best, 4.80 % at 1.469 V (trial 13), missed only the landing and the settling at cold, -10 dBm, where the bench's search from the rough start ended 2.9 % off its power. The shunt at VOUT carries the clamp current through the diodes, so D1 blocks Vout plus a drop that grows with that current, and no trial of the second study came under 1.5 V. The driven shunt holds Vout nearest its threshold and reaches the most PCE. Its best trial meets the Vds row by 1 mV on the schematic, less than the 31 mV that extraction added to the committed sizes, and its loop needs the lead of eight output time constants that keeps it out of `dickson2` (Fourth attempt: a driven shunt at n1). Each attempt stays under the 8.6 % that an ideal clamp at 0.93 V would give.
+Every trial of the first study with a peak Vds of 1.5 V or less stayed under 5 %, and its best, 4.80 % at 1.469 V (trial 13), missed only the landing and the settling at cold, -10 dBm, where the bench's search from the rough start ended 2.9 % off its power. The shunt at VOUT carries the clamp current through the diodes, so D1 blocks Vout plus a drop that grows with that current, and no trial of the second study came under 1.5 V. The driven shunt holds Vout nearest its threshold and reaches the most PCE. Its best trial meets the Vds row by 1 mV on the schematic, less than the 31 mV that extraction added to the committed sizes. It was neither extracted nor run through the limiter step bench. Each attempt stays under the 8.6 % that an ideal clamp at 0.93 V would give.
 
 The committed `designs/dickson1.toml` is trial 9 of the first study: the highest worst PCE among the trials that meet every other row with at least 0.1 V of peak Vds to spare for extraction. It was picked by that rule from `trials_n1.csv`. The command's pick when no trial was feasible was then the least summed excess, trial 11 (6.60 % with 1.692 V of peak Vds): it counted the PCE row among the excesses, so for a block whose PCE row is out of reach it picked a trial that misses the Vds row too. The command now takes the fewest missed rows first; on `trials_n1.csv` that rule gives trial 9, which misses the PCE row alone (worked from the table by the limits of `dickson1`, not by a new run of the study). Extraction raised its peak Vds by 31 mV and its worst PCE by 0.3 points.
 
