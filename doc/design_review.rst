@@ -217,7 +217,7 @@ Findings 26 to 30 come from a review of the plan from the fifth step at the Vds 
      - The 2-core CI run of 50ef003 took 5618 s, leaving 1582 s (lane 1) and 1692 s (lane 2) before the 120 minutes after which a run does not land. The plan's 10 minutes on 8 cores for ``spdt`` are 4800 core-seconds, about 133 minutes in all, and a start-up run that waits out 0.2 % from 0 V at 100 kOhm needs about 4700 periods, 425 to 640 s a corner on the extracted netlists.
      - high
      - Budgets are kept in core-seconds against the 2-core lanes as well as in minutes on 8 cores. The start-up run settles by drift restarts once the path conducts, the stress runs start from a measured start table with both states in one run and at 100 kOhm only, and the tests run in parallel. Nothing lands that takes a 2-core ``.ci/run`` past 100 minutes.
-     - The tests run with one worker a core (``make test``), timed on 8 and 2 cores in Run times, "Tests in parallel". The 2-core run with the driven ``dickson2`` comes with "dickson2's Vds row, fifth step", and the one with ``spdt`` with "spdt with dickson2 attached".
+     - The tests run with one worker a core (``make test``), timed on 8 and 2 cores in Run times, "Tests in parallel". With the driven ``dickson2`` the 8-core ``.ci/run`` of 9c887da took 4771 s, over its 60 minutes, and no 2-core run was made: by its core-seconds one would take about 3.8 hours (Run times, "The driven dickson2"). The faults of ``dickson2`` hold it up, and cutting them is left to "spdt with dickson2 attached", which closes the budget.
    * - 29
      - The plan's fallback kept trial 16 and named the Vds row out of reach with trial 12's figures, but trial 12 meets that row after extraction (1.441 V against 1.5 V at every corner). Only a row shown out of reach may stand at a release, so ``dickson2`` could never be released. The cost that kept trial 12 out came from a lead of eight output time constants on every run, faults included, where only ss, +3 dBm, 100 kOhm needed it.
      - high

@@ -2,12 +2,12 @@
 
 allstagesizer sizes and generates integrated Dickson RF-DC rectifiers on IHP SG13G2 (the kit `ihp-sg13g2` under `$PDK_ROOT`). A rectifier is described by its sizes in `designs/NAME.toml`. From that one description the tool writes the schematic netlist, the layout and the LEF, and the project signs the block off over corners and mismatch after extraction.
 
-The first block is `dickson2`, a two-stage rectifier with a shunt limiter on its first stage node, for a harvesting tag that shares its antenna between the radio and the rectifier. The same generator gives `dickson1` and `dickson3`, the one-stage and three-stage blocks for a second chip.
+The first block is `dickson2`, a two-stage rectifier with a driven shunt limiter on its first stage node, for a harvesting tag that shares its antenna between the radio and the rectifier. The same generator gives `dickson1` and `dickson3`, the one-stage and three-stage blocks for a second chip.
 
 | Block | Stages | Area | Worst PCE, 0 dBm, 10 kOhm | Worst Vout, -10 dBm, 100 kOhm | Worst peak Vds and Vgs, +3 dBm | Worst of 40 mismatch samples at tt | Verdict | Run |
 |---|---|---|---|---|---|---|---|---|
 | `dickson1` | 1 | 30721 um2 | 4.00 % (ff), against 15 % | 0.411 V | 1.405 V (D2, ss, 100 kOhm) | 4.37 %, against 12 % | SIGNOFF OPEN | `.ci/run` on a clean clone of cf08224, 8 cores |
-| `dickson2` | 2 | 28905 um2 | 18.27 % (ff) | 0.890 V | 1.650 V (D3, ss, 100 kOhm), against 1.5 V | 19.59 % | SIGNOFF OPEN | `.ci/run` on a clean clone of cf08224, 8 cores |
+| `dickson2` | 2 | 32868 um2 | 16.96 % (ff) | 0.736 V (cold) | 1.441 V (D1, ss, 10 kOhm) | 17.80 % | SIGNOFF PASS | `.ci/run` on a clean clone of 9c887da, 8 cores |
 | `dickson3` | 3 | 38029 um2 | 21.71 % (ff) | 0.998 V | 1.475 V (D3, ss, 100 kOhm) | 22.37 % | SIGNOFF PASS | `.ci/run` on a clean clone of cf08224, 8 cores |
 
 Every figure is after extraction, at the worst of the five corners. The rows that are still open are in `signoff/pending`. One stage cannot meet the PCE rows beside the Vds row, because each of its diodes blocks Vout plus a forward drop (dickson2 first sizes, "The window of one stage"), so `dickson1` is sized for the most PCE that holds every other row. Over 300 mismatch samples at tt (`make montecarlo SAMPLES=300`) the worst PCE is 4.335 % for `dickson1`, 19.544 % for `dickson2` and 22.371 % for `dickson3` (Monte Carlo).
@@ -82,7 +82,7 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 
 ### The bench
 
-`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). The restart nodes of a block with a driven limiter include the limiter's own nodes, because its gate, left to the initial solution, took several output time constants to come back after each restart (Sizer guide, "Fifth step: the driven limiter's restart"). A run that has not settled still bounds the search when its log power lies further from the target than 50 times its settle error (`bound_ratio`). Below the threshold of a sharp limiter a run at 100 kOhm settles slowly, and without such a low end the search overshoots. A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
+`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). The restart nodes of a block with a driven limiter include the limiter's own nodes, because its gate, left to the initial solution, took several output time constants to come back after each restart (Sizer guide, "Fifth step: the driven limiter's restart"). Its generated lines give a lead of three output time constants at +3 dBm into 10 kOhm alone, where its loop still rings after a restart, and a step from a run within twice its target power (`near_ratio`) a slope of 20 (`slope_near`) in place of the 4.5 of `slope_start`, because at the clamp its absorbed power rises about as the 22nd power of the amplitude. A run that has not settled still bounds the search when its log power lies further from the target than 50 times its settle error (`bound_ratio`). Below the threshold of a sharp limiter a run at 100 kOhm settles slowly, and without such a low end the search overshoots. A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
 
 | Figure | Meaning |
 |---|---|

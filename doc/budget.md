@@ -83,8 +83,40 @@ Each block alone on the 8 cores that the plan's budgets name: `signoff run signo
 | `.ci/run` on a clean clone of 3879337, one worker | 8 | 1129 passed, 2 xfailed | 600 s |
 | `.ci/run` on a clean clone of f4ef639, empty HOME | 8 | 1131 passed, 2 xfailed | 118 s |
 | `make test` in a clean clone of f148cee, empty HOME, `taskset -c 0,1` | 2 | 1153 passed, 2 xfailed | 456 s |
+| `.ci/run` on a clean clone of 9c887da, empty HOME | 8 | 1170 passed, 4 xfailed | 184 s |
 
 During the 8-core run a trace of the extraction ran on two further cores, one extraction at a time, and during the 2-core run four ngspice runs of the limiter step bench used cores 2 to 7. The longest group is the kit's blocks of `tests/test_bench.py` (`kit_runs`, three kit-model runs of the rect bench in one fixture, 117 s in the 8-core run), and it sets the floor of the 8-core time. Every test file also passed alone, one pytest process a file without xdist, four files at once on cores 2 to 5 (work tree of eb30e88).
+
+## The driven dickson2
+
+The fifth step moved `dickson2` to the driven limiter (trial 12 of `dickson2_driven_limiter`). Its runs restart from every node, and its sign-off was run three times on this machine's 8 cores:
+
+| Run | Bench lines of the driven block | Specification | Its transients (core-seconds) | Faults |
+|---|---|---|---|---|
+| `signoff run signoff/dickson2.toml -j 8`, work tree of 9c62c33 | lead of one, first slope 4.5 | 1344 s, 17 of 18 items (the stale pending row of the Vds row failed) | 40 samples 183 (7186 s), 20 corners 28 (2027 s) | ended after about 13 minutes; the D2 fault escaped its PCE row at four corners |
+| the same, work tree of 41c6e9c | lead of three at +3 dBm into 10 kOhm, first slope 20 | 671 s, 17 of 17 | 40 samples 114 (4137 s), 20 corners 20 (903 s) | ended after about 19 minutes; the D2 fault escaped its PCE row at all five corners |
+| `.ci/run` on a clean clone of 9c887da, empty HOME, lane of 4 cores | lead of three at +3 dBm into 10 kOhm, slope 20 within twice the target power | 1346 s, 17 of 17 | 40 samples 114 and 20 corners 20 transients (5253 s) | 3212 s, every fault caught; the D2 fault on the Vds row took 3198 s |
+
+The core-seconds are the spans from each run's deck to the last line of its log. During the specification of the first run nothing else ran (the limiter step bench was stopped by signal), and during its faults copies of its decks with other leads and first slopes ran on up to 5 cores. During the faults of the second run, `make crossings` ran on 3 cores and a probe of the D2 fault on 2. The lead and the first slope halved the specification's transients and its time; why they moved as they did is in the Sizer guide, "Fifth step: the driven limiter's restart". The second and third runs' rows agree: 16.96 % worst PCE (ff), 1.441 V peak Vds. No run of `dickson2` alone on 8 cores was completed with every fault: the first two were ended once their faults showed the escape of the D2 fault, and the third is the CI run below.
+
+### The 8-core CI run
+
+On a clean clone of 9c887da with an empty HOME, on all 8 cores, `.ci/run` exited 0 in 4771 s (79.5 minutes), over the 60 minutes that it may take on 8 cores: 10 s to install, 12 s to build, 5 s for `make check`, 184 s of tests (1170 passed, 4 xfailed, the two listed misses of the trends among them) and 4559 s of sign-off.
+
+| Block | Lane, cores | Specification | Faults | Sign-off | Lane's core-seconds | Budget of the plan | Verdict |
+|---|---|---|---|---|---|---|---|
+| `dickson2` | 1, 4 | 1346 s | 3212 s | 4559 s | 18236 | 20 minutes | SIGNOFF PASS |
+| `dickson3` | 2, 4 | 1255 s in all | none | 1255 s | 5764 with `dickson1` | 10 minutes | SIGNOFF PASS |
+| `dickson1` | 2, 4, after `dickson3` | 186 s in all | none | 186 s | | 10 minutes | SIGNOFF OPEN |
+
+A lane's core-seconds are its time times its cores, what it holds of the machine whether its cores are busy or not. The faults of `dickson2` took, read from the first and last file of each fault's folder, 3198 s (`d2_gate_on_source_stress`, 48 transients over its ten runs at +3 dBm, most of them climbing to 2.4 V or to the 3 V cap), 2742 s (`coupling_tenth`, 37 transients), 2438 s (`d4_gate_on_source_pce`, 35 transients, two extensions of 1000 periods at three corners), 31 s (`spacing_cut`) and 13 s each (the two LVS faults). Each runs its corners one after another on one core, so the fault stage used three cores of the lane's four. From about 09:15 on, while the faults ran, `make crossings` ran on 3 further cores, a Monte Carlo run on 2 and, from 09:33, the limiter step bench on 5, so the machine held up to 13 ngspice runs for 8 cores and the last 25 minutes of the faults ran slower than alone by an amount that was not measured. The specification stage ran with nothing else.
+
+The D2 fault holds the run up. Its PCE row was met by the faulted block (34.9 % to 36.9 %), so it moved to the Vds row (Sizer guide, "Fifth step: the driven limiter's restart"), whose ten runs at +3 dBm search a starved block up to the amplitude cap. Without it the sign-off of `dickson2` would have ended with `coupling_tenth`, about 2742 s after its specification, and `.ci/run` near 71 minutes, still over its 60. Neither cut was made in this session.
+
+### Two cores
+
+No 2-core `.ci/run` was made with the driven `dickson2`. By the 8-core run above, one core would run `dickson2`'s specification (5253 core-seconds of transients) and then its six faults one after another (about 8435 seconds of fault runs, taken from their spans on a shared machine), about 13700 s or 3.8 hours, against the 100 minutes that a 2-core run may take, and the other lane `dickson3` and `dickson1` in at most 5764 s. A 2-core run therefore goes past 120 minutes and would not land. The runs that hold it up are, in order of weight, the six faults of `dickson2` (the D2 fault on the Vds row, the stage-capacitor fault whose searches at tt and cold take 5 to 10 runs, the D4 fault with its extensions), then its 40 mismatch samples (114 transients). The lead of three at one condition and the near slope cut the specification's transients from 211 to 134 and its core-seconds from 9213 to 5253 and kept the worst PCE at 16.956 % in all three runs and the peak Vds at 1.441 V in the last two; the faults were not cut.
+
 
 ## Where the transients went
 

@@ -227,13 +227,29 @@ The fifth step moved `dickson2` to trial 12 (commit 6c7f4e1) and signed it off. 
 
 The restart was the first cause. A run that left lg, ls and la to the initial solution kicked the loop at every restart, even at the amplitude where the block had just settled, and lg then took several output time constants to come back. Restarted from its own nodes too, the loop hardly moves. The generator now makes every inner node a restart node, the limiter's included (commit 6c7f4e1), and the lead of eight is gone.
 
-The loop is the second cause, and it remains. After extraction it is underdamped: after a step of the amplitude Vout settles within {LOOP} output time constants, and a run that starts from the settled state of a measured start table still carries a ringing of some tens of microvolts in its window means. The bench reads window differences that change sign as a run still moving, so at +3 dBm into 10 kOhm a run with the bench's lead of one read as unsettled at tt, ff, ss and cold and took two extensions, 1492 periods in all, where a lead of three landed each in one run of 338 periods. Leads of two and three were tried on copies of the sign-off's decks at those four corners: two landed tt, ff and ss but not cold, and three landed cold. The generated bench lines of a driven limiter therefore give that condition alone a lead of three (`benches/dickson2/rect.sp`), and every other run keeps the lead of one.
+The loop is the second cause, and it remains. After extraction it is underdamped: after a step of the amplitude Vout settles within {LOOP} output time constants, and a run that starts from the settled state of a measured start table still carries a ringing of some tens of microvolts in its window means. The bench reads window differences that change sign as a run still moving, so at +3 dBm into 10 kOhm a run with the bench's lead of one read as unsettled at tt, ff, ss and cold and took two extensions, 1492 periods in all, where a lead of three landed each in one run of 338 periods. Leads of two and four were tried on copies of the sign-off's decks at those four corners, and a lead of three at cold: two landed tt, ff and ss in one run but not cold, four landed all four, and three landed cold. The generated bench lines of a driven limiter therefore give that condition alone a lead of three (`benches/dickson2/rect.sp`), and every other run keeps the lead of one.
 
 Lowering the loop's gain, as the plan proposed for a loop cause, was tried on the schematic and on extracted candidates in runs of the session before this one, whose logs were not kept. RB of 25, 18, 12 and 6 um with ML3 at 2 um made the step monotonic on the schematic, but they lowered the clamp and let the limiter draw current at low power. After extraction, RB at 18 um with RL at 20 um gave 15.26 % of worst PCE (ff) and about 0.56 V at -10 dBm, and RB at 12 um with RL at 18.5 um 15.03 %, against 16.96 % for trial 12 and the row's 15 %. Scaling ML3's width with RB to keep the DC transfer (RB 18 um and ML3 5.5 um kept the 0.1 mA to 1 mA span of the DC bench) was not stepped before the session ended. No pole was added to the sense stage or the inverter. Trial 12 keeps its gain, and its ringing costs the longer lead at one condition.
 
 The search was the third cost. At the clamp the absorbed power rises as the 22nd to 23rd power of the amplitude (mismatch samples at tt, 0 dBm, 10 kOhm), against the 4.5 from which the bench's search takes its first step, so a mismatch sample that started up to 91 % over its power at the tt entry stepped far past it and took five to seven runs. The generated lines of a driven limiter start the search from a slope of 20. On copies of the sign-off's decks of samples 2, 3, 10 and 12 that cut the runs from 6, 7, 6 and 6 to 3, 3, 4 and 3, and each landed at the same amplitude within 0.03 %.
 
-{SIGNOFF}
+The D2 fault needed a new row to catch it. With D2's gate on its source, D2 conducts from n2 to n1, n2 no longer feeds the sense stage and the inverter, and the block absorbs 1 mW at 34.9 % to 36.9 % PCE at the five corners, with no clamp (sign-off run of 41c6e9c). The PCE row cannot catch that, so the fault `d2_gate_on_source_stress` is judged by the Vds row: at +3 dBm its search climbs to 2.46 V at 10 kOhm and to the 3 V cap at 100 kOhm, and its peak Vds reaches 4 to 5 V. The stage-capacitor fault no longer escapes: with the stage capacitors at a tenth the worst PCE is 12.80 % (ff) in that run and 12.83 % in the CI run below, against 16.96 % without, because the driven clamp eats the extra amplitude that the smaller capacitors need.
+
+Sign-off of `dickson2` as trial 12, every figure after extraction:
+
+| Figure | Trial 16, 8-core CI run of cf08224 | Trial 12, 8-core CI run of 9c887da |
+|---|---|---|
+| Worst PCE at 0 dBm, 10 kOhm | 18.27 % (ff) | 16.96 % (ff) |
+| PCE at 0 dBm, 10 kOhm, tt | 19.84 % | 19.69 % |
+| Worst Vout at -10 dBm, 100 kOhm | 0.890 V | 0.736 V (cold) |
+| Peak Vds at +3 dBm | 1.650 V (D3, ss, 100 kOhm) | 1.441 V (ML1 and D1, ss, 10 kOhm) |
+| Peak Vgs at +3 dBm | 1.650 V (D3) | 1.441 V (D1, ss, 10 kOhm) |
+| Worst of 40 mismatch samples at tt | 19.59 % | 17.80 % (sample 3) |
+| Mean and standard deviation of the 40 samples | 19.81 % and 0.12 % | 19.63 % and 0.60 % |
+| Ripple at 0 dBm, 10 kOhm, worst corner | 7.09 mV (ff) | 7.56 mV |
+| Area | 28905 um2 | 32868 um2 |
+
+Every row of the specification passes, the Vds row by 59 mV. The peak Vds sits on D1 and ML1 at 10 kOhm, where the clamp holds n1, and on D3 at 100 kOhm (1.343 V at ss). Mismatch moves PCE five times as much as it moved trial 16's, because the clamp conducts already at 0 dBm and its threshold moves with the mismatch of its devices; the worst sample is still 5.8 points above the 12 % row. The sign-off in the 8-core CI run of 9c887da, with the near slope of the final bench lines, gave SIGNOFF PASS with the same worst figures (16.956 % and 1.441 V) and caught every fault: D4 on its source at 2.7e-8 % of PCE (cold), the stage capacitors at a tenth at 12.83 % (ff) and D2 on its source at 5.83 V of peak Vds (cold, +3 dBm, 100 kOhm).
 
 ## Sizing dickson3
 

@@ -12,3 +12,5 @@ The first study ran with the bench's lead of one output time constant, which is 
 The CSV files were written by `allstagesizer size`'s own trials table from each study's storage after it was stopped. A trial that was stopped shows as FAIL with that reason.
 
 `corners_schematic.csv` and `corners_extracted.csv` hold trial 12 at every corner and condition of the specification, with the sense stage and the inverter off the RF model. `benches/corners.py` wrote them on the schematic and on the extracted netlist from a rough start table, and they are copied here unchanged.
+
+Trial 12 is the committed `dickson2` since commit 6c7f4e1, signed off with the bench lines of the fifth step (Sizer guide, "Fifth step: the driven limiter's restart").

@@ -9,29 +9,31 @@ The reference measured one and two stages from a 50 Ohm source at a fixed availa
 
 PCE is over the absorbed power, as in the specification, and the absorbed power is printed beside it, because the blocks are not matched to 50 Ohm and absorb 1.5 % to 46 % of the available milliwatt. The README describes the bench ("The sweep bench"). Each table names its command, its commit and a digest of every file that it was made from.
 
-Both tables were written by `benches/sweep.py --resume`, the command that each names, the chains' at commit 59eb8bc and the extracted blocks' at 59eb8bc and again at 9f044c8, from the same logs, when the digest of an extracted netlist came to sum the capacitors between two nets (every row the same, only the digest and commit lines new). The logs are those of earlier launches with the same bench and the same decks in other run folders, which were copied to `build/sweeps/` with the folder names in the decks changed. The chains' first launch was ended by the time-out of the command that started it, during the last load of `chain3`, and a resumed launch ran that load alone, in 10 runs of up to 3216 periods (968 s). The launches shared 6 cores with Monte Carlo runs and a 2-core CI run, so the times in their logs say little. Every load settled to 0.2 % or less.
+Both tables were written by `make sweeps` from commit 6c7f4e1, which moved `dickson2` to the driven limiter (Sizer guide, "Fifth step: the driven limiter's restart"), every load run again, because the digests of `designs/dickson2.toml` and its extracted netlist had changed and the logs of the earlier launches were not on this machine. The launch took 67 minutes on 6 cores that it shared with the start-table runs and the limiter step bench of `dickson2`, so the times in its logs say little. The chains' rows came out the same as those of the earlier tables, which were written by `benches/sweep.py --resume` at 59eb8bc, and so did the rows of `dickson1` and `dickson3` within the last digit of a few figures. Every load settled to 0.2 % or less (0.191 % at most).
 
 ## Result
 
 | Figure | Extracted blocks | Equal chains |
 |---|---|---|
-| Vout at 1 kOhm, one and two stages | 0.2009 V and 0.1805 V | 0.1912 V and 0.1893 V |
-| Open-circuit Vout, one and two stages, and their ratio | 0.5151 V and 0.8934 V, 1.735 | 0.7907 V and 1.354 V, 1.713 |
-| Load of peak PCE, one, two and three stages | 2.43 kOhm, 13.1 kOhm, 19.3 kOhm | 8.45 kOhm, 17.9 kOhm, 28.2 kOhm |
-| Peak PCE, one, two and three stages | 24.47 %, 21.87 %, 18.11 % | 26.25 %, 22.47 %, 19.75 % |
-| Absorbed power at 10 kOhm, each block | 157.4 uW, 138.5 uW, 204.2 uW | 61.5 uW, 148.4 uW, 224.9 uW |
+| Vout at 1 kOhm, one and two stages | 0.2009 V and 0.1785 V | 0.1912 V and 0.1893 V |
+| Open-circuit Vout, one and two stages, and their ratio | 0.5151 V and 0.7102 V, 1.379 | 0.7907 V and 1.354 V, 1.713 |
+| Load of peak PCE, one, two and three stages | 2.43 kOhm, 7.46 kOhm, 19.3 kOhm | 8.45 kOhm, 17.9 kOhm, 28.2 kOhm |
+| Peak PCE, one, two and three stages | 24.47 %, 16.06 %, 18.11 % | 26.25 %, 22.47 %, 19.75 % |
+| Absorbed power at 10 kOhm, each block | 157.4 uW, 164.2 uW, 204.2 uW | 61.5 uW, 148.4 uW, 224.9 uW |
 | Points above 1.5 V of peak Vds | none (greatest 0.869 V, D1 of `dickson1`) | none (greatest 1.037 V, D1 of `chain1` at 10 MOhm) |
 
-The load of peak PCE and the peak PCE are those of the parabola in log load through the greatest PCE and its two neighbours, because two stage counts can share the grid point of their greatest PCE. `make trends` prints every trend of both tables. All four trends hold in both sets:
+The load of peak PCE and the peak PCE are those of the parabola in log load through the greatest PCE and its two neighbours, because two stage counts can share the grid point of their greatest PCE. `make trends` prints every trend of both tables. The equal chains hold all four trends; the extracted blocks hold two:
 
 | Trend | Extracted blocks | Equal chains |
 |---|---|---|
 | small_load | holds | holds |
-| large_load | holds | holds |
+| large_load | fails: ratio 1.379 against 1.5 to 2 | holds |
 | peak_load | holds | holds |
-| peak_pce | holds | holds |
+| peak_pce | fails: two stages 16.06 % under three stages 18.11 % | holds |
 
-Without a limiter the chains' Vout still rises by 4 % to 8 % from 4.64 MOhm to 10 MOhm, so 10 MOhm lies near the open circuit rather than at it, and the ratio of two stages to one was 1.680, 1.698 and 1.713 at the last three loads. At 1 kOhm the one-stage chain leads two stages by only 1 %, while the extracted `dickson1` leads `dickson2` by 11 %. The limiters clamp the open-circuit Vout of every block (0.52 V, 0.89 V and 1.12 V against 0.79 V, 1.35 V and 1.78 V of the equal chains), but the two-stage ratio still lies inside 1.5 to 2, because each block's clamp rises with its stage count. The clamp of `dickson1`, with its gate at 0.97 of VOUT, holds its output near 0.51 V from 20 kOhm up and takes up to 205 uW there, which is why its PCE falls fastest with the load.
+Both misses come from the driven limiter of `dickson2`. Its divider from VOUT and the loads of its sense stage and inverter from n2 draw current at every power, also below the clamp, so at 0 dBm available the block peaks lower and earlier and its open-circuit Vout stops at 0.71 V, where the shunt of trial 16 reached 0.89 V and 21.87 %. The two failing checks are listed misses in `signoff/pending` (`miss:trend_large_load`, `miss:trend_peak_pce`). The rows of the specification judge the block at its absorbed power, where the driven limiter meets them (Sizer guide, "Fifth step: the driven limiter's restart").
+
+Without a limiter the chains' Vout still rises by 4 % to 8 % from 4.64 MOhm to 10 MOhm, so 10 MOhm lies near the open circuit rather than at it, and the ratio of two stages to one was 1.680, 1.698 and 1.713 at the last three loads. At 1 kOhm the one-stage chain leads two stages by only 1 %, while the extracted `dickson1` leads `dickson2` by 12.5 %. The limiters hold the open-circuit Vout of every block (0.52 V, 0.71 V and 1.12 V against 0.79 V, 1.35 V and 1.78 V of the equal chains). The clamp of `dickson1`, with its gate at 0.97 of VOUT, holds its output near 0.51 V from 20 kOhm up and takes up to 205 uW there, which is why its PCE falls fastest with the load.
 
 ![Vout and PCE of the extracted blocks against the load](extracted.png)
 
@@ -39,7 +41,7 @@ Without a limiter the chains' Vout still rises by 4 % to 8 % from 4.64 MOhm to 1
 
 ## Where each stage count serves best
 
-In the equal chains one stage gives the most PCE up to about 30 kOhm and the most Vout below about 2 kOhm. Two stages give the most Vout from about 2 to 4 kOhm and the most PCE from about 30 to 100 kOhm, and three stages the most Vout from about 5 kOhm up and the most PCE above 100 kOhm. The blocks move the crossovers of PCE down, because the clamp of `dickson1` sets in near 5 kOhm: one stage leads up to about 6 kOhm, two stages up to about 50 kOhm and three stages above. At 10 kOhm, a load that draws about 0.06 mA from 0.6 V, `dickson2` gives the most PCE of the blocks (21.7 % against 12.4 % and 16.9 %), and from 100 kOhm up `dickson3` gives the most Vout and PCE.
+In the equal chains one stage gives the most PCE up to about 30 kOhm and the most Vout below about 2 kOhm. Two stages give the most Vout from about 2 to 4 kOhm and the most PCE from about 30 to 100 kOhm, and three stages the most Vout from about 5 kOhm up and the most PCE above 100 kOhm. Among the blocks `dickson1` leads in PCE up to between 4.6 and 10 kOhm and `dickson3` above, and `dickson2` leads at no load: the static load of its driven limiter costs it 5 to 6 points at 10 kOhm (15.9 % against 12.4 % and 16.9 %; 21.7 % with the shunt of trial 16). From 4.6 kOhm up `dickson3` gives the most Vout.
 
 ## Check against a second simulation
 
