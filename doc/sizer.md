@@ -223,11 +223,22 @@ At the end of this attempt trial 12 was not committed, and `dickson2` kept the s
 
 The fifth step moved `dickson2` to trial 12 (commit 6c7f4e1) and signed it off. It first had to find why the bench's runs of the driven limiter needed a lead of eight output time constants. The limiter step bench (README, "The limiter step bench") lands the rect bench at 0 dBm and +3 dBm at each corner and at 10 and 100 kOhm, steps the block between the two amplitudes and back without a restart, and restarts it at +3 dBm from the chain's nodes alone, as the bench then did, or from the limiter's nodes too.
 
-{STEP}
+The time that Vout and lg (each a mean over a period) take to stay within 0.2 % of their final values, in output time constants (30.4 ns at 10 kOhm, 38.1 ns at 100 kOhm), as the range over the five corners and both loads. The runs were `python3 benches/limiter_step.py designs/dickson2.toml --workers 3` on the schematic and `--cell build/extracted/dickson2.spice --workers 5` on the extracted netlist, on the work tree of 9c887da; their tables are in the run folders and not committed.
 
-The restart was the first cause. A run that left lg, ls and la to the initial solution kicked the loop at every restart, even at the amplitude where the block had just settled, and lg then took several output time constants to come back. Restarted from its own nodes too, the loop hardly moves. The generator now makes every inner node a restart node, the limiter's included (commit 6c7f4e1), and the lead of eight is gone.
+| Run | Vout, schematic | lg, schematic | Vout, extracted | lg, extracted |
+|---|---|---|---|---|
+| continuous, up to +3 dBm | 1.18 to 1.72 | 1.95 to 4.14 | 0.94 to 3.11 | 2.55 to 6.00 |
+| continuous, back to 0 dBm | 0.63 to 2.07 | 1.15 to 4.82 | 1.22 to 4.14 | 2.25 to 10.97 |
+| `step`, restarted from the chain's nodes (before) | 1.16 to 1.71 | 1.93 to 4.14 | 0.89 to 3.16 | 2.56 to 6.02 |
+| `step_held`, from the limiter's nodes too (after) | 1.18 to 1.72 | 1.95 to 4.14 | 0.94 to 3.10 | 2.55 to 5.99 |
+| `again`, from the chain's nodes (before) | 0.00 to 0.97 | 1.46 to 3.20 | 0.00 to 1.28 | 1.69 to 4.60 |
+| `again_held`, from the limiter's nodes too (after) | 0.00 to 0.00 | 0.01 to 0.34 | 0.00 to 0.00 | 0.21 to 0.45 |
 
-The loop is the second cause, and it remains. After extraction it is underdamped: after a step of the amplitude Vout settles within {LOOP} output time constants, and a run that starts from the settled state of a measured start table still carries a ringing of some tens of microvolts in its window means. The bench reads window differences that change sign as a run still moving, so at +3 dBm into 10 kOhm a run with the bench's lead of one read as unsettled at tt, ff, ss and cold and took two extensions, 1492 periods in all, where a lead of three landed each in one run of 338 periods. Leads of two and four were tried on copies of the sign-off's decks at those four corners, and a lead of three at cold: two landed tt, ff and ss in one run but not cold, four landed all four, and three landed cold. The generated bench lines of a driven limiter therefore give that condition alone a lead of three (`benches/dickson2/rect.sp`), and every other run keeps the lead of one.
+The clamp level, Vout at the +3 dBm amplitude, is 1.503 V (10 kOhm) and 1.490 V (100 kOhm) at ss on the schematic and 1.546 V and 1.531 V after extraction, and 1.288 V to 1.678 V over every corner and load. The extracted landing at cold, 0 dBm, 100 kOhm that the step bench starts from missed its power by 3 % and did not settle, so the slowest figures of the `continuous, back` row (4.14 and 10.97) are of a case that did not start from its settled state.
+
+The restart was the first cause. A run that left lg, ls and la to the initial solution kicked the loop at every restart, even at the amplitude where the block had just settled (`again`): lg took 1.5 to 4.6 output time constants to come back, and Vout up to 1.3. Restarted from its own nodes too (`again_held`), lg came back within 0.45 and Vout did not leave its 0.2 %. After a step of the amplitude the two restarts hardly differ, because the step itself moves the loop. The generator now makes every inner node a restart node, the limiter's included (commit 6c7f4e1), and the lead of eight is gone.
+
+The loop is the second cause, and it remains. After extraction it is underdamped: after a step of the amplitude Vout takes up to 3.1 output time constants to settle, against 1.7 on the schematic, and lg up to 6, and a run that starts from the settled state of a measured start table still carries a ringing of some tens of microvolts in its window means. The bench reads window differences that change sign as a run still moving, so at +3 dBm into 10 kOhm a run with the bench's lead of one read as unsettled at tt, ff, ss and cold and took two extensions, 1492 periods in all, where a lead of three landed each in one run of 338 periods. Leads of two and four were tried on copies of the sign-off's decks at those four corners, and a lead of three at cold: two landed tt, ff and ss in one run but not cold, four landed all four, and three landed cold. The generated bench lines of a driven limiter therefore give that condition alone a lead of three (`benches/dickson2/rect.sp`), and every other run keeps the lead of one.
 
 Lowering the loop's gain, as the plan proposed for a loop cause, was tried on the schematic and on extracted candidates in runs of the session before this one, whose logs were not kept. RB of 25, 18, 12 and 6 um with ML3 at 2 um made the step monotonic on the schematic, but they lowered the clamp and let the limiter draw current at low power. After extraction, RB at 18 um with RL at 20 um gave 15.26 % of worst PCE (ff) and about 0.56 V at -10 dBm, and RB at 12 um with RL at 18.5 um 15.03 %, against 16.96 % for trial 12 and the row's 15 %. Scaling ML3's width with RB to keep the DC transfer (RB 18 um and ML3 5.5 um kept the 0.1 mA to 1 mA span of the DC bench) was not stepped before the session ended. No pole was added to the sense stage or the inverter. Trial 12 keeps its gain, and its ringing costs the longer lead at one condition.
 
