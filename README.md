@@ -10,7 +10,7 @@ The first block is `dickson2`, a two-stage rectifier with a driven shunt limiter
 | `dickson2` | 2 | 32868 um2 | 16.96 % (ff) | 0.736 V (cold) | 1.441 V (D1, ss, 10 kOhm) | 17.80 % | SIGNOFF PASS | `.ci/run` on a clean clone of 9c887da, 8 cores |
 | `dickson3` | 3 | 38029 um2 | 21.71 % (ff) | 0.998 V | 1.475 V (D3, ss, 100 kOhm) | 22.37 % | SIGNOFF PASS | `.ci/run` on a clean clone of cf08224, 8 cores |
 
-Every figure is after extraction, at the worst of the five corners. The rows that are still open are in `signoff/pending`. One stage cannot meet the PCE rows beside the Vds row, because each of its diodes blocks Vout plus a forward drop (dickson2 first sizes, "The window of one stage"), so `dickson1` is sized for the most PCE that holds every other row. Over 300 mismatch samples at tt (`make montecarlo SAMPLES=300`) the worst PCE is 4.335 % for `dickson1`, 19.544 % for `dickson2` and 22.371 % for `dickson3` (Monte Carlo).
+Every figure is after extraction, at the worst of the five corners. The rows that are still open are in `signoff/pending`. One stage cannot meet the PCE rows beside the Vds row, because each of its diodes blocks Vout plus a forward drop (dickson2 first sizes, "The window of one stage"), so `dickson1` is sized for the most PCE that holds every other row. Over 300 mismatch samples at tt (`make montecarlo SAMPLES=300`) the worst PCE is 4.335 % for `dickson1` and 22.371 % for `dickson3`, and over 100 samples of the driven `dickson2` is 17.805 % (Monte Carlo).
 
 | Pin | Direction | Description |
 |---|---|---|
