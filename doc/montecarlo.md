@@ -10,7 +10,7 @@ which extracts the block with `signoff extract` where the extracted netlist is o
 
 ### The driven limiter
 
-`dickson2` is now trial 12 of study `dickson2_driven_limiter`, with the driven limiter (Sizer guide, "Fifth step: the driven limiter's restart"). Its samples were run as two runs of `benches/montecarlo.py` with the arguments that `make montecarlo` gives, on the work tree of 0827978 and the extracted netlist of 9c887da: `--samples 50 --seed 1` and `--samples 50 --seed 51`, each with 2 workers on cores shared with the 8-core CI run, the corner crossings and the limiter step bench. `studies/montecarlo/dickson2.csv` joins their two tables, seeds 1 to 50 and 51 to 100, and its summary was printed by `benches/montecarlo.py --table`. Each sample took two to four transients, against one or two for trial 16, so a sample costs about 100 core-seconds against 38, and the 300 samples that this guide asks for were not run in this session.
+`dickson2` is now trial 12 of study `dickson2_driven_limiter`, with the driven limiter (Sizer guide, "Fifth step: the driven limiter's restart"). Its samples were run as two runs of `benches/montecarlo.py` with the arguments that `make montecarlo` gives, on the work tree and the extracted netlist of 9c887da: `--samples 50 --seed 1` and `--samples 50 --seed 51`, each with 2 workers on cores shared with the 8-core CI run, the corner crossings and the limiter step bench. `studies/montecarlo/dickson2.csv` joins their two tables, seeds 1 to 50 and 51 to 100, and its summary was printed by `benches/montecarlo.py --table`. Each sample took two to four transients, against one or two for trial 16, so a sample costs about 100 core-seconds against 38, and the 300 samples that this guide asks for were not run in this session.
 
 | Figure | Value |
 |---|---|
@@ -20,7 +20,7 @@ which extracts the block with `signoff extract` where the extracted netlist is o
 | Standard deviation | 0.644 % |
 | Samples below 12 % | 0 |
 | Largest absorbed-power error | 0.50 %, within the bench's 0.5 % |
-| Time | 2815 s and 2820 s, each on 2 shared cores |
+| Time | 2816 s and 2820 s, each on 2 shared cores |
 
 The worst sample sits 5.8 points above the row. The spread is nearly six times that of trial 16's 300 samples (0.111 %), because the clamp conducts already at 0 dBm and mismatch moves its threshold. Seeds 1 to 40 were compared, seed by seed, with the 40 samples of `pce_mc` in the 8-core CI run of 9c887da on the same extracted netlist: every seed agrees within 0.0033 points (seed 20), the worst is 17.805 % on seed 3 in both, and the means (19.626 %) and standard deviations (0.604 %) agree to the third decimal.
 
