@@ -33,9 +33,9 @@ TEMPLATES = Path(__file__).parent / "templates"
 # Its absorbed power rises as the 22nd to 23rd power of the amplitude at the clamp (mismatch samples
 # at tt, 0 dBm, 10 kOhm), against the bench's first guess of 4.5, so a step from a run within twice
 # its target power (the bench's near_ratio) takes a slope of 20. A planted fault far from its target
-# still climbs with the bench's 4.5. At +3 dBm into 10 kOhm its loop still rings after the restart: runs with a lead
-# of one output time constant read as unsettled at four corners and with a lead of two at cold, where
-# a lead of three landed in one run; only that condition takes the longer lead.
+# still climbs with the bench's 4.5. At +3 dBm into 10 kOhm its loop still rings after the restart:
+# runs with a lead of one output time constant read as unsettled at four corners and with a lead of
+# two at cold, where a lead of three landed in one run; only that condition takes the longer lead.
 DRIVEN_SLOPE_NEAR = 20
 DRIVEN_STRESS_LEAD_TAU = 3
 DRIVEN_STRESS_CONDITION = (3, 10e3)
@@ -48,6 +48,14 @@ DIODE_OHM_UM = 64.5e3
 WELL_REASON = ("each isolating n-well sits on its diode's cathode, so its junction to the p-well lies across "
                "the diode in the diode's own direction and its junction to the substrate is reversed "
                "wherever the cathode lies above VSS")
+
+
+def condition_test(pin_dbm, rload):
+    """The bench's test of whether a run is at one condition, as an expression of pin_dbm and rload.
+
+    The start table selects its rows by it, and a block's bench lines their settings of one condition.
+    """
+    return f"abs(pin_dbm - ({pin_dbm:g})) < 0.01 && abs(rload/{rload:g} - 1) < 0.001"
 
 
 @dataclass(frozen=True)
@@ -258,8 +266,7 @@ class Rectifier:
         pin_dbm, rload = DRIVEN_STRESS_CONDITION
         return [("The power rises steeply with the amplitude near the clamp", "slope_near", f"{DRIVEN_SLOPE_NEAR:g}"),
                 ("The loop rings after a restart at the stress condition", "lead_tau",
-                 f"{{abs(pin_dbm - ({pin_dbm:g})) < 0.01 && abs(rload/{rload:g} - 1) < 0.001 ? "
-                 f"{DRIVEN_STRESS_LEAD_TAU:g} : 1}}")]
+                 f"{{{condition_test(pin_dbm, rload)} ? {DRIVEN_STRESS_LEAD_TAU:g} : 1}}")]
 
     @property
     def output_resistance_ohm(self):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
+from .rectifier import condition_test
+
 # Conditions of the specification, as (pin_dbm, rload)
 CONDITIONS = ((0, 10e3), (-10, 100e3), (3, 10e3), (3, 100e3))
 
@@ -30,6 +32,7 @@ def _entry_value(value):
 
 
 TEMPLATES.filters["entry"] = _entry_value
+TEMPLATES.globals["condition_test"] = condition_test
 
 
 @dataclass(frozen=True)

@@ -803,14 +803,9 @@ def test_run_length_of_a_generated_block(tmp_path):
     assert not run.errors
 
     # The body's lead and three windows of half a time constant
-    lead_tau = float(re.search(r"^\.param lead_tau=(\S+) ", BODY.read_text(), re.MULTILINE).group(1))
-    tau = float(farad) * 1e-12 * 10e3 * float(ohm) / (10e3 + float(ohm))
-    window = max(8, math.ceil(0.5 * tau / PERIOD))
-    periods = math.ceil(lead_tau * tau / PERIOD) + 3 * window
-    found = re.search(r"^s_run 1 vp = \S+ periods = (\S+)", run.log, re.MULTILINE)
-    assert found, "no period count in the first run line"
-    print(f"{farad} pF, {ohm} Ohm: {found.group(1)} periods, expected {periods}")
-    assert int(float(found.group(1))) == periods
+    periods = round(window_times(10e3, float(farad) * 1e-12, float(ohm), body_lead_tau(), 0.5, 8)[0] / PERIOD)
+    print(f"{farad} pF, {ohm} Ohm: {first_run_periods(run)} periods, expected {periods}")
+    assert first_run_periods(run) == periods
 
 
 # Start table
@@ -836,13 +831,29 @@ def test_start_table_selects_condition(tmp_path, pin_dbm, rload, row):
     assert run.first_amplitude() == pytest.approx(expected, rel=1e-5)
 
 
+def dickson2_stand_in(folder):
+    """The resistive stand-in with a resistor on every inner node of the committed dickson2 that it lacks."""
+    text = (CASES / "rect_rc_input.spice").read_text()
+    extra = "".join(f"R{node.upper()} {node} VSS 1k\n" for node in DICKSON2.inner_nodes
+                    if f"\nR{node.upper()} " not in text)
+    cell = folder / "stand_in.spice"
+    cell.write_text(text.replace(".ends dickson2", extra + ".ends dickson2"))
+    return cell
+
+
+def first_run_periods(run):
+    found = re.search(r"^s_run 1 vp = \S+ periods = (\S+)", run.log, re.MULTILINE)
+    assert found, "no period count in the first run line"
+    return int(float(found.group(1)))
+
+
+def body_lead_tau():
+    return float(re.search(r"^\.param lead_tau=(\S+) ", BODY.read_text(), re.MULTILINE).group(1))
+
+
 def test_committed_start_table(tmp_path):
     # The stand-in with a resistor on every inner node of the committed block
-    cell = tmp_path / "stand_in.spice"
-    extra = "".join(f"R{node.upper()} {node} VSS 1k\n" for node in DICKSON2.inner_nodes
-                    if f"\nR{node.upper()} " not in (CASES / "rect_rc_input.spice").read_text())
-    cell.write_text((CASES / "rect_rc_input.spice").read_text().replace(".ends dickson2", extra + ".ends dickson2"))
-    run = run_deck(tmp_path, cell, TABLE, dict(RUN_LENGTH, runs_max=1), rectifier=DICKSON2)
+    run = run_deck(tmp_path, dickson2_stand_in(tmp_path), TABLE, dict(RUN_LENGTH, runs_max=1), rectifier=DICKSON2)
     assert not run.errors
     stored = re.search(r"^\.param vp_start=\{start_0 \? (\S+) :", TABLE.read_text(), re.MULTILINE)
     assert stored
@@ -1636,30 +1647,21 @@ def test_driven_block_takes_its_lead_at_the_stress_condition(tmp_path, pin_dbm, 
     # The committed driven dickson2 on the stand-in, with a resistor on every inner node that it
     # lacks: three output time constants of lead at +3 dBm into 10 kOhm, the body's one elsewhere
     assert DICKSON2.limiter.driven
-    cell = tmp_path / "stand_in.spice"
-    extra = "".join(f"R{node.upper()} {node} VSS 1k\n" for node in DICKSON2.inner_nodes
-                    if f"\nR{node.upper()} " not in (CASES / "rect_rc_input.spice").read_text())
-    cell.write_text((CASES / "rect_rc_input.spice").read_text().replace(".ends dickson2", extra + ".ends dickson2"))
     start = start_table(tmp_path / "start.sp", vp=1.0, rectifier=DICKSON2)
-    deck = deck_text(tmp_path, cell, start, {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}", "runs_max": 1},
-                     rectifier=DICKSON2)
+    settings = {"pin_dbm": f"{pin_dbm:g}", "rload": f"{rload:g}", "runs_max": 1}
+    deck = deck_text(tmp_path, dickson2_stand_in(tmp_path), start, settings, rectifier=DICKSON2)
     assert ".param slope_near=20\n" in deck
     run = ngspice(tmp_path, deck)
     assert not run.errors
-    farad, ohm = (float(value) for value in re.search(r"^\.param cout=(\S+)p rout=(\S+)$", deck, re.MULTILINE).groups())
-    tau = farad * 1e-12 * rload * ohm / (rload + ohm)
-    window = max(8, math.ceil(0.5 * tau / PERIOD))
-    periods = math.ceil(lead_tau * tau / PERIOD) + 3 * window
-    found = re.search(r"^s_run 1 vp = \S+ periods = (\S+)", run.log, re.MULTILINE)
-    assert found, "no period count in the first run line"
-    print(f"{pin_dbm:+g} dBm, {rload:g} Ohm: {found.group(1)} periods, expected {periods}")
-    assert int(float(found.group(1))) == periods
+    farad, ohm = re.search(r"^\.param cout=(\S+)p rout=(\S+)$", deck, re.MULTILINE).groups()
+    periods = round(window_times(rload, float(farad) * 1e-12, float(ohm), lead_tau, 0.5, 8)[0] / PERIOD)
+    print(f"{pin_dbm:+g} dBm, {rload:g} Ohm: {first_run_periods(run)} periods, expected {periods}")
+    assert first_run_periods(run) == periods
 
 
 def test_driven_lead_falls_back_to_the_body_lead():
-    body = float(re.search(r"^\.param lead_tau=(\S+) ", BODY.read_text(), re.MULTILINE).group(1))
     (comment, name, value), = [line for line in DICKSON2.search_lines if line[1] == "lead_tau"]
-    assert value.endswith(f" : {body:g}}}")
+    assert value.endswith(f" : {body_lead_tau():g}}}")
 
 
 @pytest.mark.parametrize("ratio, slope", [(1.98, 20), (2.02, 4), (1 / 1.98, 20), (1 / 2.02, 4)])

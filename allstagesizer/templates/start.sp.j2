@@ -5,7 +5,7 @@
 
 * Conditions of the specification
 {% for index, (pin_dbm, rload) in conditions %}
-.param start_{{ index }}={abs(pin_dbm - ({{ '%g' % pin_dbm }})) < 0.01 && abs(rload/{{ '%g' % rload }} - 1) < 0.001}
+.param start_{{ index }}={{ '{' }}{{ condition_test(pin_dbm, rload) }}{{ '}' }}
 {% endfor %}
 
 * Other conditions scale the first row, Vp with sqrt(P) and the nodes with
