@@ -3,7 +3,7 @@ Design review findings
 
 The plan of allstagesizer went through two design reviews before design work, and the first landing was read again after it. The first hunted three kinds of failure (ordinary operation, limits and errors, budgets), and the second read the plan and the specification again. This table is the project's own record of every finding. It gives the case that failed, its severity, the fix or the reason for none, and the test or run that now covers it. Where the covering part is not built yet, the step of the plan's order of work that builds it is named, and a row of ``signoff/pending`` holds the item open.
 
-Findings 1 to 11 come from the first review, as written up in its report. Findings 12 to 16 come from the second review, findings 17 to 21 from the review of the first landing, findings 22 to 25 from a review of the changed plan, and findings 26 to 30 from a review of the fifth step at the Vds row, the antenna switch, the views and the budgets. Row W1 is a finding of the project's own sizing work, not of a review. Each of findings 12 to 21 was checked against the design as it now stands, with the shortest run that shows it where a run was possible.
+Findings 1 to 11 come from the first review, as written up in its report. Findings 12 to 16 come from the second review, findings 17 to 21 from the review of the first landing, findings 22 to 25 from a review of the changed plan, and findings 26 to 30 from a review of the fifth step at the Vds row, the antenna switch, the views and the budgets. Rows W1 and W2 are findings of the project's own work, not of a review. Each of findings 12 to 21 was checked against the design as it now stands, with the shortest run that shows it where a run was possible.
 
 First review
 ------------
@@ -228,3 +228,8 @@ Findings 26 to 30 come from a review of the plan from the fifth step at the Vds 
      - medium
      - The fit takes the 50 Ohm sweeps at available powers from -20 to +9 dBm and the rect bench's extracted runs at the conditions of the specification, and holds back every third load and the run at 0 dBm, 10 kOhm.
      - Not built. The held-back comparison at 0 dBm, 10 kOhm and the refusal past the stated range come with "A Verilog-A model of Vout(Pin, RLoad) for every rectifier, compiled by OpenVAF". Open as ``view:veriloga`` in ``signoff/pending``.
+   * - W2
+     - Behind 50 Ohm, the extracted ``dickson2``'s limiter oscillates at ss_cold and ss_bcs, +3 dBm, 100 kOhm; every bench drives RFIN from an ideal source.
+     - medium
+     - Documents name the source and state it.
+     - Not rerun. ``corners:crossings``.

@@ -82,7 +82,7 @@ Each diode in an isolated p-well gets an `isolbox` whose n-well sits on the diod
 
 ### The bench
 
-`benches/rect.sp` is the bench that every block shares: the source, the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). The restart nodes of a block with a driven limiter include the limiter's own nodes, because its gate, left to the initial solution, took several output time constants to come back after each restart (Sizer guide, "Fifth step: the driven limiter's restart"). Its generated lines give a lead of three output time constants at +3 dBm into 10 kOhm alone, where its loop still rings after a restart, and a step from a run within twice its target power (`near_ratio`) a slope of 20 (`slope_near`) in place of the 4.5 of `slope_start`, because at the clamp its absorbed power rises about as the 22nd power of the amplitude. A run that has not settled still bounds the search when its log power lies further from the target than 50 times its settle error (`bound_ratio`). Below the threshold of a sharp limiter a run at 100 kOhm settles slowly, and without such a low end the search overshoots. A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
+`benches/rect.sp` is the bench that every block shares: the source (an ideal voltage source at RFIN), the load, the amplitude search, the settling estimate and the figures. `benches/NAME/rect.sp` holds the lines that depend on the block, typed out from its element table: the cell, the `.ic` of VOUT and every inner node, the output capacitor and output resistance that set the run length, and the peaks of every MOS. It includes `benches/rect.sp`, and it is the deck that signoff runs. The bench searches the source amplitude until the absorbed power is within 0.5 % of the target. At +3 dBm (`stress_dbm`), where the stress rows are judged, it takes only a landing from the target to 0.5 % above it, so that no peak is taken below its stated power. Each transient starts from the end of the last one, with every restart node moved by the drift that its last three window means still predict (a node that charges or decays as an exponential). The restart nodes of a block with a driven limiter include the limiter's own nodes, because its gate, left to the initial solution, took several output time constants to come back after each restart (Sizer guide, "Fifth step: the driven limiter's restart"). Its generated lines give a lead of three output time constants at +3 dBm into 10 kOhm alone, where its loop still rings after a restart, and a step from a run within twice its target power (`near_ratio`) a slope of 20 (`slope_near`) in place of the 4.5 of `slope_start`, because at the clamp its absorbed power rises about as the 22nd power of the amplitude. A run that has not settled still bounds the search when its log power lies further from the target than 50 times its settle error (`bound_ratio`). Below the threshold of a sharp limiter a run at 100 kOhm settles slowly, and without such a low end the search overshoots. A search that reaches the amplitude cap of 3 V and still absorbs less than the target is starved. It stops there and prints its figures, which fail the on_target row, because absorbed power rises with amplitude. A run that lands on target but has not settled is run once more at the same amplitude for the usual length, and once more with a lead of 1000 periods only if it is still unsettled. The search takes at most ten transients in all. The bench prints each figure once, after the search:
 
 | Figure | Meaning |
 |---|---|

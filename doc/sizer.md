@@ -238,7 +238,7 @@ The clamp level, Vout at the +3 dBm amplitude, is 1.503 V (10 kOhm) and 1.490 V 
 
 The restart was the first cause. A run that left lg, ls and la to the initial solution kicked the loop at every restart, even at the amplitude where the block had just settled (`again`): lg took 1.5 to 4.6 output time constants to come back, and Vout up to 1.3. Restarted from its own nodes too (`again_held`), lg came back within 0.45 and Vout did not leave its 0.2 %. After a step of the amplitude the two restarts hardly differ, because the step itself moves the loop. The generator now makes every inner node a restart node, the limiter's included (commit 6c7f4e1), and the lead of eight is gone.
 
-The loop is the second cause, and it remains. After extraction it is underdamped: after a step of the amplitude Vout takes up to 3.1 output time constants to settle, against 1.7 on the schematic, and lg up to 6, and a run that starts from the settled state of a measured start table still carries a ringing of some tens of microvolts in its window means. The bench reads window differences that change sign as a run still moving, so at +3 dBm into 10 kOhm a run with the bench's lead of one read as unsettled at tt, ff, ss and cold and took two extensions, 1492 periods in all, where a lead of three landed each in one run of 338 periods. Leads of two and four were tried on copies of the sign-off's decks at those four corners, and a lead of three at cold: two landed tt, ff and ss in one run but not cold, four landed all four, and three landed cold. The generated bench lines of a driven limiter therefore give that condition alone a lead of three (`benches/dickson2/rect.sp`), and every other run keeps the lead of one.
+The loop is the second cause, and it remains. After extraction it is underdamped: after a step of the amplitude Vout takes up to 3.1 output time constants to settle, against 1.7 on the schematic, and lg up to 6, and a run that starts from the settled state of a measured start table still carries a ringing of some tens of microvolts in its window means. These times are for the rect bench's ideal voltage source at RFIN. Behind a 50 Ohm source, as from the antenna switch, the loop at +3 dBm into 100 kOhm is far less damped. At cold it rings on for microseconds, and at ss_cold and ss_bcs it fails to settle and keeps oscillating. The bench reads window differences that change sign as a run still moving, so at +3 dBm into 10 kOhm a run with the bench's lead of one read as unsettled at tt, ff, ss and cold and took two extensions, 1492 periods in all, where a lead of three landed each in one run of 338 periods. Leads of two and four were tried on copies of the sign-off's decks at those four corners, and a lead of three at cold: two landed tt, ff and ss in one run but not cold, four landed all four, and three landed cold. The generated bench lines of a driven limiter therefore give that condition alone a lead of three (`benches/dickson2/rect.sp`), and every other run keeps the lead of one.
 
 Lowering the loop's gain, as the plan proposed for a loop cause, was tried on the schematic and on extracted candidates in runs of the session before this one, whose logs were not kept. RB of 25, 18, 12 and 6 um with ML3 at 2 um made the step monotonic on the schematic, but they lowered the clamp and let the limiter draw current at low power. After extraction, RB at 18 um with RL at 20 um gave 15.26 % of worst PCE (ff) and about 0.56 V at -10 dBm, and RB at 12 um with RL at 18.5 um 15.03 %, against 16.96 % for trial 12 and the row's 15 %. Scaling ML3's width with RB to keep the DC transfer (RB 18 um and ML3 5.5 um kept the 0.1 mA to 1 mA span of the DC bench) was not stepped before the session ended. No pole was added to the sense stage or the inverter. Trial 12 keeps its gain, and its ringing costs the longer lead at one condition.
 

@@ -28,7 +28,7 @@ which runs `benches/corners.py` with `--corners studies/crossings/corners.toml` 
 
 The figures at the five corners are those of the sign-off run of 41c6e9c (Sizer guide, "Fifth step: the driven limiter's restart"). The other power and settling rows of the bench were met at every crossing.
 
-The driven limiter moves the worst crossings. The loads of its sense stage and inverter are `rppd`, so the passives' corner moves the clamp together with the transistors' corner; how much each contributes was not separated. Fast transistors with wcs passives give the least PCE, 14.68 % at 0 dBm, 10 kOhm: the clamp holds Vout at 1.211 V there, against 1.298 V at ff, and takes the rest of the absorbed power; slow transistors with bcs passives give the highest clamp, 1.648 V of Vout at +3 dBm, 10 kOhm and 1.516 V of peak Vds on D1, 16 mV over the row. At ss_cold, +3 dBm, 100 kOhm the search ended after its ten runs 41.2 % under its power, where the loop's ringing read as unsettled runs that could not bound it, so the peaks of that run (1.372 V) are not judged at their power. The block was not mended for these. The five corners of the specification meet every row, and the window of the driven clamp between the PCE row at ff and the Vds row at ss leaves 59 mV of peak Vds and 1.96 points of PCE at the corners, less than the crossings move them. All three misses stand in `signoff/pending` under `corners:crossings`.
+The driven limiter moves the worst crossings. The loads of its sense stage and inverter are `rppd`, so the passives' corner moves the clamp together with the transistors' corner; how much each contributes was not separated. Fast transistors with wcs passives give the least PCE, 14.68 % at 0 dBm, 10 kOhm: the clamp holds Vout at 1.211 V there, against 1.298 V at ff, and takes the rest of the absorbed power; slow transistors with bcs passives give the highest clamp, 1.648 V of Vout at +3 dBm, 10 kOhm and 1.516 V of peak Vds on D1, 16 mV over the row. At ss_cold, +3 dBm, 100 kOhm the search ended after its ten runs 41.2 % under its power, so the peaks of that run (1.372 V) are not judged at their power. Behind a 50 Ohm source the limiter loop at ss_cold and ss_bcs, +3 dBm, 100 kOhm is failing to settle, and oscillates. The block was not mended for these. The five corners of the specification meet every row, and the window of the driven clamp between the PCE row at ff and the Vds row at ss leaves 59 mV of peak Vds and 1.96 points of PCE at the corners, less than the crossings move them. All three misses stand in `signoff/pending` under `corners:crossings`.
 
 ## dickson1 and dickson3
 
