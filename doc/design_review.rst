@@ -192,7 +192,7 @@ Findings 22 to 25 come from a review of the changed plan, from the budget of the
 Review of the fifth step, the antenna switch, the views and the budgets
 -----------------------------------------------------------------------
 
-Findings 26 to 30 come from a review of the plan from the fifth step at the Vds row of ``dickson2`` to the budgets, with schematic runs of its own. Each is covered by a later issue, named here by its title, and its covering test or run is added to its row when that issue lands.
+Findings 26 to 30 come from a review of the plan from the fifth step at the Vds row of ``dickson2`` to the budgets, with schematic runs of its own. Each is covered by a later issue, named here by its title, and its covering test or run is added to its row when that issue lands. Row W2 is the driven limiter's loop behind a 50 Ohm source, which no bench of the project drives.
 
 .. list-table::
    :header-rows: 1
@@ -231,5 +231,5 @@ Findings 26 to 30 come from a review of the plan from the fifth step at the Vds 
    * - W2
      - Behind 50 Ohm, the extracted ``dickson2``'s limiter oscillates at ss_cold and ss_bcs, +3 dBm, 100 kOhm; every bench drives RFIN from an ideal source.
      - medium
-     - Documents name the source and state it.
+     - Documents name the ideal source and state the settling for it alone.
      - Not rerun. ``corners:crossings``.
