@@ -231,5 +231,5 @@ Findings 26 to 30 come from a review of the plan from the fifth step at the Vds 
    * - W2
      - Behind 50 Ohm, the extracted ``dickson2``'s limiter oscillates at ss_cold and ss_bcs, +3 dBm, 100 kOhm; every bench drives RFIN from an ideal source.
      - medium
-     - Documents name the ideal source and state the settling for it alone.
+     - Documents state the settling for the ideal source alone.
      - Not rerun. ``corners:crossings``.
